@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main test clean
+.PHONY: all netlists coeffs run main test pytest clean
 
 all: netlists build/seq/rotsa_seq.vvp
 
@@ -32,3 +32,21 @@ clean:
 build/seq/rotsa_seq.vvp: rtl/rotsa_seq.sv tb/rotsa_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/rotsa_seq_cosim.sv rtl/rotsa_seq.sv
+
+# ----------------------------------------------------------------------------
+# Coefficient study, sign-off, main job and tests
+# ----------------------------------------------------------------------------
+
+coeffs:
+	PYTHONPATH=python $(PYTHON) -m rotsa.coeffs
+
+run: all
+	signoff run signoff/rotsa.toml
+
+main: all
+	signoff sim signoff/rotsa.toml main --corner tt
+
+pytest:
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+test: run pytest

@@ -17,8 +17,9 @@
 XBIAS pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd vss bias
 XREF vref ib3 pd vbp vbpc vbn vbnc vr vr vdd vss dac_ref
 
-* DAC reference resistor, the same width and length as rin
-XRREF vr vss vss sky130_fd_pr__res_high_po_0p69 l={rin_l} mult=1
+* DAC reference resistor, the same width and units as rin
+XRREF1 vr rref_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF2 rref_1 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
 XRSTB int_rst int_rstb vdd vss inv
 XPDB pd pdb vdd vss inv
 

@@ -4,17 +4,47 @@
 
 .subckt summer x1p x1n x2p x2n inp inn g3p g3n vp vn vcm ib pd vdd vss
 
-* feed-forward resistors a1, a2 and a0
-XRA1P x1p g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
-XRA1N x1n g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
-XRA2P x2p g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
-XRA2N x2n g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
-XRA0P inp g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
-XRA0N inn g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+* feed-forward a1
+XRA1P1 x1p a1p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1P2 a1p_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N1 x1n a1n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N2 a1n_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+
+* feed-forward a2
+XRA2P1 x2p a2p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P2 a2p_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N1 x2n a2n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N2 a2n_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+
+* input feed-forward a0
+XRA0P1 inp a0p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P2 a0p_1 a0p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P3 a0p_2 a0p_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P4 a0p_3 a0p_4 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P5 a0p_4 a0p_5 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P6 a0p_5 a0p_6 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P7 a0p_6 a0p_7 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P8 a0p_7 a0p_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P9 a0p_8 a0p_9 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P10 a0p_9 a0p_10 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P11 a0p_10 a0p_11 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P12 a0p_11 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N1 inn a0n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N2 a0n_1 a0n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N3 a0n_2 a0n_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N4 a0n_3 a0n_4 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N5 a0n_4 a0n_5 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N6 a0n_5 a0n_6 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N7 a0n_6 a0n_7 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N8 a0n_7 a0n_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N9 a0n_8 a0n_9 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N10 a0n_9 a0n_10 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N11 a0n_10 a0n_11 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N12 a0n_11 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 
 * k0: x1 differentiated into the virtual ground
-XCK0P x1p g3p sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mf=1
-XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mf=1
+XCK0P x1p g3p sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
+XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 
 * feedback resistors, crossed
 XRFP vn g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1

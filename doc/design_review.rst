@@ -1,0 +1,136 @@
+==============================
+Rotsa design review findings
+==============================
+
+1. Findings against the plan
+============================
+
+The plan was reviewed before any circuit was designed. The table below lists
+each finding with its failing case, its severity, the fix taken and the test
+or run that covers it. "Pending" means that the covering run is not built yet
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a loop delay of one clock or more the NTF has h1 = 0, so a 1-bit
+       second-order loop at OSR 32 peaks near 52 dB SQNR at nominal RC and
+       falls to 46 to 50 dB over RC and delay, under the 56 dB row.
+     - high
+     - The coefficient script designs the realizable loop for the worst of
+       nine RC and delay points and publishes that table first. No limit is
+       eased.
+     - ``make coeffs`` (``doc/coefficients.rst``),
+       ``doc/attempts/sndr-analysis.rst``; model bench pending
+   * - R2
+     - The model scaled integrator gains that already carry the corner's RC
+       by rc_spread, so the row ran at 0.60 to 1.55 of nominal.
+     - high
+     - rc_spread replaces the corner's RC in the integrator time constants,
+       and the bench prints the corner's own RC factor.
+     - model bench (pending)
+   * - R3
+     - At ff_hot (RC 0.80) x2 grows from 60% to about 87% of its linear
+       swing at -6 dBFS, over the 80% row.
+     - high
+     - Swing targets at tt of 55% (x1), 45% (x2) and 0.55 V differential
+       (v), set by the coefficient script's state scaling.
+     - conv bench (``swing_int1``, ``swing_int2``) at every corner
+   * - R4
+     - A plain lvt pair in the fast loop steers fully at 0.14 V at ss_cold,
+       so kf collapses for large v, and a source follower in th clips.
+     - high
+     - Attenuator of at least 4 to 1 ahead of th, and a gm pair degenerated
+       with res_high_po, kf within 5% over the full swing of v.
+     - ``benches/core_blocks.sp`` at three corners (own bench); model bench
+       pending
+   * - R5
+     - In power-down the OTA outputs drift toward the driver through Rin, and
+       0.25 V of drift alone draws the 25 uA limit.
+     - high
+     - Every OTA output device is turned off in power-down and the start-up
+       leg is disabled. The pd bench enters power-down from conversion.
+     - pd bench (``pd_current``)
+   * - R6
+     - The resonator gives STF(DC) = 0.978, which spends 1.1% to 1.6% FS of
+       the 2% tracking limit.
+     - medium
+     - Input feed-forward a0 = 1 + kf into the summer, as a resistor ratio.
+     - coefficient script DC table; dc bench (``tracking_tt``,
+       ``tracking``, ``tracking_mismatch``)
+   * - R7
+     - The integrators were released before the bias budget ended, so ready
+       could rise on a loop that had only just started.
+     - medium
+     - Bias budget 90% within 0.3 us; the wake bench prints the supply
+       current at integrator release and the error over the first 128
+       clocks after ready.
+     - start and wake benches at every corner
+   * - R8
+     - A copy held by .op follows the same dead branch as a failed start-up,
+       so a dead start-up would read 100%.
+     - medium
+     - The copy is forced by .ic to its hand-computed point, and no figure is
+       printed unless the copy is within 20% of it.
+     - start bench (``bias_startup``); planted start-up fault pending
+   * - R9
+     - At 5 min per 600-clock transient the benches overran the CI budget.
+     - medium
+     - Both signs of the dc bench in one run and a per-bench budget; each
+       bench's CPU time is recorded.
+     - CI log, ``doc/cpu_time.rst``
+   * - R10
+     - The first integrator's virtual grounds sit at the driver's common mode,
+       down to 0.76 V at 1.62 V, not at vdd/2.
+     - medium
+     - lvt input pairs with Vgs at most 0.60 V at ss_cold, and every bench
+       drives the input at vdd/2 - 50 mV.
+     - dc and conv benches at ss_cold; input-pair Vgs printed by stab
+   * - R11
+     - With a feedback factor near 0.2, a 600 MHz summer needs 5.1 ns to
+       settle to 1%, longer than the 3.52 ns clock-high phase at 45% duty.
+     - medium
+     - ota_sum GBW at least 0.9 GHz loaded, and every phase budget taken at
+       45% duty.
+     - stab bench (``pm_sum``); summer step check at ss_cold pending
+
+2. Cases from a second reading of the plan
+==========================================
+
+Two more cases were found by reading the plan and the specification. The
+table below gives the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model took Rf*Ck0 from block runs at the corner but replaced only
+       the integrator time constants by rc_spread times nominal, so k0 moved
+       by 1.24/0.75 at ss_cold and rc_spread 0.75, a loop that cannot exist.
+     - high
+     - The model scales the measured Rf*Ck0 by rc_spread over the corner's
+       RC factor together with the integrator time constants, and checks
+       that the DAC-to-v k0 gain is the same at all three spreads.
+     - model bench (pending, with this rule in its description)
+   * - S2
+     - With pd held low while vdd rises, the sequencer's flip-flops start in
+       an arbitrary state, and ready can be high before the bias has started
+       and without an integrator reset.
+     - medium
+     - pd must be held high while vdd rises and until vdd is within
+       1.62 V to 1.98 V (section 2 of the README datasheet). pd is the
+       sequencer's asynchronous reset, so any pd-high interval then clears it.
+     - port table; sequencer bench with a late pd release (pending)
