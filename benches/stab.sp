@@ -1,126 +1,223 @@
-stab: loop gain of the three OTAs in place, Tian's method
+stab: loop gain of every feedback loop in place, Tian's method
 * ============================================================================
-* stab.sp  Differential and common-mode loop gain of each OTA
+* stab.sp  Loop gain and margin of every feedback loop
 * ============================================================================
-* Differential loops are broken at each OTA output by a series voltage
-* source and a shunt current source (Tian), driven in antiphase on the two
-* sides. Common-mode loops are broken across the CMFB gate stopper inside
-* the cell (cmsense to cmgate), which carries the whole CMFB loop.
+* The differential loops are broken at each amplifier's output by a series
+* voltage source and a shunt current source (Tian), driven in antiphase on
+* the two sides. The common-mode loops are broken across the CMFB gate
+* stopper inside each amplifier (cmsense to cmgate). The reference loop is
+* broken at vr by current injection, since rtop is a cascode output and Rref
+* is low. Every loop sees the loads it has in rotsa_analog.
+
+.include ../netlist/coeffs.spice
+.include ../netlist/core.spice
 
 * ----------------------------------------------------------------------------
-* Supply, power-down and bias
+* Loop filter networks
 * ----------------------------------------------------------------------------
-V1    vdd     0   {vdd}
-Vss   vss     0   0
-Vpd   pd      0   0
-Vcmb  vcmb    0   {vdd/2}
-Vmi1  vdd  vdd_int1  0
-Vmi2  vdd  vdd_int2  0
-Vmsm  vdd  vdd_sum   0
-Xbias pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd vss bias
-Xd3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
-Xd4 ib4 ib4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
-Xd5 ib5 ib5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
+* int1, int2 and summer without their amplifiers, so that each amplifier
+* output can be split for the probe. They must stay equal, device for
+* device, to the upper levels in the netlist folder.
+
+.subckt int1_net inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss
+XRINP1 inp inp_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRINP2 inp_1 g1p vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRINN1 inn inn_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRINN2 inn_1 g1n vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRG1P1 x2n g1p_1 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1P2 g1p_1 g1p_2 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1P3 g1p_2 g1p_3 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1P4 g1p_3 g1p_4 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1P5 g1p_4 g1p_5 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1P6 g1p_5 g1p vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1N1 x2p g1n_1 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1N2 g1n_1 g1n_2 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1N3 g1n_2 g1n_3 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1N4 g1n_3 g1n_4 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1N5 g1n_4 g1n_5 vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XRG1N6 g1n_5 g1n vss sky130_fd_pr__res_high_po_0p35 l={rg1_l} mult=1
+XC1P x1n g1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} mult=1
+XC1N x1p g1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} mult=1
+XSWP x1n g1p rst rstb vdd vss rstsw
+XSWN x1p g1n rst rstb vdd vss rstsw
+.ends int1_net
+
+.subckt int2_net x1p x1n x2p x2n g2p g2n rst rstb vdd vss
+XR2P1 x1p 2p_1 vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2P2 2p_1 g2p vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2N1 x1n 2n_1 vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2N2 2n_1 g2n vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XC2P x2n g2p sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_l} mult=1
+XC2N x2p g2n sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_l} mult=1
+XSWP x2n g2p rst rstb vdd vss rstsw
+XSWN x2p g2n rst rstb vdd vss rstsw
+.ends int2_net
+
+.subckt summer_net x1p x1n x2p x2n inp inn g3p g3n vp vn vss
+XRA1P1 x1p a1p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1P2 a1p_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N1 x1n a1n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N2 a1n_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA2P1 x2p a2p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P2 a2p_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N1 x2n a2n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N2 a2n_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA0P1 inp a0p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P2 a0p_1 a0p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P3 a0p_2 a0p_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P4 a0p_3 a0p_4 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P5 a0p_4 a0p_5 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P6 a0p_5 a0p_6 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P7 a0p_6 a0p_7 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P8 a0p_7 a0p_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P9 a0p_8 a0p_9 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P10 a0p_9 a0p_10 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P11 a0p_10 a0p_11 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P12 a0p_11 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N1 inn a0n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N2 a0n_1 a0n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N3 a0n_2 a0n_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N4 a0n_3 a0n_4 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N5 a0n_4 a0n_5 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N6 a0n_5 a0n_6 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N7 a0n_6 a0n_7 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N8 a0n_7 a0n_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N9 a0n_8 a0n_9 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N10 a0n_9 a0n_10 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N11 a0n_10 a0n_11 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N12 a0n_11 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XCK0P x1p g3p sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
+XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
+XRFP vn g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRFN vp g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=1
+.ends summer_net
 
 * ----------------------------------------------------------------------------
-* First integrator: 20k input from the driver at vdd/2 - 50 mV, 1 pF
-* feedback, 20k and 0.5 pF load, 25 uA DAC current balanced by a
-* full-scale input. Rdc (bench only) sets the DC point, pole near 1.6 kHz.
+* Supply, controls and reference
 * ----------------------------------------------------------------------------
-Xint1   g1p g1n o1p o1n vcm ib0 pd vdd_int1 vss ota_int1
-Vsp1    s1p 0 {vdd/2-0.05-0.5}
-Vsn1    s1n 0 {vdd/2-0.05+0.5}
-Rin1p   s1p g1p 20k
-Rin1n   s1n g1n 20k
-Idac1p  0 g1p 25u
-Idac1n  g1n 0 25u
-C1p     g1p y1n 1p
-C1n     g1n y1p 1p
-Rdc1p   g1p y1n 100meg
-Rdc1n   g1n y1p 100meg
-Rl1p    y1p vcmb 20k
-Rl1n    y1n vcmb 20k
-Cl1p    y1p 0 0.5p
-Cl1n    y1n 0 0.5p
-Vdm_int1p  o1p y1p dc 0 ac 0
-Vdm_int1n  o1n y1n dc 0 ac 0
+V1     vdd   0         {vdd}
+Vss    vss   0         0
+Vmi1   vdd   vdd_int1  0
+Vmi2   vdd   vdd_int2  0
+Vmsm   vdd   vdd_sum   0
+Vpd    pd    0         0
+Vrstb  rstb  0         {vdd}
+Vrst   rst   0         0
+Vclk   clk0  0         {vdd}
+Rclk   clk0  clk       50
+Vref   vref0 0         0.5
+Rref   vref0 vref      1k
+
+* Bitstream held high, so the DAC sources into g1n, and a full-scale input
+* through 50 Ohm balances it. The clock is held high: the track-and-hold
+* then holds its sample, so the fast loop is open in AC, and the comparator
+* input is in its evaluate state, the phase in which the summer settles.
+Vd     d0    0         {vdd}
+Rd     d0    d         50
+Vdb    db0   0         0
+Rdb    db0   db        50
+Vinp   inp0  0         {vdd/2 - 0.05 + 0.5}
+Vinn   inn0  0         {vdd/2 - 0.05 - 0.5}
+Rdp    inp0  inp       50
+Rdn    inn0  inn       50
+
+* ----------------------------------------------------------------------------
+* Bias, reference loop and DAC
+* ----------------------------------------------------------------------------
+Xbias  pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd vss bias
+Xref   vref ib3 pd vbp vbpc vbn vbnc rtop vr vdd vss dac_ref
+Xdac   d db g1n g1p vbp vbpc vbn vbnc vdd vss dac
+
+* Rref is two rin units from vr to vss, as in rotsa_analog. Vret carries
+* the current that the cell returns, Vrr the resistor current.
+Vret   rtop  vr        dc 0
+Iinj   0     vr        dc 0 ac 0
+Vrr    vr    rref_top  dc 0
+XRREF1 rref_top rref_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF2 rref_1 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+
+* ----------------------------------------------------------------------------
+* First integrator
+* ----------------------------------------------------------------------------
+Xint1      inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss int1_net
+Xamp1      g1p g1n o1p o1n vcm ib0 pd vdd_int1 vss ota_int1
+Vdm_int1p  o1p x1p dc 0 ac 0
+Vdm_int1n  o1n x1n dc 0 ac 0
 Idm_int1p  0 o1p dc 0 ac 0
 Idm_int1n  0 o1n dc 0 ac 0
-Vcm_int1   xint1.cmsense xint1.cmgate dc 0 ac 0
-Icm_int1   0 xint1.cmsense dc 0 ac 0
+Vcm_int1   xamp1.cmsense xamp1.cmgate dc 0 ac 0
+Icm_int1   0 xamp1.cmsense dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Second integrator: 40k input, 0.5 pF feedback, 40k and 0.3 pF load
+* Second integrator
 * ----------------------------------------------------------------------------
-Xint2   g2p g2n o2p o2n vcm ib1 pd vdd_int2 vss ota_int2
-Rin2p   vcmb g2p 40k
-Rin2n   vcmb g2n 40k
-C2p     g2p y2n 0.5p
-C2n     g2n y2p 0.5p
-Rdc2p   g2p y2n 100meg
-Rdc2n   g2n y2p 100meg
-Rl2p    y2p vcmb 40k
-Rl2n    y2n vcmb 40k
-Cl2p    y2p 0 0.3p
-Cl2n    y2n 0 0.3p
-Vdm_int2p  o2p y2p dc 0 ac 0
-Vdm_int2n  o2n y2n dc 0 ac 0
+Xint2      x1p x1n x2p x2n g2p g2n rst rstb vdd vss int2_net
+Xamp2      g2p g2n o2p o2n vcm ib1 pd vdd_int2 vss ota_int2
+Vdm_int2p  o2p x2p dc 0 ac 0
+Vdm_int2n  o2n x2n dc 0 ac 0
 Idm_int2p  0 o2p dc 0 ac 0
 Idm_int2n  0 o2n dc 0 ac 0
-Vcm_int2   xint2.cmsense xint2.cmgate dc 0 ac 0
-Icm_int2   0 xint2.cmsense dc 0 ac 0
+Vcm_int2   xamp2.cmsense xamp2.cmgate dc 0 ac 0
+Icm_int2   0 xamp2.cmsense dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Summing amplifier: 25k feedback, inputs of 15k, 20k, 30k and 40k and
-* 0.3 pF (k0) from low-impedance sources, 0.3 pF load
+* Summing amplifier and fast-loop core
 * ----------------------------------------------------------------------------
-Xsum    g3p g3n o3p o3n vcm ib2 pd vdd_sum vss ota_sum
-Ra3p    vcmb g3p 15k
-Ra3n    vcmb g3n 15k
-Rb3p    vcmb g3p 20k
-Rb3n    vcmb g3n 20k
-Rc3p    vcmb g3p 30k
-Rc3n    vcmb g3n 30k
-Rd3p    vcmb g3p 40k
-Rd3n    vcmb g3n 40k
-Ck3p    vcmb g3p 0.3p
-Ck3n    vcmb g3n 0.3p
-Ist3p   0 g3p dc 0 pulse(0 10u 1n 20p 20p 30n)
-Ist3n   g3n 0 dc 0 pulse(0 10u 1n 20p 20p 30n)
-Rf3p    g3p y3n 25k
-Rf3n    g3n y3p 25k
-Cf3p    g3p y3n {cfsum}
-Cf3n    g3n y3p {cfsum}
-Cl3p    y3p 0 0.3p
-Cl3n    y3n 0 0.3p
-Vdm_sump  o3p y3p dc 0 ac 0
-Vdm_sumn  o3n y3n dc 0 ac 0
-Idm_sump  0 o3p dc 0 ac 0
-Idm_sumn  0 o3n dc 0 ac 0
-Vcm_sum   xsum.cmsense xsum.cmgate dc 0 ac 0
-Icm_sum   0 xsum.cmsense dc 0 ac 0
-* Cf across Rf is part of the summer network: it cancels the pole that the
-* k0 capacitor and the input pair put at the virtual ground.
-.param cfsum=50f
+* gm output pair crossed into the virtual grounds, for kf < 0. Ist is the
+* step for the settling check (see there).
+Xsum       x1p x1n x2p x2n inp inn g3p g3n vp vn vss summer_net
+Xamp3      g3p g3n o3p o3n vcm ib2 pd vdd_sum vss ota_sum
+Vdm_sump   o3p vp dc 0 ac 0
+Vdm_sumn   o3n vn dc 0 ac 0
+Idm_sump   0 o3p dc 0 ac 0
+Idm_sumn   0 o3n dc 0 ac 0
+Vcm_sum    xamp3.cmsense xamp3.cmgate dc 0 ac 0
+Icm_sum    0 xamp3.cmsense dc 0 ac 0
+Xcore      vp vn g3n g3p bsq dbq clk pd ib4 ib5 vcm rstb vdd vss core
+Ist3p      0 g3p dc 0 pwl(0 0 1n 0 1.1n {istep})
+Ist3n      g3n 0 dc 0 pwl(0 0 1n 0 1.1n {istep})
 
-* gate stopper replica: same kit resistor as the OTA's
-Xstop rstop 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
-Vstop rstop 0 dc 0 ac 1
+* k0 step of a full DAC reversal, 2 Idac Ck0/C1 (area ratio)
+.param istep = {2*25u*ck0_w*ck0_l/(c1_w*c1_l)}
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads, as in rotsa_analog
+* ----------------------------------------------------------------------------
+CW1P   x1p  vss 8f
+CW1N   x1n  vss 8f
+CW2P   x2p  vss 8f
+CW2N   x2n  vss 8f
+CWVP   vp   vss 6f
+CWVN   vn   vss 6f
+CWG1P  g1p  vss 5f
+CWG1N  g1n  vss 5f
+CWG3P  g3p  vss 5f
+CWG3N  g3n  vss 5f
+CWBS   d    vss 10f
+CWDB   db   vss 10f
+
+* gate stopper replica, same kit resistor as the amplifiers'
+Xstop  rstop 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
+Vstop  rstop 0 dc 0 ac 1
 
 .control
 set num_threads=1
+save all
 
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
 op
-let vgs_int1 = v(g1p) - v(xint1.tail)
-let vgs_int2 = v(g2p) - v(xint2.tail)
-let vgs_sum  = v(g3p) - v(xsum.tail)
+let vgs_int1 = v(g1p) - v(xamp1.tail)
+let vgs_int2 = v(g2p) - v(xamp2.tail)
+let vgs_sum  = v(g3p) - v(xamp3.tail)
 let idd_int1 = i(vmi1)*1e3
 let idd_int2 = i(vmi2)*1e3
 let idd_sum  = i(vmsm)*1e3
 let icm_int1 = (v(g1p) + v(g1n))/2
+let iref     = i(vrr)*1e6
 echo "vgs_int1_v = $&vgs_int1"
 echo "vgs_int2_v = $&vgs_int2"
 echo "vgs_sum_v = $&vgs_sum"
@@ -128,6 +225,7 @@ echo "vin_cm_int1_v = $&icm_int1"
 echo "idd_int1_ma = $&idd_int1"
 echo "idd_int2_ma = $&idd_int2"
 echo "idd_sum_ma = $&idd_sum"
+echo "iref_ua = $&iref"
 
 * ----------------------------------------------------------------------------
 * int1: differential loop, voltage then current injection
@@ -139,6 +237,7 @@ ac dec 40 10k 20g
 let v1 = (v(o1p)-v(o1n))/2
 let i1 = (i(vdm_int1p)-i(vdm_int1n))/2
 let gain = abs((v(o1p)-v(o1n))/(v(g1p)-v(g1n)))
+let a10_int1 = 0
 meas ac a10_int1 find gain at=10meg
 let a0_int1 = db(gain[0])
 let gbw_int1 = a10_int1*10
@@ -156,12 +255,17 @@ let i2 = (i(vdm_int1p)-i(vdm_int1n))/2
 let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let fu_int1 = 0
 meas ac fu_int1 when tmag=1 fall=1
-meas ac phu_int1 find tph at=fu_int1
-let pm_int1 = 180 + phu_int1
-let ugf_int1 = fu_int1/1e6
-echo "pm_int1_deg = $&pm_int1"
-echo "ugf_int1_mhz = $&ugf_int1"
+if fu_int1 > 0
+  meas ac phu_int1 find tph at=fu_int1
+  let pm_int1 = 180 + phu_int1
+  let ugf_int1 = fu_int1/1e6
+  echo "pm_int1_deg = $&pm_int1"
+  echo "ugf_int1_mhz = $&ugf_int1"
+else
+  echo "stab: int1 differential loop gain never falls through unity"
+end
 alter idm_int1p acmag=0
 alter idm_int1n acmag=0
 
@@ -173,24 +277,30 @@ alter idm_int1n acmag=0
 alter vcm_int1 acmag=1
 ac dec 40 10k 20g
 let gstop = -i(vstop)
-let v1 = v(xint1.cmsense)
-let i1 = i(vcm_int1) + (v(xint1.cmsense) - v(xint1.cmgate))*gstop
+let v1 = v(xamp1.cmsense)
+let i1 = i(vcm_int1) + (v(xamp1.cmsense) - v(xamp1.cmgate))*gstop
 set first = $curplot
 alter vcm_int1 acmag=0
 alter icm_int1 acmag=1
 ac dec 40 10k 20g
 let gstop = -i(vstop)
-let v2 = v(xint1.cmsense)
-let i2 = i(vcm_int1) + (v(xint1.cmsense) - v(xint1.cmgate))*gstop
+let v2 = v(xamp1.cmsense)
+let i2 = i(vcm_int1) + (v(xamp1.cmsense) - v(xamp1.cmgate))*gstop
 let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let fc_int1 = 0
 meas ac fc_int1 when tmag=1 fall=1
-meas ac phc_int1 find tph at=fc_int1
-let pmc_int1 = 180 + phc_int1
-let ugfc_int1 = fc_int1/1e6
-echo "pm_cmfb_int1_deg = $&pmc_int1"
-echo "ugf_cmfb_int1_mhz = $&ugfc_int1"
+let pmc_int1 = -1
+if fc_int1 > 0
+  meas ac phc_int1 find tph at=fc_int1
+  let pmc_int1 = 180 + phc_int1
+  let ugfc_int1 = fc_int1/1e6
+  echo "pm_cmfb_int1_deg = $&pmc_int1"
+  echo "ugf_cmfb_int1_mhz = $&ugfc_int1"
+else
+  echo "stab: int1 common-mode loop gain never falls through unity"
+end
 set pmc1 = "$&pmc_int1"
 alter icm_int1 acmag=0
 
@@ -204,6 +314,7 @@ ac dec 40 10k 20g
 let v1 = (v(o2p)-v(o2n))/2
 let i1 = (i(vdm_int2p)-i(vdm_int2n))/2
 let gain = abs((v(o2p)-v(o2n))/(v(g2p)-v(g2n)))
+let a10_int2 = 0
 meas ac a10_int2 find gain at=10meg
 let a0_int2 = db(gain[0])
 let gbw_int2 = a10_int2*10
@@ -221,41 +332,50 @@ let i2 = (i(vdm_int2p)-i(vdm_int2n))/2
 let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let fu_int2 = 0
 meas ac fu_int2 when tmag=1 fall=1
-meas ac phu_int2 find tph at=fu_int2
-let pm_int2 = 180 + phu_int2
-let ugf_int2 = fu_int2/1e6
-echo "pm_int2_deg = $&pm_int2"
-echo "ugf_int2_mhz = $&ugf_int2"
+if fu_int2 > 0
+  meas ac phu_int2 find tph at=fu_int2
+  let pm_int2 = 180 + phu_int2
+  let ugf_int2 = fu_int2/1e6
+  echo "pm_int2_deg = $&pm_int2"
+  echo "ugf_int2_mhz = $&ugf_int2"
+else
+  echo "stab: int2 differential loop gain never falls through unity"
+end
 alter idm_int2p acmag=0
 alter idm_int2n acmag=0
 
 * ----------------------------------------------------------------------------
 * int2: common-mode loop, broken at the CMFB gate
 * ----------------------------------------------------------------------------
-* The probe shorts the gate stopper, so its current (from the replica
-* resistor) is added back to give the current through the break.
 alter vcm_int2 acmag=1
 ac dec 40 10k 20g
 let gstop = -i(vstop)
-let v1 = v(xint2.cmsense)
-let i1 = i(vcm_int2) + (v(xint2.cmsense) - v(xint2.cmgate))*gstop
+let v1 = v(xamp2.cmsense)
+let i1 = i(vcm_int2) + (v(xamp2.cmsense) - v(xamp2.cmgate))*gstop
 set first = $curplot
 alter vcm_int2 acmag=0
 alter icm_int2 acmag=1
 ac dec 40 10k 20g
 let gstop = -i(vstop)
-let v2 = v(xint2.cmsense)
-let i2 = i(vcm_int2) + (v(xint2.cmsense) - v(xint2.cmgate))*gstop
+let v2 = v(xamp2.cmsense)
+let i2 = i(vcm_int2) + (v(xamp2.cmsense) - v(xamp2.cmgate))*gstop
 let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let fc_int2 = 0
 meas ac fc_int2 when tmag=1 fall=1
-meas ac phc_int2 find tph at=fc_int2
-let pmc_int2 = 180 + phc_int2
-let ugfc_int2 = fc_int2/1e6
-echo "pm_cmfb_int2_deg = $&pmc_int2"
-echo "ugf_cmfb_int2_mhz = $&ugfc_int2"
+let pmc_int2 = -1
+if fc_int2 > 0
+  meas ac phc_int2 find tph at=fc_int2
+  let pmc_int2 = 180 + phc_int2
+  let ugfc_int2 = fc_int2/1e6
+  echo "pm_cmfb_int2_deg = $&pmc_int2"
+  echo "ugf_cmfb_int2_mhz = $&ugfc_int2"
+else
+  echo "stab: int2 common-mode loop gain never falls through unity"
+end
 set pmc2 = "$&pmc_int2"
 alter icm_int2 acmag=0
 
@@ -269,6 +389,7 @@ ac dec 40 10k 20g
 let v1 = (v(o3p)-v(o3n))/2
 let i1 = (i(vdm_sump)-i(vdm_sumn))/2
 let gain = abs((v(o3p)-v(o3n))/(v(g3p)-v(g3n)))
+let a10_sum = 0
 meas ac a10_sum find gain at=10meg
 let a0_sum = db(gain[0])
 let gbw_sum = a10_sum*10
@@ -286,47 +407,58 @@ let i2 = (i(vdm_sump)-i(vdm_sumn))/2
 let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let fu_sum = 0
 meas ac fu_sum when tmag=1 fall=1
-meas ac phu_sum find tph at=fu_sum
-let pm_sum = 180 + phu_sum
-let ugf_sum = fu_sum/1e6
-echo "pm_sum_deg = $&pm_sum"
-echo "ugf_sum_mhz = $&ugf_sum"
+if fu_sum > 0
+  meas ac phu_sum find tph at=fu_sum
+  let pm_sum = 180 + phu_sum
+  let ugf_sum = fu_sum/1e6
+  echo "pm_sum_deg = $&pm_sum"
+  echo "ugf_sum_mhz = $&ugf_sum"
+else
+  echo "stab: summer differential loop gain never falls through unity"
+end
 alter idm_sump acmag=0
 alter idm_sumn acmag=0
 
 * ----------------------------------------------------------------------------
 * sum: common-mode loop, broken at the CMFB gate
 * ----------------------------------------------------------------------------
-* The probe shorts the gate stopper, so its current (from the replica
-* resistor) is added back to give the current through the break.
 alter vcm_sum acmag=1
 ac dec 40 10k 20g
 let gstop = -i(vstop)
-let v1 = v(xsum.cmsense)
-let i1 = i(vcm_sum) + (v(xsum.cmsense) - v(xsum.cmgate))*gstop
+let v1 = v(xamp3.cmsense)
+let i1 = i(vcm_sum) + (v(xamp3.cmsense) - v(xamp3.cmgate))*gstop
 set first = $curplot
 alter vcm_sum acmag=0
 alter icm_sum acmag=1
 ac dec 40 10k 20g
 let gstop = -i(vstop)
-let v2 = v(xsum.cmsense)
-let i2 = i(vcm_sum) + (v(xsum.cmsense) - v(xsum.cmgate))*gstop
+let v2 = v(xamp3.cmsense)
+let i2 = i(vcm_sum) + (v(xamp3.cmsense) - v(xamp3.cmgate))*gstop
 let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let fc_sum = 0
 meas ac fc_sum when tmag=1 fall=1
-meas ac phc_sum find tph at=fc_sum
-let pmc_sum = 180 + phc_sum
-let ugfc_sum = fc_sum/1e6
-echo "pm_cmfb_sum_deg = $&pmc_sum"
-echo "ugf_cmfb_sum_mhz = $&ugfc_sum"
+let pmc_sum = -1
+if fc_sum > 0
+  meas ac phc_sum find tph at=fc_sum
+  let pmc_sum = 180 + phc_sum
+  let ugfc_sum = fc_sum/1e6
+  echo "pm_cmfb_sum_deg = $&pmc_sum"
+  echo "ugf_cmfb_sum_mhz = $&ugfc_sum"
+else
+  echo "stab: summer common-mode loop gain never falls through unity"
+end
 set pmc3 = "$&pmc_sum"
 alter icm_sum acmag=0
 
 * ----------------------------------------------------------------------------
 * Worst common-mode loop
 * ----------------------------------------------------------------------------
+* A loop that never crossed unity left -1, which no margin beats, so the
+* figure is withheld rather than printed from two loops.
 let pm_cmfb = $pmc1
 let other = $pmc2
 if other < pm_cmfb
@@ -336,25 +468,52 @@ let other = $pmc3
 if other < pm_cmfb
   let pm_cmfb = other
 end
-echo "pm_cmfb_deg = $&pm_cmfb"
+if pm_cmfb > 0
+  echo "pm_cmfb_deg = $&pm_cmfb"
+end
 
 * ----------------------------------------------------------------------------
-* Summer: 1% settling of a 20 uA differential current step
+* Reference loop, current injected at vr
 * ----------------------------------------------------------------------------
+alter iinj acmag=1
+ac dec 40 10k 20g
+let t = -i(vret)/i(vrr)
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+let fu_ref = 0
+meas ac fu_ref when tmag=1 fall=1
+if fu_ref > 0
+  meas ac phu_ref find tph at=fu_ref
+  let pm_ref = 180 + phu_ref
+  let ugf_ref = fu_ref/1e6
+  echo "pm_ref_deg = $&pm_ref"
+  echo "ugf_ref_mhz = $&ugf_ref"
+else
+  echo "stab: reference loop gain never falls through unity"
+end
+alter iinj acmag=0
+
+* ----------------------------------------------------------------------------
+* Summer: 1% settling of a k0 step
+* ----------------------------------------------------------------------------
+* The step is a full DAC reversal as it reaches g3 through Ck0, applied at
+* 1 ns with a 100 ps edge. Through the real path x1 turns more slowly, so
+* this edge is the sharper case.
 tran 5p 16n
-let vod = v(o3p) - v(o3n)
+let vod = v(vp) - v(vn)
+let vstart = 0
+let vfinal = 0
 meas tran vstart find vod at=0.9n
 meas tran vfinal find vod at=15.9n
 let err = abs(vod - vfinal)/abs(vfinal - vstart)
-let k = length(err) - 1
-while k > 0
-  if err[k] > 0.01
-    break
-  end
-  let k = k - 1
+let tsettle = 0
+meas tran tsettle when err=0.01 cross=last
+if tsettle > 1n
+  let settle = 1e9*(tsettle - 1n)
+  echo "settle_sum_ns = $&settle"
+else
+  echo "stab: summer output never settles to 1%"
 end
-let settle = 1e9*(time[k] - 1n)
-echo "settle_sum_ns = $&settle"
 .endc
 
 .end

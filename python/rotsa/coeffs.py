@@ -85,11 +85,12 @@ SWING_LIMIT  = {"x1": 0.55, "x2": 0.45, "v": 0.55}    # V differential peak at t
 SWING_MARGIN = 0.98
 R2           = 20e3
 
-# Fast-loop core gains from its block runs (att ratio, th droop, gm of the
-# degenerated pair). A degenerated gm tracks 1/R, so kf holds over RC.
-ATT     = 0.25
-TH_GAIN = 0.9
-GM      = 40e-6                   # S, differential current per differential volt
+# Fast-loop core gains from benches/core_blocks.sp at tt (att ratio, th
+# gain, gm of the degenerated pair). A degenerated gm tracks 1/R, so kf
+# holds over RC; th_gain moves from 0.33 (ff_hot) to 0.43 (ss_cold).
+ATT     = 0.250
+TH_GAIN = 0.379
+GM      = 42.7e-6                 # S, differential current per differential volt
 
 # res_high_po at tt and 27 C, fitted as R = rsheet L / W + rcontacts from
 # ngspice operating points at 0.1 V and 0.5 V over L = 5 um to 60 um
@@ -117,9 +118,9 @@ RESISTOR_LAYOUT = {
     "r2":   ("1p41", 2),
     "rg1":  ("0p35", 6),
     "rf":   ("0p35", 1),          # summer on one width, so its ratios hold
-    "ra0":  ("0p35", 12),
-    "ra1":  ("0p35", 2),
-    "ra2":  ("0p35", 2),
+    "ra0":  ("0p35", 27),
+    "ra1":  ("0p35", 3),
+    "ra2":  ("0p35", 3),
 }
 
 

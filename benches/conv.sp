@@ -1,0 +1,127 @@
+* conv.sp  Rotsa conversion of a -6 dBFS 500 kHz sine: swing and power
+
+* ============================================================================
+* Timing
+* ============================================================================
+* int_rst is released at clock 16, the sine starts there, and the window is
+* the 512 clocks after 64 clocks of settling.
+
+.include rig.inc
+
+.param t0    = {16*tper}
+.param tw0   = {(16 + 64 + 0.5)*tper}
+.param tw1   = {(16 + 64 + 512 + 0.5)*tper}
+.param famp  = {0.5*vrefv}
+.param fsig  = 500k
+
+* ============================================================================
+* Stimulus: -6 dBFS is 0.5 V differential peak
+* ============================================================================
+
+VINP vinp0 0 sin({vcmi} {famp} {fsig} {t0})
+VINN vinn0 0 sin({vcmi} {-famp} {fsig} {t0})
+VPD  pd0 0 0
+VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
+
+* ============================================================================
+* Linear swing of each OTA, from a slow open-loop sweep
+* ============================================================================
+* Each OTA runs as an inverting amplifier of gain 10 with its own bias, on a
+* separate supply so that its current stays out of power_mw. The sweep takes
+* the whole transient, so it is quasi-static; the incremental open-loop gain
+* d(vod)/d(vid) falls to half its value at zero output at the linear swing.
+
+V2    vdds  0  {vdd}
+VPDS  pds   0  0
+VCMB  vcmb  0  {vdd/2}
+VDRV  vdrv  0  {vdd/2 - 0.05}
+VSW   vsw   0  pwl(0 -0.3 {tw1} 0.3)
+XSWB  pds ibs0 ibs1 ibs2 ibs3 ibs4 ibs5 vcms vdds 0 bias
+XSD3  ibs3 ibs3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
+XSD4  ibs4 ibs4 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
+XSD5  ibs5 ibs5 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
+
+E1P   s1p vdrv vsw 0 0.5
+E1N   s1n vdrv vsw 0 -0.5
+XSW1  a1p a1n o1p o1n vcms ibs0 pds vdds 0 ota_int1
+RI1P  s1p a1p 20k
+RI1N  s1n a1n 20k
+RF1P  a1p o1n 200k
+RF1N  a1n o1p 200k
+RL1P  o1p vcmb 20k
+RL1N  o1n vcmb 20k
+
+E2P   s2p vcmb vsw 0 0.5
+E2N   s2n vcmb vsw 0 -0.5
+XSW2  a2p a2n o2p o2n vcms ibs1 pds vdds 0 ota_int2
+RI2P  s2p a2p 40k
+RI2N  s2n a2n 40k
+RF2P  a2p o2n 400k
+RF2N  a2n o2p 400k
+RL2P  o2p vcmb 40k
+RL2N  o2n vcmb 40k
+
+.tran 50p {tw1 + 10n}
+
+* ============================================================================
+* Figures
+* ============================================================================
+
+.meas tran x1_max max par('v(xdut.x1p) - v(xdut.x1n)') from={tw0} to={tw1}
+.meas tran x1_min min par('v(xdut.x1p) - v(xdut.x1n)') from={tw0} to={tw1}
+.meas tran x2_max max par('v(xdut.x2p) - v(xdut.x2n)') from={tw0} to={tw1}
+.meas tran x2_min min par('v(xdut.x2p) - v(xdut.x2n)') from={tw0} to={tw1}
+.meas tran v_max max par('v(xdut.vp) - v(xdut.vn)') from={tw0} to={tw1}
+.meas tran v_min min par('v(xdut.vp) - v(xdut.vn)') from={tw0} to={tw1}
+.meas tran idd avg i(v1) from={tw0} to={tw1}
+.meas tran power_mw param='-1e3*vdd*idd'
+
+.control
+set num_threads=1
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs)
+save v(o1p) v(o1n) v(a1p) v(a1n) v(o2p) v(o2n) v(a2p) v(a2n)
+run
+
+* linear swing of each integrator OTA
+let vod = v(o1p) - v(o1n)
+let vid = v(a1p) - v(a1n)
+let gain = deriv(vod)/deriv(vid)
+meas tran gain0_int1 find gain when vod=0
+let half = gain0_int1/2
+meas tran vneg_int1 find vod when gain=$&half rise=1
+meas tran vpos_int1 find vod when gain=$&half fall=1
+let swing_int1_v = abs(vneg_int1)
+if abs(vpos_int1) < swing_int1_v
+  let swing_int1_v = abs(vpos_int1)
+end
+
+let vod = v(o2p) - v(o2n)
+let vid = v(a2p) - v(a2n)
+let gain = deriv(vod)/deriv(vid)
+meas tran gain0_int2 find gain when vod=0
+let half = gain0_int2/2
+meas tran vneg_int2 find vod when gain=$&half rise=1
+meas tran vpos_int2 find vod when gain=$&half fall=1
+let swing_int2_v = abs(vneg_int2)
+if abs(vpos_int2) < swing_int2_v
+  let swing_int2_v = abs(vpos_int2)
+end
+
+let x1_peak_v = abs(x1_max)
+if abs(x1_min) > x1_peak_v
+  let x1_peak_v = abs(x1_min)
+end
+let x2_peak_v = abs(x2_max)
+if abs(x2_min) > x2_peak_v
+  let x2_peak_v = abs(x2_min)
+end
+let v_peak_v = abs(v_max)
+if abs(v_min) > v_peak_v
+  let v_peak_v = abs(v_min)
+end
+let int1_swing_pct = 100*x1_peak_v/swing_int1_v
+let int2_swing_pct = 100*x2_peak_v/swing_int2_v
+print swing_int1_v swing_int2_v x1_peak_v x2_peak_v v_peak_v int1_swing_pct int2_swing_pct
+.endc
+
+.end

@@ -1,0 +1,144 @@
+=====================
+Rotsa design notes
+=====================
+
+Each design failure met while building the first cut is listed below with
+its cause and fix. Figures come from schematic simulations in ngspice; the
+bench that made each one is named.
+
+1. Analog front end
+===================
+
+1.1 OTA output stage headroom
+-----------------------------
+
+A PMOS common-source output stage driven from the first stage needed a
+source-gate voltage of 1.23 V (tt) to 1.34 V (ss_cold) at 5 uA/um, which left
+the first stage in triode at 1.62 V. pfet_01v8_lvt fixes the headroom but
+leaks 0.6 uA/um at ff_hot with its gate at vdd, so the output devices alone
+would have spent the power-down limit. The output stage was turned over to
+an NMOS common source with a pfet_01v8 (L 0.5) current-source load, which
+leaks about 1 pA/um when off.
+
+1.2 First integrator input pair at ss_cold
+------------------------------------------
+
+At 125 uA per device an lvt pair of W 160, L 0.35 still needed a Vgs of
+0.62 V at ss_cold with the input at vdd/2 - 50 mV. The pair of ota_int1 was
+widened to W 320 at 100 uA each and runs in weak inversion, which gives
+0.578 V (``benches/stab.sp``) with no loss of GBW.
+
+1.3 Common-mode loop probe
+--------------------------
+
+A break at the OTA outputs misses the CMFB loop, which closes inside the
+cell. A gate stopper (res_high_po_0p35, L 1) between the common-mode sense
+node and the CMFB gate gives two named nets, and the stab bench places its
+probe across it, adding back the stopper's current from a replica resistor.
+Without that correction the common-mode loop gain read 10 instead of 600.
+
+1.4 Summer phase margin
+-----------------------
+
+The k0 capacitor and the input-pair capacitance on the summer's virtual
+ground put a pole near 60 MHz in the feedback factor, and pm_sum was 27
+degrees at 1.3 GHz GBW with stand-in networks. A capacitor across each Rf
+cancels it. It was sized 50 fF for a 25 kOhm Rf, and 25 fF once the realized
+Rf became 51 kOhm, to hold the same time constant.
+
+1.5 Summer common-mode loop
+---------------------------
+
+A wide CMFB pair (W 40, L 0.35) in ota_sum put the common-mode loop at
+270 MHz against the 240 MHz pole of the large load gates, 41 degrees. A
+W 4, L 1 pair gives 51 degrees.
+
+1.6 Model bins
+--------------
+
+pfet_01v8_lvt at L 0.25 has no valid model bin (the lvt PMOS bins start at
+L 0.35), and nfet_01v8 at W 4, L 1 with nf = 2 stops ngspice with a negative
+Dsub. Both sizes were avoided.
+
+2. DAC and reference
+====================
+
+2.1 Reference master in triode
+------------------------------
+
+The first DAC reference used a W 4, L 2 PMOS master and a W 0.5, L 4
+cascode-bias diode. The master could not carry 25 uA at ss_cold, the error
+amplifier railed and vr settled at 0.29 V instead of 0.5 V. The master and
+the DAC sources were widened to W 16, L 1, and the cascode-bias diode to
+W 2, L 1, so that it sits one overdrive below the master's saturation.
+
+2.2 DAC switch pinning the cascode
+----------------------------------
+
+pfet_01v8 switches with their gates at 0 V hold their sources one threshold
+above the virtual ground, 1.18 V at ss_cold, which pushed the PMOS cascode
+into triode. lvt switches (W 4, L 0.35) and lvt cascodes leave the source
+about 0.4 V of drain headroom. The DAC current now lies within 0.9% of
+vref/Rref at the three corners, most of it the error amplifier's
+systematic offset.
+
+2.3 Reference loop that could not be broken
+-------------------------------------------
+
+With Rref inside dac_ref the whole loop closed inside the cell, so no probe
+could measure its gain. Rref now sits beside Rin in the upper level, with
+the cascode output (rtop) and the amplifier input (rsense) as separate
+ports, and the stab bench injects current at the resistor node.
+
+3. Fast-loop core
+=================
+
+3.1 Transconductor input common mode
+------------------------------------
+
+With its gates at vdd/2 the gm lvt pair's tails sat at 0.09 V at ss_cold, in
+triode, and GM was off by 12%. The track-and-hold now holds its output around
+vb, about 0.2 V above vdd/2, by sampling on the top plates of its master
+capacitors, which are reset to vb.
+
+3.2 Followers in the track-and-hold
+-----------------------------------
+
+An NMOS lvt follower from vdd/2 leaves 0.07 V at ss_cold, and a PMOS
+follower leaves no room for its current source. The held value is buffered
+by a degenerated pair with resistor loads to vb instead.
+
+3.3 Comparator hysteresis
+-------------------------
+
+A NAND SR latch loaded the two StrongARM outputs differently depending on
+its state, so a 1 mV input never flipped it. Each output now drives one
+inverter, and the latch is made of NOR gates.
+
+3.4 Flip-flop overwrite and clock-to-Q
+--------------------------------------
+
+A second slave path taken straight from the master node overwrote the master
+through charge sharing, so the flip-flop never changed state. A buffered
+path fixed that, and with q and qb each one inverter from a transmission
+gate the clock-to-Q at ss_cold fell from 0.53 ns to 0.29 ns.
+
+3.5 Sampling skew and kf memory
+-------------------------------
+
+The master opened on an inverted clock and lagged the comparator by 54 ps at
+ss_cold. The top-plate switch is now driven by clk_th directly. A 50 fF
+master on 10 kOhm attenuator units kept 1% to 5% of the previous sample
+(kf deviation 5.8% at ss_cold), which a 28 fF master and 7.5 um units cut to
+1.6% (``benches/core_blocks.sp``).
+
+4. Loop
+=======
+
+4.1 Summer resistors too long
+-----------------------------
+
+With the measured th gain of 0.379 in place of the 0.9 first assumed, kf
+needs Rf = 51 kOhm, and the input feed-forward resistor grew to 1.5 MOhm,
+124 um a unit in 12 units. It is now 27 units of 55 um, and a1 and a2 use 3
+units each.

@@ -1,0 +1,48 @@
+# Rotsa
+
+Rotsa is a hard macro for the receive path of a powerline modem: a
+second-order continuous-time delta-sigma modulator on SKY130 1.8 V devices.
+It turns a differential input into a 1-bit bitstream at 128 MS/s for a 2 MHz
+band, works from 1.62 V to 1.98 V and from -40 C to 125 C, and has a
+power-down pin with a defined wake-up.
+
+The loop tolerates up to 1.3 clocks of quantizer delay by fast-loop
+excess-loop-delay compensation. The comparator and its retiming flip-flop get
+a whole clock. A track-and-hold samples the summing amplifier's output v on
+the comparator's edge, and a degenerated transconductor feeds it back into
+the summer's virtual ground with gain kf. A capacitor from the first
+integrator's output into the same virtual ground sets k0.
+
+## 1. Block diagram
+
+```
+ inp ─Rin─┐  ┌──────┐ x1  ┌──────┐ x2
+          ├─►│ int1 ├──┬─►│ int2 ├──┬──── a2 ────►┌──────────┐  v   ┌──────┐   ┌─────┐
+ inn ─Rin─┘  └──▲───┘  │  └──┬───┘  │             │  summer  ├──┬──►│ comp ├──►│ dff ├──┬─► bs
+   │            │ ▲    ├─ a1 ┼──────┼────────────►│ ota_sum  │  │   └──▲───┘   └──▲──┘  │
+   │            │ └ g1 ┼─────┼──────┘     k0 ────►│  + Rf    │  │      clk        clk   │
+   │            │      └─ Ck0 (d/dt) ─────┘  -kf ►│          │  │                       │
+   └──── a0 ────┼───────────────────────────────►└──────────┘  │                       │
+                │                               gm ◄── th ◄── att ◄┘ (clk)              │
+                └────── dac ◄── dac_ref (vref / Rref) ◄───────────────────── d, db ◄────┘
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The tools are those of the machine image: ngspice, xschem, Icarus Verilog
+and `signoff`, the project's sign-off command. Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
+
+The main job runs the transistor modulator at the typical corner with a
+-6 dBFS sine and writes its bitstream spectrum with the SNDR estimate:
+
+    make main
+
+The tests (the sign-off run, then the measurement and coefficient tests):
+
+    make test
