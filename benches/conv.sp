@@ -61,18 +61,17 @@ RF2N  a2n o2p 400k
 RL2P  o2p vcmb 40k
 RL2N  o2n vcmb 40k
 
-.tran 50p {tw1 + 10n}
 
 * ============================================================================
 * Figures
 * ============================================================================
 
-.meas tran x1_max max par('v(xdut.x1p) - v(xdut.x1n)') from={tw0} to={tw1}
-.meas tran x1_min min par('v(xdut.x1p) - v(xdut.x1n)') from={tw0} to={tw1}
-.meas tran x2_max max par('v(xdut.x2p) - v(xdut.x2n)') from={tw0} to={tw1}
-.meas tran x2_min min par('v(xdut.x2p) - v(xdut.x2n)') from={tw0} to={tw1}
-.meas tran v_max max par('v(xdut.vp) - v(xdut.vn)') from={tw0} to={tw1}
-.meas tran v_min min par('v(xdut.vp) - v(xdut.vn)') from={tw0} to={tw1}
+.meas tran x1_max max v(xdut.x1p,xdut.x1n) from={tw0} to={tw1}
+.meas tran x1_min min v(xdut.x1p,xdut.x1n) from={tw0} to={tw1}
+.meas tran x2_max max v(xdut.x2p,xdut.x2n) from={tw0} to={tw1}
+.meas tran x2_min min v(xdut.x2p,xdut.x2n) from={tw0} to={tw1}
+.meas tran v_max max v(xdut.vp,xdut.vn) from={tw0} to={tw1}
+.meas tran v_min min v(xdut.vp,xdut.vn) from={tw0} to={tw1}
 .meas tran idd avg i(v1) from={tw0} to={tw1}
 .meas tran power_mw param='-1e3*vdd*idd'
 
@@ -80,7 +79,8 @@ RL2N  o2n vcmb 40k
 set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs)
 save v(o1p) v(o1n) v(a1p) v(a1n) v(o2p) v(o2n) v(a2p) v(a2n)
-run
+* tw1 + 10 ns; a .tran line would run a second time in batch mode
+tran 250p 4.639u
 
 * linear swing of each integrator OTA
 let vod = v(o1p) - v(o1n)

@@ -24,7 +24,7 @@ VINN vinn0 0 pwl(0 {vcmi - vdiff/2} {tm} {vcmi - vdiff/2} {tm + 100p} {vcmi + vd
 VPD  pd0 0 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
-.tran 50p {te + 10n}
+.tran 250p {te + 10n}
 
 * ============================================================================
 * Bitstream mean against the input, in % of full scale
@@ -41,7 +41,6 @@ VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 .control
 set num_threads=1
 save v(bs)
-run
 .endc
 
 .end

@@ -18,15 +18,14 @@ VINN vinn0 0 sin({vcmi} {-famp} 500k {t0})
 VPD  pd0 0 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
-.tran 50p {tw1}
-
 .meas tran bs_mean avg v(bs) from={tw0} to={tw1}
 
 .control
 set num_threads=1
 set wr_singlescale
 save v(bs)
-run
+* tw1; a .tran line would run a second time in batch mode
+tran 250p 32.633u
 wrdata bitstream.txt v(bs)
 .endc
 

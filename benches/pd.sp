@@ -5,7 +5,8 @@
 * ============================================================================
 * The modulator converts a +0.25 FS input from clock 16, pd rises at 37.3% of
 * the period after clock 120, and the supply current is averaged from 1 us to
-* 5 us after that with the clock still running.
+* 5 us after that with the clock still running. int_rst rises with pd, as
+* the sequencer drives it.
 
 .include rig.inc
 
@@ -15,9 +16,9 @@
 VINP vinp0 0 {vcmi + 0.125}
 VINN vinn0 0 {vcmi - 0.125}
 VPD  pd0 0 pwl(0 0 {tpd} 0 {tpd + 100p} {vdd})
-VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
+VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0 {tpd} 0 {tpd + 100p} {vdd})
 
-.tran 50p {tpd + 5.01u}
+.tran 250p {tpd + 5.01u}
 
 * ============================================================================
 * Supply current
@@ -31,7 +32,6 @@ VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 .control
 set num_threads=1
 save v(bs) i(v1)
-run
 .endc
 
 .end

@@ -10,14 +10,18 @@ stab: loop gain of every feedback loop in place, Tian's method
 * is low. Every loop sees the loads it has in rotsa_analog.
 
 .include ../netlist/coeffs.spice
+.include ../netlist/int1.spice
+.include ../netlist/int2.spice
+.include ../netlist/summer.spice
 .include ../netlist/core.spice
 
 * ----------------------------------------------------------------------------
 * Loop filter networks
 * ----------------------------------------------------------------------------
-* int1, int2 and summer without their amplifiers, so that each amplifier
-* output can be split for the probe. They must stay equal, device for
-* device, to the upper levels in the netlist folder.
+* int1, int2 and summer less their amplifiers, so that each amplifier
+* output can be split for the probe. The copy check below compares them
+* with the upper levels and withholds the differential figures if they
+* differ, so a change to an upper level must be copied here.
 
 .subckt int1_net inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss
 XRINP1 inp inp_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
@@ -55,13 +59,17 @@ XSWN x2p g2n rst rstb vdd vss rstsw
 
 .subckt summer_net x1p x1n x2p x2n inp inn g3p g3n vp vn vss
 XRA1P1 x1p a1p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
-XRA1P2 a1p_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1P2 a1p_1 a1p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1P3 a1p_2 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
 XRA1N1 x1n a1n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
-XRA1N2 a1n_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N2 a1n_1 a1n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N3 a1n_2 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
 XRA2P1 x2p a2p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
-XRA2P2 a2p_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P2 a2p_1 a2p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P3 a2p_2 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
 XRA2N1 x2n a2n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
-XRA2N2 a2n_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N2 a2n_1 a2n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N3 a2n_2 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
 XRA0P1 inp a0p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P2 a0p_1 a0p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P3 a0p_2 a0p_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
@@ -73,7 +81,22 @@ XRA0P8 a0p_7 a0p_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P9 a0p_8 a0p_9 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P10 a0p_9 a0p_10 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P11 a0p_10 a0p_11 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
-XRA0P12 a0p_11 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P12 a0p_11 a0p_12 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P13 a0p_12 a0p_13 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P14 a0p_13 a0p_14 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P15 a0p_14 a0p_15 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P16 a0p_15 a0p_16 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P17 a0p_16 a0p_17 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P18 a0p_17 a0p_18 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P19 a0p_18 a0p_19 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P20 a0p_19 a0p_20 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P21 a0p_20 a0p_21 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P22 a0p_21 a0p_22 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P23 a0p_22 a0p_23 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P24 a0p_23 a0p_24 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P25 a0p_24 a0p_25 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P26 a0p_25 a0p_26 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P27 a0p_26 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N1 inn a0n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N2 a0n_1 a0n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N3 a0n_2 a0n_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
@@ -85,13 +108,28 @@ XRA0N8 a0n_7 a0n_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N9 a0n_8 a0n_9 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N10 a0n_9 a0n_10 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N11 a0n_10 a0n_11 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
-XRA0N12 a0n_11 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N12 a0n_11 a0n_12 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N13 a0n_12 a0n_13 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N14 a0n_13 a0n_14 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N15 a0n_14 a0n_15 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N16 a0n_15 a0n_16 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N17 a0n_16 a0n_17 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N18 a0n_17 a0n_18 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N19 a0n_18 a0n_19 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N20 a0n_19 a0n_20 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N21 a0n_20 a0n_21 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N22 a0n_21 a0n_22 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N23 a0n_22 a0n_23 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N24 a0n_23 a0n_24 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N25 a0n_24 a0n_25 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N26 a0n_25 a0n_26 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N27 a0n_26 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XCK0P x1p g3p sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XRFP vn g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 XRFN vp g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
-XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=1
-XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=1
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 mult=1
 .ends summer_net
 
 * ----------------------------------------------------------------------------
@@ -165,8 +203,7 @@ Icm_int2   0 xamp2.cmsense dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Summing amplifier and fast-loop core
 * ----------------------------------------------------------------------------
-* gm output pair crossed into the virtual grounds, for kf < 0. Ist is the
-* step for the settling check (see there).
+* core wired as in rotsa_analog; Ist is the step of the settling check
 Xsum       x1p x1n x2p x2n inp inn g3p g3n vp vn vss summer_net
 Xamp3      g3p g3n o3p o3n vcm ib2 pd vdd_sum vss ota_sum
 Vdm_sump   o3p vp dc 0 ac 0
@@ -175,7 +212,7 @@ Idm_sump   0 o3p dc 0 ac 0
 Idm_sumn   0 o3n dc 0 ac 0
 Vcm_sum    xamp3.cmsense xamp3.cmgate dc 0 ac 0
 Icm_sum    0 xamp3.cmsense dc 0 ac 0
-Xcore      vp vn g3n g3p bsq dbq clk pd ib4 ib5 vcm rstb vdd vss core
+Xcore      vp vn g3p g3n bsq dbq clk pd ib4 ib5 vcm rstb vdd vss core
 Ist3p      0 g3p dc 0 pwl(0 0 1n 0 1.1n {istep})
 Ist3n      g3n 0 dc 0 pwl(0 0 1n 0 1.1n {istep})
 
@@ -197,6 +234,24 @@ CWG3P  g3p  vss 5f
 CWG3N  g3n  vss 5f
 CWBS   d    vss 10f
 CWDB   db   vss 10f
+
+* ----------------------------------------------------------------------------
+* Copy check: upper levels against the networks above
+* ----------------------------------------------------------------------------
+* Two probe-free chains on one bias and one input. Their responses agree
+* to solver precision exactly when the copied networks match.
+Xbias_chk  pd cb0 cb1 cb2 cb3 cb4 cb5 cvcm vdd vss bias
+Vchk_p     chk_inp 0 dc {vdd/2 - 0.05} ac 0
+Vchk_n     chk_inn 0 dc {vdd/2 - 0.05} ac 0
+Xchk_int1  chk_inp chk_inn r_x2p r_x2n r_g1p r_g1n r_x1p r_x1n cvcm cb0 pd rst rstb vdd vss int1
+Xchk_int2  r_x1p r_x1n r_x2p r_x2n cvcm cb1 pd rst rstb vdd vss int2
+Xchk_sum   r_x1p r_x1n r_x2p r_x2n chk_inp chk_inn r_g3p r_g3n r_vp r_vn cvcm cb2 pd vdd vss summer
+Xcpy_int1  chk_inp chk_inn c_x2p c_x2n c_g1p c_g1n c_x1p c_x1n rst rstb vdd vss int1_net
+Xcpy_amp1  c_g1p c_g1n c_x1p c_x1n cvcm cb3 pd vdd vss ota_int1
+Xcpy_int2  c_x1p c_x1n c_x2p c_x2n c_g2p c_g2n rst rstb vdd vss int2_net
+Xcpy_amp2  c_g2p c_g2n c_x2p c_x2n cvcm cb4 pd vdd vss ota_int2
+Xcpy_sum   c_x1p c_x1n c_x2p c_x2n chk_inp chk_inn c_g3p c_g3n c_vp c_vn vss summer_net
+Xcpy_amp3  c_g3p c_g3n c_vp c_vn cvcm cb5 pd vdd vss ota_sum
 
 * gate stopper replica, same kit resistor as the amplifiers'
 Xstop  rstop 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
@@ -228,6 +283,34 @@ echo "idd_sum_ma = $&idd_sum"
 echo "iref_ua = $&iref"
 
 * ----------------------------------------------------------------------------
+* Copy check
+* ----------------------------------------------------------------------------
+alter vchk_p acmag=1
+alter vchk_n acmag=1
+alter @vchk_n[acphase]=180
+ac dec 10 10k 1g
+let e1 = vecmax(abs((v(c_x1p)-v(c_x1n))/(v(r_x1p)-v(r_x1n)) - 1))
+let e2 = vecmax(abs((v(c_x2p)-v(c_x2n))/(v(r_x2p)-v(r_x2n)) - 1))
+let e3 = vecmax(abs((v(c_vp)-v(c_vn))/(v(r_vp)-v(r_vn)) - 1))
+let copy_err = e1
+if e2 > copy_err
+  let copy_err = e2
+end
+if e3 > copy_err
+  let copy_err = e3
+end
+let copy_err = 100*copy_err
+echo "net_copy_err_pct = $&copy_err"
+set copy_ok = 0
+if copy_err < 0.01
+  set copy_ok = 1
+else
+  echo "stab: copied networks differ from the upper levels, differential figures withheld"
+end
+alter vchk_p acmag=0
+alter vchk_n acmag=0
+
+* ----------------------------------------------------------------------------
 * int1: differential loop, voltage then current injection
 * ----------------------------------------------------------------------------
 alter vdm_int1p acmag=1
@@ -241,8 +324,10 @@ let a10_int1 = 0
 meas ac a10_int1 find gain at=10meg
 let a0_int1 = db(gain[0])
 let gbw_int1 = a10_int1*10
-echo "a0_int1_db = $&a0_int1"
-echo "gbw_int1_mhz = $&gbw_int1"
+if $copy_ok
+  echo "a0_int1_db = $&a0_int1"
+  echo "gbw_int1_mhz = $&gbw_int1"
+end
 set first = $curplot
 alter vdm_int1p acmag=0
 alter vdm_int1n acmag=0
@@ -256,13 +341,17 @@ let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fu_int1 = 0
-meas ac fu_int1 when tmag=1 fall=1
+meas ac fu_int1 when tmag=1 fall=last
 if fu_int1 > 0
   meas ac phu_int1 find tph at=fu_int1
-  let pm_int1 = 180 + phu_int1
+  let ph = phu_int1
+  let ph = ph + 360*floor(-ph/360)
+  let pm_int1 = 180 + ph
   let ugf_int1 = fu_int1/1e6
-  echo "pm_int1_deg = $&pm_int1"
-  echo "ugf_int1_mhz = $&ugf_int1"
+  if $copy_ok
+    echo "pm_int1_deg = $&pm_int1"
+    echo "ugf_int1_mhz = $&ugf_int1"
+  end
 else
   echo "stab: int1 differential loop gain never falls through unity"
 end
@@ -290,11 +379,13 @@ let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fc_int1 = 0
-meas ac fc_int1 when tmag=1 fall=1
+meas ac fc_int1 when tmag=1 fall=last
 let pmc_int1 = -1
 if fc_int1 > 0
   meas ac phc_int1 find tph at=fc_int1
-  let pmc_int1 = 180 + phc_int1
+  let ph = phc_int1
+  let ph = ph + 360*floor(-ph/360)
+  let pmc_int1 = 180 + ph
   let ugfc_int1 = fc_int1/1e6
   echo "pm_cmfb_int1_deg = $&pmc_int1"
   echo "ugf_cmfb_int1_mhz = $&ugfc_int1"
@@ -318,8 +409,10 @@ let a10_int2 = 0
 meas ac a10_int2 find gain at=10meg
 let a0_int2 = db(gain[0])
 let gbw_int2 = a10_int2*10
-echo "a0_int2_db = $&a0_int2"
-echo "gbw_int2_mhz = $&gbw_int2"
+if $copy_ok
+  echo "a0_int2_db = $&a0_int2"
+  echo "gbw_int2_mhz = $&gbw_int2"
+end
 set first = $curplot
 alter vdm_int2p acmag=0
 alter vdm_int2n acmag=0
@@ -333,13 +426,17 @@ let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fu_int2 = 0
-meas ac fu_int2 when tmag=1 fall=1
+meas ac fu_int2 when tmag=1 fall=last
 if fu_int2 > 0
   meas ac phu_int2 find tph at=fu_int2
-  let pm_int2 = 180 + phu_int2
+  let ph = phu_int2
+  let ph = ph + 360*floor(-ph/360)
+  let pm_int2 = 180 + ph
   let ugf_int2 = fu_int2/1e6
-  echo "pm_int2_deg = $&pm_int2"
-  echo "ugf_int2_mhz = $&ugf_int2"
+  if $copy_ok
+    echo "pm_int2_deg = $&pm_int2"
+    echo "ugf_int2_mhz = $&ugf_int2"
+  end
 else
   echo "stab: int2 differential loop gain never falls through unity"
 end
@@ -365,11 +462,13 @@ let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fc_int2 = 0
-meas ac fc_int2 when tmag=1 fall=1
+meas ac fc_int2 when tmag=1 fall=last
 let pmc_int2 = -1
 if fc_int2 > 0
   meas ac phc_int2 find tph at=fc_int2
-  let pmc_int2 = 180 + phc_int2
+  let ph = phc_int2
+  let ph = ph + 360*floor(-ph/360)
+  let pmc_int2 = 180 + ph
   let ugfc_int2 = fc_int2/1e6
   echo "pm_cmfb_int2_deg = $&pmc_int2"
   echo "ugf_cmfb_int2_mhz = $&ugfc_int2"
@@ -393,8 +492,10 @@ let a10_sum = 0
 meas ac a10_sum find gain at=10meg
 let a0_sum = db(gain[0])
 let gbw_sum = a10_sum*10
-echo "a0_sum_db = $&a0_sum"
-echo "gbw_sum_mhz = $&gbw_sum"
+if $copy_ok
+  echo "a0_sum_db = $&a0_sum"
+  echo "gbw_sum_mhz = $&gbw_sum"
+end
 set first = $curplot
 alter vdm_sump acmag=0
 alter vdm_sumn acmag=0
@@ -408,13 +509,17 @@ let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fu_sum = 0
-meas ac fu_sum when tmag=1 fall=1
+meas ac fu_sum when tmag=1 fall=last
 if fu_sum > 0
   meas ac phu_sum find tph at=fu_sum
-  let pm_sum = 180 + phu_sum
+  let ph = phu_sum
+  let ph = ph + 360*floor(-ph/360)
+  let pm_sum = 180 + ph
   let ugf_sum = fu_sum/1e6
-  echo "pm_sum_deg = $&pm_sum"
-  echo "ugf_sum_mhz = $&ugf_sum"
+  if $copy_ok
+    echo "pm_sum_deg = $&pm_sum"
+    echo "ugf_sum_mhz = $&ugf_sum"
+  end
 else
   echo "stab: summer differential loop gain never falls through unity"
 end
@@ -440,11 +545,13 @@ let t = -1/(1 - 1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fc_sum = 0
-meas ac fc_sum when tmag=1 fall=1
+meas ac fc_sum when tmag=1 fall=last
 let pmc_sum = -1
 if fc_sum > 0
   meas ac phc_sum find tph at=fc_sum
-  let pmc_sum = 180 + phc_sum
+  let ph = phc_sum
+  let ph = ph + 360*floor(-ph/360)
+  let pmc_sum = 180 + ph
   let ugfc_sum = fc_sum/1e6
   echo "pm_cmfb_sum_deg = $&pmc_sum"
   echo "ugf_cmfb_sum_mhz = $&ugfc_sum"
@@ -481,10 +588,12 @@ let t = -i(vret)/i(vrr)
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let fu_ref = 0
-meas ac fu_ref when tmag=1 fall=1
+meas ac fu_ref when tmag=1 fall=last
 if fu_ref > 0
   meas ac phu_ref find tph at=fu_ref
-  let pm_ref = 180 + phu_ref
+  let ph = phu_ref
+  let ph = ph + 360*floor(-ph/360)
+  let pm_ref = 180 + ph
   let ugf_ref = fu_ref/1e6
   echo "pm_ref_deg = $&pm_ref"
   echo "ugf_ref_mhz = $&ugf_ref"

@@ -30,7 +30,7 @@ ATOA [ready_d rst_d] [ready rst0] seq_out
 .model seq_out dac_bridge out_low=0 out_high='vdd' t_rise=100p t_fall=100p
 CRDY ready 0 10f
 
-.tran 50p {trdy + 512.5*tper + 10n}
+.tran 250p {trdy + 512.5*tper + 10n}
 
 * ============================================================================
 * Figures
@@ -53,7 +53,6 @@ CRDY ready 0 10f
 .control
 set num_threads=1
 save v(bs) v(ready) i(v1)
-run
 .endc
 
 .end

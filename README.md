@@ -27,11 +27,36 @@ integrator's output into the same virtual ground sets k0.
                 └────── dac ◄── dac_ref (vref / Rref) ◄───────────────────── d, db ◄────┘
 ```
 
-## 2. Results
+## 2. Ports
+
+The macro's ports are listed in the table below. The clock and the reference
+come from the SoC, and the input common mode is the driver's.
+
+| Port | Dir | Description |
+|---|---|---|
+| inp, inn | in | Differential input. Full scale (FS) is 1.0 V differential peak at vref = 0.5 V. Common mode vdd/2 +- 50 mV |
+| vref | in | Reference voltage, 0.5 V, high impedance |
+| clk | in | 128 MHz CMOS clock, 50% +- 5% duty, running through power-down and wake-up |
+| pd | in | Power-down, active high, asynchronous to clk |
+| bs | out | Bitstream, retimed on the rising edge of clk (1 means the input is positive) |
+| ready | out | High while bs is valid |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+pd must be held high while vdd rises and until vdd is within its range.
+pd is the sequencer's only reset, so a sequencer powered up with pd low
+starts in an arbitrary state and ready can be high before the loop has been
+reset. Any interval with pd high after that clears it.
+
+The wake-up sequence is counted in clocks from the falling edge of pd. The
+release is synchronized in 2 clocks, int_rst holds both integrators in reset
+for 48 clocks, and ready rises after 64 more clocks of loop settling, at
+clock 114 (0.89 us).
+
+## 3. Results
 
 RESULTS_TABLE
 
-## 3. Use
+## 4. Use
 
 The tools are those of the machine image: ngspice, xschem, Icarus Verilog
 and `signoff`, the project's sign-off command. Only a run whose last line
