@@ -66,30 +66,35 @@ RL2N  o2n vcmb 40k
 * Figures
 * ============================================================================
 
-.meas tran x1_max max v(xdut.x1p,xdut.x1n) from={tw0} to={tw1}
-.meas tran x1_min min v(xdut.x1p,xdut.x1n) from={tw0} to={tw1}
-.meas tran x2_max max v(xdut.x2p,xdut.x2n) from={tw0} to={tw1}
-.meas tran x2_min min v(xdut.x2p,xdut.x2n) from={tw0} to={tw1}
-.meas tran v_max max v(xdut.vp,xdut.vn) from={tw0} to={tw1}
-.meas tran v_min min v(xdut.vp,xdut.vn) from={tw0} to={tw1}
-.meas tran idd avg i(v1) from={tw0} to={tw1}
-.meas tran power_mw param='-1e3*vdd*idd'
-
 .control
 set num_threads=1
-save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs) v(vdd)
 save v(o1p) v(o1n) v(a1p) v(a1n) v(o2p) v(o2n) v(a2p) v(a2n)
-* tw1 + 10 ns; a .tran line would run a second time in batch mode
+* a .tran line would run a second time in batch mode, so the window times
+* tw0 = 628.91 ns and tw1 = 4628.91 ns are written out here
 tran 250p 4.639u
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let vs = v(xdut.vp) - v(xdut.vn)
+let idd = -i(v1)
+meas tran x1_max max x1 from=628.91n to=4628.91n
+meas tran x1_min min x1 from=628.91n to=4628.91n
+meas tran x2_max max x2 from=628.91n to=4628.91n
+meas tran x2_min min x2 from=628.91n to=4628.91n
+meas tran v_max max vs from=628.91n to=4628.91n
+meas tran v_min min vs from=628.91n to=4628.91n
+meas tran idd_avg avg idd from=628.91n to=4628.91n
+let power_mw = 1e3*idd_avg*v(vdd)[0]
 
 * linear swing of each integrator OTA
 let vod = v(o1p) - v(o1n)
 let vid = v(a1p) - v(a1n)
 let gain = deriv(vod)/deriv(vid)
-meas tran gain0_int1 find gain when vod=0
+meas tran tzero_int1 when vod=0
+meas tran gain0_int1 find gain at=$&tzero_int1
 let half = gain0_int1/2
-meas tran vneg_int1 find vod when gain=$&half rise=1
-meas tran vpos_int1 find vod when gain=$&half fall=1
+meas tran vneg_int1 find vod when gain=$&half rise=last to=$&tzero_int1
+meas tran vpos_int1 find vod when gain=$&half fall=1 from=$&tzero_int1
 let swing_int1_v = abs(vneg_int1)
 if abs(vpos_int1) < swing_int1_v
   let swing_int1_v = abs(vpos_int1)
@@ -98,10 +103,11 @@ end
 let vod = v(o2p) - v(o2n)
 let vid = v(a2p) - v(a2n)
 let gain = deriv(vod)/deriv(vid)
-meas tran gain0_int2 find gain when vod=0
+meas tran tzero_int2 when vod=0
+meas tran gain0_int2 find gain at=$&tzero_int2
 let half = gain0_int2/2
-meas tran vneg_int2 find vod when gain=$&half rise=1
-meas tran vpos_int2 find vod when gain=$&half fall=1
+meas tran vneg_int2 find vod when gain=$&half rise=last to=$&tzero_int2
+meas tran vpos_int2 find vod when gain=$&half fall=1 from=$&tzero_int2
 let swing_int2_v = abs(vneg_int2)
 if abs(vpos_int2) < swing_int2_v
   let swing_int2_v = abs(vpos_int2)
@@ -121,7 +127,7 @@ if abs(v_min) > v_peak_v
 end
 let int1_swing_pct = 100*x1_peak_v/swing_int1_v
 let int2_swing_pct = 100*x2_peak_v/swing_int2_v
-print swing_int1_v swing_int2_v x1_peak_v x2_peak_v v_peak_v int1_swing_pct int2_swing_pct
+print swing_int1_v swing_int2_v x1_peak_v x2_peak_v v_peak_v int1_swing_pct int2_swing_pct power_mw
 .endc
 
 .end

@@ -2,7 +2,7 @@
 * int1.spice  First active-RC integrator with resonator input
 * ============================================================================
 
-.subckt int1 inp inn x2p x2n g1p g1n x1p x1n vcm ib pd rst rstb vdd vss
+.subckt int1_net inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss
 
 * input resistors, two units each, matched to the DAC reference resistor
 XRINP1 inp inp_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
@@ -32,6 +32,9 @@ XC1N x1p g1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} mult=1
 XSWP x1n g1p rst rstb vdd vss rstsw
 XSWN x1p g1n rst rstb vdd vss rstsw
 
-XAMP g1p g1n x1p x1n vcm ib pd vdd vss ota_int1
+.ends int1_net
 
+.subckt int1 inp inn x2p x2n g1p g1n x1p x1n vcm ib pd rst rstb vdd vss
+XNET inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss int1_net
+XAMP g1p g1n x1p x1n vcm ib pd vdd vss ota_int1
 .ends int1

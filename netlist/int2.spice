@@ -2,13 +2,13 @@
 * int2.spice  Second active-RC integrator
 * ============================================================================
 
-.subckt int2 x1p x1n x2p x2n vcm ib pd rst rstb vdd vss
+.subckt int2_net x1p x1n x2p x2n g2p g2n rst rstb vdd vss
 
 * input resistors
-XR2P1 x1p 2p_1 vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
-XR2P2 2p_1 g2p vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
-XR2N1 x1n 2n_1 vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
-XR2N2 2n_1 g2n vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2P1 x1p r2p_1 vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2P2 r2p_1 g2p vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2N1 x1n r2n_1 vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
+XR2N2 r2n_1 g2n vss sky130_fd_pr__res_high_po_1p41 l={r2_l} mult=1
 
 * integrating capacitors, top plate on the output
 XC2P x2n g2p sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_l} mult=1
@@ -18,6 +18,9 @@ XC2N x2p g2n sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_l} mult=1
 XSWP x2n g2p rst rstb vdd vss rstsw
 XSWN x2p g2n rst rstb vdd vss rstsw
 
-XAMP g2p g2n x2p x2n vcm ib pd vdd vss ota_int2
+.ends int2_net
 
+.subckt int2 x1p x1n x2p x2n vcm ib pd rst rstb vdd vss
+XNET x1p x1n x2p x2n g2p g2n rst rstb vdd vss int2_net
+XAMP g2p g2n x2p x2n vcm ib pd vdd vss ota_int2
 .ends int2

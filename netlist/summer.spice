@@ -2,7 +2,7 @@
 * summer.spice  Summing amplifier with k0 differentiator
 * ============================================================================
 
-.subckt summer x1p x1n x2p x2n inp inn g3p g3n vp vn vcm ib pd vdd vss
+.subckt summer_net x1p x1n x2p x2n inp inn g3p g3n vp vn vss
 
 * feed-forward a1
 XRA1P1 x1p a1p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
@@ -84,11 +84,15 @@ XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XRFP vn g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 XRFN vp g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 
-* 25 fF across each rf cancels the pole that ck0 and the input pair put at
-* the virtual ground
-XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 mult=1
-XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 mult=1
+* 50 fF across each rf sets the feedback factor at crossover against the
+* 0.5 pF that ck0 and the input pair put on the virtual ground; 25 fF left
+* 45 degrees of margin at ss_cold
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=1
 
+.ends summer_net
+
+.subckt summer x1p x1n x2p x2n inp inn g3p g3n vp vn vcm ib pd vdd vss
+XNET x1p x1n x2p x2n inp inn g3p g3n vp vn vss summer_net
 XAMP g3p g3n vp vn vcm ib pd vdd vss ota_sum
-
 .ends summer

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=vbn}
 C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=vbnc}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=3 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l1 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=vdd}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 800 30 2 0 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l15 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 800 0 2 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN1 L=3 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 2 0 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1060 30 2 0 {name=l19 sig_type=std_logic lab=vss}

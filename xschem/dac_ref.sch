@@ -57,31 +57,31 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 20 190 2 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 2 0 {name=l28 sig_type=std_logic lab=vdd}
 T {tail off in power-down} -20 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MT L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 250 2 0 {name=l29 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 280 190 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 220 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {10 uA tail} 240 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=MA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {20 uA tail, for a 2 MHz loop at ss_cold against the dac gate load} 240 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=MA1 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 250 2 0 {name=l33 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 540 190 2 0 {name=l35 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 540 220 2 0 {name=l36 sig_type=std_logic lab=vdd}
-T {input at vref; its drain is the output vbp} 500 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MA2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input at vref, its drain is the output vbp; 64 um2 keeps the offset near 0.1% of vref} 500 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MA2 L=4 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 250 2 0 {name=l37 sig_type=std_logic lab=da2}
 C {devices/lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=rsense}
 C {devices/lab_pin.sym} 800 190 2 0 {name=l39 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 800 220 2 0 {name=l40 sig_type=std_logic lab=vdd}
 T {senses the top of rref, outside the cell so the loop can be broken there} 760 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MA3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MA3 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 190 2 0 {name=l41 sig_type=std_logic lab=da2}
 C {devices/lab_pin.sym} 1020 220 0 0 {name=l42 sig_type=std_logic lab=da2}
 C {devices/lab_pin.sym} 1060 250 2 0 {name=l43 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1060 220 2 0 {name=l44 sig_type=std_logic lab=vss}
 T {mirror diode on the feedback side} 1020 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MA4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MA4 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 190 2 0 {name=l45 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1280 220 0 0 {name=l46 sig_type=std_logic lab=da2}
 C {devices/lab_pin.sym} 1320 250 2 0 {name=l47 sig_type=std_logic lab=sa}
@@ -93,90 +93,86 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l50 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 20 470 2 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 440 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {footer: with vbp pulled up in power-down, ma1 conducts backwards into the pair} -20 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=M0 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=M0 L=3 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 470 2 0 {name=l53 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 280 410 2 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 440 2 0 {name=l56 sig_type=std_logic lab=vdd}
-T {master of the dac pmos sources, same size; 0.27 V overdrive} 240 485 0 0 0.2 0.2 {}
+T {master of the dac pmos sources, same size; 0.27 V overdrive, 144 um2 for 0.3% matching} 240 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 440 0 0 {name=MC0 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 470 2 0 {name=l57 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l58 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 540 410 2 0 {name=l59 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 540 440 2 0 {name=l60 sig_type=std_logic lab=vdd}
 T {cascode, as in the dac} 500 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 410 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 470 0 0 {name=l62 sig_type=std_logic lab=vbp}
-T {dominant pole on vbp, about 0.8 pF} 760 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MPU L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 470 2 0 {name=l63 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l64 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1060 410 2 0 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 440 2 0 {name=l66 sig_type=std_logic lab=vdd}
-T {vbp to vdd in power-down} 1020 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=M1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 470 2 0 {name=l67 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1280 440 0 0 {name=l68 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1320 410 2 0 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 440 2 0 {name=l70 sig_type=std_logic lab=vdd}
-T {25 uA copy} 1280 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 660 0 0 {name=MC1 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 690 2 0 {name=l71 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l72 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l73 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 20 660 2 0 {name=l74 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 660 0 0 {name=MNC0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 280 630 2 0 {name=l75 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 240 660 0 0 {name=l76 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 280 690 2 0 {name=l77 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 280 660 2 0 {name=l78 sig_type=std_logic lab=vss}
-T {wide-swing cascode of the sink master} 240 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MN0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 630 2 0 {name=l79 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 500 660 0 0 {name=l80 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 540 690 2 0 {name=l81 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 660 2 0 {name=l82 sig_type=std_logic lab=vss}
-T {master of the dac nmos sinks, same size; 0.22 V overdrive} 500 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 630 2 0 {name=l83 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 760 660 0 0 {name=l84 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 800 690 2 0 {name=l85 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 660 2 0 {name=l86 sig_type=std_logic lab=vss}
-T {vbn to vss in power-down} 760 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 630 2 0 {name=l87 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1020 660 0 0 {name=l88 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1060 690 2 0 {name=l89 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 660 2 0 {name=l90 sig_type=std_logic lab=vss}
-T {10 uA into the pmos cascode diode} 1020 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 660 0 0 {name=MDP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 690 2 0 {name=l91 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1280 660 0 0 {name=l92 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1320 630 2 0 {name=l93 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 660 2 0 {name=l94 sig_type=std_logic lab=vdd}
-T {0.25 V more overdrive than m0, so m0 stays saturated} 1280 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MPC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 910 2 0 {name=l95 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 20 850 2 0 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 880 2 0 {name=l98 sig_type=std_logic lab=vdd}
-T {vbpc to vdd in power-down} -20 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 880 0 0 {name=MB4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 910 2 0 {name=l99 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 240 880 0 0 {name=l100 sig_type=std_logic lab=pt}
-C {devices/lab_pin.sym} 280 850 2 0 {name=l101 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 880 2 0 {name=l102 sig_type=std_logic lab=vdd}
-T {10 uA into the nmos cascode diode} 240 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MDN L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 850 2 0 {name=l103 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 500 880 0 0 {name=l104 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 540 910 2 0 {name=l105 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 880 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {0.2 V more overdrive than mn0} 500 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 880 0 0 {name=MNCD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 850 2 0 {name=l107 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 760 880 0 0 {name=l108 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 800 910 2 0 {name=l109 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 880 2 0 {name=l110 sig_type=std_logic lab=vss}
-T {vbnc to vss in power-down} 760 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 440 0 0 {name=MPU L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 470 2 0 {name=l61 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 760 440 0 0 {name=l62 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 800 410 2 0 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 440 2 0 {name=l64 sig_type=std_logic lab=vdd}
+T {vbp to vdd in power-down} 760 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=M1 L=3 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 470 2 0 {name=l65 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l66 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1060 410 2 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 440 2 0 {name=l68 sig_type=std_logic lab=vdd}
+T {25 uA copy} 1020 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 440 0 0 {name=MC1 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 470 2 0 {name=l69 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 440 0 0 {name=l70 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1320 410 2 0 {name=l71 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1320 440 2 0 {name=l72 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 660 0 0 {name=MNC0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l73 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l74 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 20 690 2 0 {name=l75 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 20 660 2 0 {name=l76 sig_type=std_logic lab=vss}
+T {wide-swing cascode of the sink master} -20 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MN0 L=3 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 630 2 0 {name=l77 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 240 660 0 0 {name=l78 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 280 690 2 0 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 660 2 0 {name=l80 sig_type=std_logic lab=vss}
+T {master of the dac nmos sinks, same size; 0.22 V overdrive, 36 um2} 240 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 630 2 0 {name=l81 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 500 660 0 0 {name=l82 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 540 690 2 0 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 660 2 0 {name=l84 sig_type=std_logic lab=vss}
+T {vbn to vss in power-down} 500 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 630 2 0 {name=l85 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 760 660 0 0 {name=l86 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 800 690 2 0 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 660 2 0 {name=l88 sig_type=std_logic lab=vss}
+T {10 uA into the pmos cascode diode} 760 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=MDP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 690 2 0 {name=l89 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l90 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1060 630 2 0 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 660 2 0 {name=l92 sig_type=std_logic lab=vdd}
+T {0.25 V more overdrive than m0, so m0 stays saturated} 1020 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 660 0 0 {name=MPC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 690 2 0 {name=l93 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1280 660 0 0 {name=l94 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1320 630 2 0 {name=l95 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 660 2 0 {name=l96 sig_type=std_logic lab=vdd}
+T {vbpc to vdd in power-down} 1280 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 910 2 0 {name=l97 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l98 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 20 850 2 0 {name=l99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 880 2 0 {name=l100 sig_type=std_logic lab=vdd}
+T {10 uA into the nmos cascode diode} -20 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 880 0 0 {name=MDN L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 850 2 0 {name=l101 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l102 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 280 910 2 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 880 2 0 {name=l104 sig_type=std_logic lab=vss}
+T {0.2 V more overdrive than mn0} 240 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MNCD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 850 2 0 {name=l105 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l106 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 540 910 2 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 880 2 0 {name=l108 sig_type=std_logic lab=vss}
+T {vbnc to vss in power-down} 500 925 0 0 0.2 0.2 {}

@@ -560,7 +560,7 @@ def report(loop_file=LOOP_FILE):
     add("--------------")
     add("")
     add(f"The ideal tracking error is the bitstream mean over {DC_CLOCKS} clocks after {DC_SETTLE} "
-        "settling clocks, from reset, less the input, in % of FS (a span of 2 in the +-1 scale). "
+        "settling clocks, from reset, less the input, in % of FS (the full-scale peak, 1 in the +-1 scale). "
         "Each cell gives the error at +0.5 FS and at -0.5 FS.")
     add("")
     dc_rows = []
@@ -570,7 +570,7 @@ def report(loop_file=LOOP_FILE):
     add("")
     stf = (realized.a0 + realized.a2 / realized.g1) / ((1 + realized.kf) / gain + realized.a2 / realized.g1)
     add(f"The worst is {errors.max():.2f}% FS, and one step of the mean over {DC_CLOCKS} clocks is "
-        f"{100 / DC_CLOCKS:.2f}% FS. Note that a0 = 1 + kf gives STF(DC) = 1 only for a quantizer gain of one. "
+        f"{200 / DC_CLOCKS:.2f}% FS. Note that a0 = 1 + kf gives STF(DC) = 1 only for a quantizer gain of one. "
         f"With the gain of {gain:.3f} seen here the linearized STF(DC) is {stf:.3f}. Scaling a1, a2 and k0 "
         "by the quantizer gain, with a0 kept at 1 + kf, would restore it at the cost of a different loop.")
     add("")
