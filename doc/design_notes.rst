@@ -142,3 +142,34 @@ With the measured th gain of 0.379 in place of the 0.9 first assumed, kf
 needs Rf = 51 kOhm, and the input feed-forward resistor grew to 1.5 MOhm,
 124 um a unit in 12 units. It is now 27 units of 55 um, and a1 and a2 use 3
 units each.
+
+4.2 Reference amplifier conducting in power-down
+------------------------------------------------
+
+The first pd run at ff_hot drew 32 uA against the 25 uA limit. With vbp
+pulled to vdd in power-down, the reference amplifier's input device on vref
+conducted backwards from vbp into the pair and through the mirror diode to
+vss, 26 uA. An NMOS footer under the amplifier's mirror, off in power-down,
+removes the path. The two control inverters were lengthened to L 0.5 for
+their leakage at 125 C. The pd bench now reads 5.5 uA at ff_hot, most of it
+leakage of the core's logic (``benches/pd.sp``, schematic).
+
+4.3 Transient run twice
+-----------------------
+
+In batch mode ngspice runs a ``.tran`` line of the netlist even when the
+``.control`` block also calls ``run``, so every loop bench first ran twice
+and its ``param`` measures failed on the second pass. Benches that measure
+with ``.meas`` keep the ``.tran`` line and no ``run``; benches that post-process
+in ``.control`` call ``tran`` there and have no ``.tran`` line.
+
+4.4 DC tracking over mismatch
+-----------------------------
+
+The first fixed-seed mismatch run of the dc bench at tt (10 samples) gave
+0.91% to 3.78% FS, four samples over the 2% limit. In the worst sample the
+PMOS and NMOS DAC units were 1.3% and 2.2% under the reference master, which
+alone is a 1.8% gain error, and an offset of 1.4% FS came from the fast-loop
+path, which reaches the input through the resonator's finite DC gain. The DAC
+sources, their masters and the reference amplifier's pair and mirror were
+made nine and sixteen times larger in area at the same W/L.
