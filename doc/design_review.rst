@@ -99,7 +99,8 @@ and stands in ``signoff/pending``.
      - medium
      - ota_sum GBW at least 0.9 GHz loaded, and every phase budget taken at
        45% duty.
-     - stab bench (``pm_sum``); summer step check at ss_cold pending
+     - stab bench (``pm_sum``, ``settle_sum_ns``); the step settles in
+       7.3 ns to 12.1 ns, so the budget is open (``signoff/pending``)
 
 2. Cases from a second reading of the plan
 ==========================================
