@@ -173,3 +173,15 @@ alone is a 1.8% gain error, and an offset of 1.4% FS came from the fast-loop
 path, which reaches the input through the resonator's finite DC gain. The DAC
 sources, their masters and the reference amplifier's pair and mirror were
 made nine and sixteen times larger in area at the same W/L.
+
+4.5 Input feed-forward for DC tracking
+--------------------------------------
+
+With a0 = 1 + kf the loop's STF(DC) was 0.98, because with the resonator the
+loop has finite DC gain and the 1-bit quantizer's effective gain is about
+0.2, not one. The dc bench read 0.91% (tt) to 1.45% FS (ff_hot) with no
+mismatch, and mismatch took it past 2%. The coefficient script now chooses
+a0 after the search, for the least DC error averaged over input levels near
++-0.5 FS at every RC and delay point, within 1 dB of peak SQNR. It chose
+a0 = 4.25, which took the ideal error from 1.56% to 0.39% FS at 0.9 dB of
+SQNR, and Ra0 from 1.5 MOhm to 280 kOhm (``doc/coefficients.rst``).

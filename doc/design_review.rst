@@ -62,7 +62,10 @@ and stands in ``signoff/pending``.
      - The resonator gives STF(DC) = 0.978, which spends 1.1% to 1.6% FS of
        the 2% tracking limit.
      - medium
-     - Input feed-forward a0 = 1 + kf into the summer, as a resistor ratio.
+     - Input feed-forward a0 into the summer, as a resistor ratio. a0 = 1 + kf
+       still left STF(DC) at 0.98, because the 1-bit quantizer's effective
+       gain is about 0.2, so the coefficient script chooses a0 (4.25) for the
+       least DC error over RC and delay, at 0.9 dB of peak SQNR.
      - coefficient script DC table; dc bench (``tracking_tt``,
        ``tracking``, ``tracking_mismatch``)
    * - R7

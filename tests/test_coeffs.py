@@ -72,6 +72,13 @@ def test_targets_meet_the_loop_equations():
     assert parts["rf"] * coeffs.GM * coeffs.TH_GAIN * coeffs.ATT == pytest.approx(LOOP.kf)
 
 
+def test_feedforward_follows_a0():
+    assert LOOP.a0 == pytest.approx(1 + LOOP.kf)
+    loop = Loop(LOOP.a1, LOOP.a2, LOOP.g1, LOOP.k0, LOOP.kf, 3.5)
+    parts = coeffs.component_targets(loop, SCALES)
+    assert parts["rf"] / parts["ra0"] == pytest.approx(SCALES["v"] * 3.5)
+
+
 def test_dac_current_matches_full_scale():
     # full-scale input current per side equals the DAC unit current
     assert coeffs.FULL_SCALE_V / 2 / coeffs.RIN == pytest.approx(coeffs.IDAC)
@@ -136,3 +143,24 @@ def test_netlists_use_generated_widths_and_units():
             wrong.append(f"{resistor} ({len(users)} units of {', '.join(sorted(devices))}; "
                          f"expected res_high_po_{width} in multiples of {units})")
     assert not wrong, "netlists differ from coeffs.spice: " + "; ".join(wrong)
+
+
+# ----------------------------------------------------------------------------
+# Realized loop
+# ----------------------------------------------------------------------------
+
+
+def test_loop_file_holds_its_a0_choice():
+    data, realized, _, _ = coeffs.read_loop_file()
+    record = data["feedforward"]
+    assert realized.a0 == pytest.approx(data["realized"]["a0"])
+    assert coeffs.dc_fit_error(realized) == pytest.approx(record["dc_error"], abs=1e-3)
+    taken = [entry for entry in record["finalists"] if entry[0] == pytest.approx(realized.a0)]
+    assert taken and taken[0][3]
+    assert taken[0][2] >= record["reference_worst_db"] - record["sqnr_allowance_db"]
+
+
+def test_realized_loop_tracks_dc():
+    _, realized, _, _ = coeffs.read_loop_file()
+    errors = coeffs.dc_table(realized, coeffs.DC_AVERAGE_LEVELS, coeffs.DC_SETTLE, coeffs.DC_CLOCKS)
+    assert np.abs(errors.mean(axis=3)).max() <= 0.5

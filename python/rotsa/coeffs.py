@@ -49,6 +49,7 @@ SWING_SETTLE      = 64
 SWING_CLOCKS      = 4096
 SWING_RC          = (0.75, 0.80, 1.00, 1.25)
 DC_LEVELS         = (0.5, -0.5)
+DC_AVERAGE_LEVELS = (0.48, 0.49, 0.50, 0.51, 0.52)
 DC_SETTLE         = 64
 DC_CLOCKS         = 512
 NTF_FREQUENCIES   = (100e3, 500e3, 1e6, 1.15e6, 2e6, 8e6, 32e6, 64e6)
@@ -72,6 +73,18 @@ BOUNDS = (
     (-1.00, 3.00),                # k0
     (-KF_MAX, KF_MAX),            # kf
 )
+
+# Input feed-forward stage. A 1-bit mean over a short window moves in steps
+# of 2/N, and the loop can lock to short patterns at levels such as 0.5, so a0
+# is judged on long windows averaged over levels around +-0.5 FS.
+A0_FIRST          = 1.00
+A0_LAST           = 6.00
+A0_STEP           = 0.05
+A0_FINALISTS      = 8         # lowest DC error first, checked for SQNR and swing
+SQNR_ALLOWANCE_DB = 1.0       # worst peak SQNR given up against a0 = 1 + kf
+DC_FIT_LEVELS     = tuple(round(0.475 + 0.005 * step, 3) for step in range(11))
+DC_FIT_SETTLE     = 512
+DC_FIT_CLOCKS     = 4096
 
 # ----------------------------------------------------------------------------
 # Circuit constants
@@ -118,7 +131,7 @@ RESISTOR_LAYOUT = {
     "r2":   ("1p41", 2),
     "rg1":  ("0p35", 6),
     "rf":   ("0p35", 1),          # summer on one width, so its ratios hold
-    "ra0":  ("0p35", 27),
+    "ra0":  ("0p35", 6),
     "ra1":  ("0p35", 3),
     "ra2":  ("0p35", 3),
 }
@@ -225,7 +238,76 @@ def state_scales(loop):
     return {name: SWING_MARGIN * SWING_LIMIT[name] / FULL_SCALE_V / peaks[name] for name in peaks}
 
 
-def write_loop_file(result, scales, path=LOOP_FILE):
+def swings_within_limits(peaks, scales):
+    return all(scales[name] * peaks[name] * FULL_SCALE_V <= SWING_LIMIT[name] for name in peaks)
+
+
+# ----------------------------------------------------------------------------
+# Input feed-forward stage
+# ----------------------------------------------------------------------------
+
+
+def dc_table(loop, levels, settle, clocks):
+    """Signed tracking error in % FS, shape (RC, delay, sign, level).
+
+    Positive where the bitstream mean exceeds the input in magnitude.
+    """
+    runs = [Run(rc, delay - 1.0, sign * level, 0.0)
+            for rc in RC_FACTORS for delay in DELAYS for sign in (1.0, -1.0) for level in levels]
+    bits = simulate(loop, runs, settle + clocks)
+    errors = [100.0 * np.sign(run.amplitude) * (np.mean(row[settle:]) - run.amplitude) / bitstream.FULL_SCALE
+              for row, run in zip(bits, runs)]
+    return np.array(errors).reshape(len(RC_FACTORS), len(DELAYS), 2, len(levels))
+
+
+def dc_fit_error(loop):
+    """Worst over the nine points and both signs of the level-averaged long-window error."""
+    return float(np.abs(dc_table(loop, DC_FIT_LEVELS, DC_FIT_SETTLE, DC_FIT_CLOCKS).mean(axis=3)).max())
+
+
+def _checked(loop):
+    peaks, _ = _final(astuple(loop))
+    return float(peaks.min()), swing_peaks(loop)
+
+
+def feedforward(loop, scales, reference_db):
+    """a0 with the lowest DC error that keeps SQNR within the allowance and the swings within limits.
+
+    The state scales stay those of the loop with a0 = 1 + kf. A larger a0
+    lowers x2 at tt but raises its growth toward RC 0.75, so a rescale at tt
+    would take x2 beyond the swing the ff_hot corner was budgeted for.
+    """
+    count = int(round((A0_LAST - A0_FIRST) / A0_STEP)) + 1
+    candidates = [Loop(loop.a1, loop.a2, loop.g1, loop.k0, loop.kf, round(A0_FIRST + A0_STEP * step, 4))
+                  for step in range(count)]
+    with Pool(WORKERS) as pool:
+        errors = pool.map(dc_fit_error, candidates)
+        order = [int(index) for index in np.argsort(errors, kind="stable")[:A0_FINALISTS]]
+        checks = pool.map(_checked, [candidates[index] for index in order])
+
+    reference_error = dc_fit_error(loop)
+    finalists = []
+    chosen = None
+    for index, (worst, peaks) in zip(order, checks):
+        passed = worst >= reference_db - SQNR_ALLOWANCE_DB and swings_within_limits(peaks, scales)
+        finalists.append((candidates[index].a0, errors[index], worst, passed))
+        if passed and chosen is None:
+            chosen = (candidates[index], errors[index], worst)
+    if chosen is None:
+        chosen = (loop, reference_error, reference_db)
+    return {
+        "loop": chosen[0],
+        "dc_error": chosen[1],
+        "worst_db": chosen[2],
+        "reference_a0": loop.a0,
+        "reference_dc_error": reference_error,
+        "reference_db": reference_db,
+        "candidates": count,
+        "finalists": finalists,
+    }
+
+
+def write_loop_file(result, scales, fed, path=LOOP_FILE):
     def block(name, loop, worst):
         return (f"[{name}]\n"
                 f"a1 = {loop.a1:.6f}\n"
@@ -240,7 +322,7 @@ def write_loop_file(result, scales, path=LOOP_FILE):
         "# ============================================================================\n"
         "# loop.toml  Normalized loop coefficients\n"
         "# ============================================================================\n"
-        f"# Generated by the search stage of {GENERATOR} (make coeffs). Do not edit.\n"
+        f"# Generated by the search and feed-forward stages of {GENERATOR} (make coeffs). Do not edit.\n"
         "\n"
         "[run]\n"
         f'generator          = "{GENERATOR}"\n'
@@ -252,13 +334,34 @@ def write_loop_file(result, scales, path=LOOP_FILE):
         f"rc_factors         = [{', '.join(f'{value:.2f}' for value in RC_FACTORS)}]\n"
         f"delays_clock       = [{', '.join(f'{value:.2f}' for value in DELAYS)}]\n"
         "\n"
-        "# Coefficients used by the netlists (|kf| >= 0.2)\n"
-        + block("realized", result["realized"], result["realized_worst_db"]) +
+        "# Coefficients used by the netlists (|kf| >= 0.2, a0 from the feed-forward stage)\n"
+        + block("realized", fed["loop"], fed["worst_db"]) +
         "\n"
-        "# Best worst-case peak SQNR at any kf\n"
+        "# Best worst-case peak SQNR at any kf, as searched (a0 = 1 + kf)\n"
         + block("optimum", result["optimum"], result["optimum_worst_db"]) +
         "\n"
-        "# State scaling for the realized loop, circuit state over canonical state\n"
+        "# a0 over a grid, lowest worst-case DC error first (long window, averaged\n"
+        "# over levels); the first finalist within the SQNR allowance and the swing\n"
+        "# limits is taken. Finalists are [a0, DC error % FS, worst peak SQNR dB,\n"
+        "# within the allowance and limits].\n"
+        "[feedforward]\n"
+        f"a0_grid            = [{A0_FIRST:.2f}, {A0_LAST:.2f}, {A0_STEP:.2f}]\n"
+        f"candidates         = {fed['candidates']}\n"
+        f"dc_levels          = [{', '.join(f'{value:.3f}' for value in DC_FIT_LEVELS)}]\n"
+        f"dc_settle          = {DC_FIT_SETTLE}\n"
+        f"dc_clocks          = {DC_FIT_CLOCKS}\n"
+        f"sqnr_allowance_db  = {SQNR_ALLOWANCE_DB:.1f}\n"
+        f"reference_a0       = {fed['reference_a0']:.6f}\n"
+        f"reference_dc_error = {fed['reference_dc_error']:.3f}\n"
+        f"reference_worst_db = {fed['reference_db']:.2f}\n"
+        f"dc_error           = {fed['dc_error']:.3f}\n"
+        "finalists          = [\n"
+        + "".join(f"    [{a0:.2f}, {error:.3f}, {worst:.2f}, {str(passed).lower()}],\n"
+                  for a0, error, worst, passed in fed["finalists"]) +
+        "]\n"
+        "\n"
+        "# State scaling, circuit state over canonical state, set on the realized\n"
+        "# loop with a0 = 1 + kf and kept\n"
         "[scale]\n"
         f"x1 = {scales['x1']:.6f}\n"
         f"x2 = {scales['x2']:.6f}\n"
@@ -273,7 +376,7 @@ def read_loop_file(path=LOOP_FILE):
 
     def loop(name):
         entry = data[name]
-        return Loop(entry["a1"], entry["a2"], entry["g1"], entry["k0"], entry["kf"])
+        return Loop(entry["a1"], entry["a2"], entry["g1"], entry["k0"], entry["kf"], entry["a0"])
 
     return data, loop("realized"), loop("optimum"), data["scale"]
 
@@ -437,16 +540,27 @@ def _complex(value):
     return f"{value.real:.4f} {'+' if value.imag >= 0 else '-'} j{abs(value.imag):.4f}"
 
 
+def _swing_table(entry):
+    coefficients, factors = entry
+    loop = Loop(*coefficients)
+    return {rc: swing_peaks(loop, rc) for rc in factors}
+
+
 def report(loop_file=LOOP_FILE):
     data, realized, optimum, scales = read_loop_file(loop_file)
     run = data["run"]
+    fed = data["feedforward"]
+    reference = Loop(realized.a1, realized.a2, realized.g1, realized.k0, realized.kf)
     with Pool(WORKERS) as pool:
         tables = pool.map(_final, [astuple(realized), astuple(optimum)])
+        swings, reference_swings = pool.map(
+            _swing_table, [(astuple(realized), SWING_RC), (astuple(reference), SWING_RC)])
     same = astuple(realized) == astuple(optimum)
 
     gain, zeros, poles, magnitude, impulse = ntf_summary(realized)
-    swings = {rc: swing_peaks(realized, rc) for rc in SWING_RC}
     errors = dc_errors(realized)
+    averaged = dc_table(realized, DC_AVERAGE_LEVELS, DC_SETTLE, DC_CLOCKS).mean(axis=3)
+    reference_averaged = dc_table(reference, DC_AVERAGE_LEVELS, DC_SETTLE, DC_CLOCKS).mean(axis=3)
     parts = realize(realized, scales)
     header = ["RC"] + [f"{delay:.2f}T" for delay in DELAYS]
 
@@ -475,10 +589,11 @@ def report(loop_file=LOOP_FILE):
     add("")
     add("where u is the input over FS, y is the DAC level (+-1) and v_h the held sample. "
         "The k0 term does not scale with RC because it is the ratio Rf Ck0 / (Rin C1). "
-        "The input feed-forward is a0 = 1 + kf. "
         f"The search stage maximized the worst peak SQNR over RC {', '.join(f'{value:.2f}' for value in RC_FACTORS)} "
         f"and delay {', '.join(f'{value:.2f}T' for value in DELAYS)}. "
-        "The coefficients found are listed below. The realized set is the one the netlists use.")
+        "It held the input feed-forward at a0 = 1 + kf, and a second stage then set a0 for DC "
+        "tracking (section 5). The coefficients are listed below. The realized set is the one the "
+        "netlists use, and the optimum at any kf is given as searched.")
     add("")
     coefficient_rows = []
     for name in ("a1", "a2", "g1", "k0", "kf", "a0"):
@@ -510,9 +625,12 @@ def report(loop_file=LOOP_FILE):
         "quantization noise into tones out of band. It is no margin, because circuit noise breaks such cycles.")
     add("")
     if not same:
-        add(f"The optimum at any kf (kf = {optimum.kf:.3f}) is tabulated below. "
-            f"Holding |kf| at {KF_MIN} or more keeps the fast loop in the circuit and costs "
-            f"{tables[1][0].min() - tables[0][0].min():.1f} dB of the worst figure.")
+        add(f"The optimum at any kf (kf = {optimum.kf:.3f}, a0 = 1 + kf) is tabulated below. "
+            f"With a0 = 1 + kf in both loops, holding |kf| at {KF_MIN} or more keeps the fast loop in "
+            f"the circuit and costs {tables[1][0].min() - fed['reference_worst_db']:.1f} dB of the worst "
+            f"figure ({fed['reference_worst_db']:.1f} dB against {tables[1][0].min():.1f} dB). Raising a0 "
+            f"from {fed['reference_a0']:.3f} to {realized.a0:.2f} for DC tracking costs a further "
+            f"{fed['reference_worst_db'] - tables[0][0].min():.1f} dB.")
         add("")
         add(_table(header, _peak_rows(*tables[1])))
         add("")
@@ -542,37 +660,79 @@ def report(loop_file=LOOP_FILE):
     add("4. Swings")
     add("---------")
     add("")
-    add(f"The states are scaled so that at RC {NOMINAL_RC:.2f}, delay {NOMINAL_DELAY:.2f}T and a "
-        f"{SWING_AMPLITUDE:.0f} dBFS {TONE_HZ / 1e3:.0f} kHz sine the peaks are {SWING_MARGIN:.0%} of "
-        f"{SWING_LIMIT['x1']:.2f} V (x1), {SWING_LIMIT['x2']:.2f} V (x2) and {SWING_LIMIT['v']:.2f} V (v). "
-        f"The table gives the peak differential swings in volts over {SWING_CLOCKS} clocks after "
+
+    def volts(peaks, name):
+        return scales[name] * peaks[name] * FULL_SCALE_V
+
+    add(f"The states are scaled on the loop with a0 = 1 + kf, so that at RC {NOMINAL_RC:.2f}, delay "
+        f"{NOMINAL_DELAY:.2f}T and a {SWING_AMPLITUDE:.0f} dBFS {TONE_HZ / 1e3:.0f} kHz sine its peaks are "
+        f"{SWING_MARGIN:.0%} of {SWING_LIMIT['x1']:.2f} V (x1), {SWING_LIMIT['x2']:.2f} V (x2) and "
+        f"{SWING_LIMIT['v']:.2f} V (v). The scaling is kept for the realized a0. The table gives the peak "
+        f"differential swings of the realized loop in volts over {SWING_CLOCKS} clocks after "
         f"{SWING_SETTLE} settling clocks, with 16 points per clock and both sides of every step of v, "
         "at each RC factor.")
     add("")
     swing_rows = []
     for rc in SWING_RC:
-        peaks = swings[rc]
-        swing_rows.append([f"{rc:.2f}"] + [f"{scales[name] * peaks[name] * FULL_SCALE_V:.3f}" for name in ("x1", "x2", "v")])
+        swing_rows.append([f"{rc:.2f}"] + [f"{volts(swings[rc], name):.3f}" for name in ("x1", "x2", "v")])
     add(_table(["RC", "x1 (V)", "x2 (V)", "v (V)"], swing_rows))
+    add("")
+    add(f"With a0 = 1 + kf, x2 would peak at {volts(reference_swings[NOMINAL_RC], 'x2'):.3f} V at RC "
+        f"{NOMINAL_RC:.2f} and {volts(reference_swings[0.80], 'x2'):.3f} V at RC 0.80. The larger a0 "
+        "takes part of the input off the integrators, so x2 falls at tt, but its growth toward RC 0.75 "
+        f"is larger ({swings[0.80]['x2'] / swings[NOMINAL_RC]['x2']:.2f} at RC 0.80 against "
+        f"{reference_swings[0.80]['x2'] / reference_swings[NOMINAL_RC]['x2']:.2f}). A rescale of x2 to its "
+        "tt target would therefore raise it beyond the swing budgeted for the ff_hot corner.")
     add("")
 
     add("5. DC tracking")
     add("--------------")
     add("")
+
+    def linear_stf(a0):
+        resonator = realized.a2 / realized.g1
+        return (a0 + resonator) / ((1 + realized.kf) / gain + resonator)
+
     add(f"The ideal tracking error is the bitstream mean over {DC_CLOCKS} clocks after {DC_SETTLE} "
         "settling clocks, from reset, less the input, in % of FS (the full-scale peak, 1 in the +-1 scale). "
-        "Each cell gives the error at +0.5 FS and at -0.5 FS.")
+        "Each cell of the first table gives the magnitude of the error at +0.5 FS and at -0.5 FS.")
     add("")
     dc_rows = []
     for i, rc in enumerate(RC_FACTORS):
         dc_rows.append([f"{rc:.2f}"] + [f"{errors[i, j, 0]:.2f} / {errors[i, j, 1]:.2f}" for j, _ in enumerate(DELAYS)])
     add(_table(header, dc_rows))
     add("")
-    stf = (realized.a0 + realized.a2 / realized.g1) / ((1 + realized.kf) / gain + realized.a2 / realized.g1)
-    add(f"The worst is {errors.max():.2f}% FS, and one step of the mean over {DC_CLOCKS} clocks is "
-        f"{200 / DC_CLOCKS:.2f}% FS. Note that a0 = 1 + kf gives STF(DC) = 1 only for a quantizer gain of one. "
-        f"With the gain of {gain:.3f} seen here the linearized STF(DC) is {stf:.3f}. Scaling a1, a2 and k0 "
-        "by the quantizer gain, with a0 kept at 1 + kf, would restore it at the cost of a different loop.")
+    add(f"The worst is {errors.max():.2f}% FS. One step of the mean over {DC_CLOCKS} clocks is "
+        f"{200 / DC_CLOCKS:.2f}% FS, and at exactly 0.5 FS the loop can lock to a short periodic pattern, "
+        "so a single window is coarse. The second table gives the error in the same window averaged over "
+        f"input magnitudes of {', '.join(f'{value:.2f}' for value in DC_AVERAGE_LEVELS)} FS, signed "
+        "positive where the mean exceeds the input in magnitude, at the positive and the negative levels.")
+    add("")
+    dc_rows = []
+    for i, rc in enumerate(RC_FACTORS):
+        dc_rows.append([f"{rc:.2f}"] + [f"{averaged[i, j, 0]:+.2f} / {averaged[i, j, 1]:+.2f}" for j, _ in enumerate(DELAYS)])
+    add(_table(header, dc_rows))
+    add("")
+    add(f"The worst averaged error is {np.abs(averaged).max():.2f}% FS, against "
+        f"{np.abs(reference_averaged).max():.2f}% FS with a0 = 1 + kf. That a0 gives STF(DC) = 1 only for a "
+        f"quantizer gain of one, and with the gain of {gain:.3f} seen at {SWING_AMPLITUDE:.0f} dBFS the "
+        f"linearized STF(DC) is {linear_stf(fed['reference_a0']):.3f}. The second stage therefore set a0 "
+        f"on a grid of {fed['candidates']} values from {A0_FIRST:.2f} to {A0_LAST:.2f} in steps of "
+        f"{A0_STEP:.2f}. Each was rated by its worst error over the nine points and both signs, with the "
+        f"mean taken over {DC_FIT_CLOCKS} clocks after {DC_FIT_SETTLE} settling clocks and averaged over "
+        f"{len(DC_FIT_LEVELS)} magnitudes from {min(DC_FIT_LEVELS):.3f} to {max(DC_FIT_LEVELS):.3f} FS. "
+        f"The {len(fed['finalists'])} lowest were checked in order, and the first whose worst peak SQNR "
+        f"was within {SQNR_ALLOWANCE_DB:.1f} dB of the loop with a0 = 1 + kf and whose swings at tt met "
+        "their targets was taken. The finalists are listed below.")
+    add("")
+    add(_table(["a0", "DC error (% FS)", "Worst peak SQNR (dB)", "Taken"],
+               [[f"{a0:.2f}", f"{error:.3f}", f"{worst:.2f}", "yes" if abs(a0 - realized.a0) < 1e-9 else ""]
+                for a0, error, worst, _ in fed["finalists"]]))
+    add("")
+    add(f"The taken a0 = {realized.a0:.2f} rates {fed['dc_error']:.2f}% FS, against "
+        f"{fed['reference_dc_error']:.2f}% FS for a0 = 1 + kf, and gives a linearized STF(DC) of "
+        f"{linear_stf(realized.a0):.3f}. What remains comes from the quantizer gain, which moves with RC "
+        "and delay, so no single a0 nulls the error at all nine points.")
     add("")
 
     add("6. Components")
@@ -602,8 +762,10 @@ def report(loop_file=LOOP_FILE):
         f"{run['evaluations']} evaluations of the nine-point grid at {run['search_points']} points and "
         f"{min(SEARCH_AMPLITUDES)} to {max(SEARCH_AMPLITUDES)} dBFS), the first over any kf and the second "
         f"with |kf| >= {KF_MIN}, then reran {run['final_evaluations']} finalists at {run['final_points']} "
-        "points. Its choice is kept in python/rotsa/loop.toml. Every table above was made by "
-        f"`make coeffs` ({GENERATOR}) from that file.")
+        f"points. The feed-forward stage then rated {fed['candidates']} values of a0 for DC tracking and "
+        f"checked {len(fed['finalists'])} of them at {run['final_points']} points. Both choices are kept "
+        "in python/rotsa/loop.toml. Every table above was made by "
+        f"`make coeffs` ({GENERATOR}) from that file, with the behavioural loop model.")
     add("")
 
     document = "\n".join(text)
@@ -632,10 +794,13 @@ def main(argv=None):
     if not arguments.no_search:
         result = search()
         scales = state_scales(result["realized"])
-        write_loop_file(result, scales)
+        fed = feedforward(result["realized"], scales, result["realized_worst_db"])
+        write_loop_file(result, scales, fed)
         print(f"search: {result['evaluations']} + {result['final_evaluations']} evaluations, "
               f"worst peak {result['realized_worst_db']:.1f} dB realized, "
               f"{result['optimum_worst_db']:.1f} dB optimum")
+        print(f"feed-forward: a0 {fed['loop'].a0:.2f} of {fed['candidates']} candidates, "
+              f"DC error {fed['dc_error']:.2f}% FS, worst peak {fed['worst_db']:.1f} dB")
 
     print(report())
     print(write_netlist(), end="")

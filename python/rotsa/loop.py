@@ -29,10 +29,12 @@ class Loop:
     g1: float
     k0: float
     kf: float
+    a0: float = None
 
-    @property
-    def a0(self):
-        return 1.0 + self.kf
+    def __post_init__(self):
+        # input feed-forward defaults to 1 + kf, the value for a quantizer gain of one
+        if self.a0 is None:
+            object.__setattr__(self, "a0", 1.0 + self.kf)
 
 
 def _step_matrices(loop, rc, tau, duration):
