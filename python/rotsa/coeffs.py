@@ -697,10 +697,11 @@ def report(loop_file=LOOP_FILE):
         "settling clocks, from reset, less the input, in % of FS (the full-scale peak, 1 in the +-1 scale). "
         "Each cell of the first table gives the magnitude of the error at +0.5 FS and at -0.5 FS.")
     add("")
-    dc_rows = []
-    for i, rc in enumerate(RC_FACTORS):
-        dc_rows.append([f"{rc:.2f}"] + [f"{errors[i, j, 0]:.2f} / {errors[i, j, 1]:.2f}" for j, _ in enumerate(DELAYS)])
-    add(_table(header, dc_rows))
+    def error_table(values, style):
+        return _table(header, [[f"{rc:.2f}"] + [f"{values[i, j, 0]:{style}} / {values[i, j, 1]:{style}}"
+                                                for j, _ in enumerate(DELAYS)] for i, rc in enumerate(RC_FACTORS)])
+
+    add(error_table(errors, ".2f"))
     add("")
     add(f"The worst is {errors.max():.2f}% FS. One step of the mean over {DC_CLOCKS} clocks is "
         f"{200 / DC_CLOCKS:.2f}% FS, and at exactly 0.5 FS the loop can lock to a short periodic pattern, "
@@ -708,10 +709,7 @@ def report(loop_file=LOOP_FILE):
         f"input magnitudes of {', '.join(f'{value:.2f}' for value in DC_AVERAGE_LEVELS)} FS, signed "
         "positive where the mean exceeds the input in magnitude, at the positive and the negative levels.")
     add("")
-    dc_rows = []
-    for i, rc in enumerate(RC_FACTORS):
-        dc_rows.append([f"{rc:.2f}"] + [f"{averaged[i, j, 0]:+.2f} / {averaged[i, j, 1]:+.2f}" for j, _ in enumerate(DELAYS)])
-    add(_table(header, dc_rows))
+    add(error_table(averaged, "+.2f"))
     add("")
     add(f"The worst averaged error is {np.abs(averaged).max():.2f}% FS, against "
         f"{np.abs(reference_averaged).max():.2f}% FS with a0 = 1 + kf. That a0 gives STF(DC) = 1 only for a "
