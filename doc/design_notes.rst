@@ -185,3 +185,22 @@ a0 after the search, for the least DC error averaged over input levels near
 +-0.5 FS at every RC and delay point, within 1 dB of peak SQNR. It chose
 a0 = 4.25, which took the ideal error from 1.56% to 0.39% FS at 0.9 dB of
 SQNR, and Ra0 from 1.5 MOhm to 280 kOhm (``doc/coefficients.rst``).
+
+4.6 Offsets of the fast loop
+----------------------------
+
+With a0 chosen for DC tracking, the mismatch run of the dc bench gave 0.25%
+to 2.21% FS, one sample of ten over 2%, and the spread is now an offset.
+Offsets inserted one at a time into the tt loop (10 mV each) moved the
+tracking error by about 1.2% FS at the first integrator's input, 0.2% FS at
+the second integrator, the summer and the comparator, and 0.4% FS at the
+transconductor's input. An offset current into the summer's virtual ground
+shifts v, x2 must move to cancel it, and x2 reaches the input through Rg1,
+so each uA of gm output offset costs about 0.8% FS. A fixed-seed run of ten
+track-and-hold and gm instances gave about 9 mV of th output offset and
+0.4 uA of gm offset current (1 sigma), with the gm's output common-mode
+current spread over +-6 uA. Longer (L 2) gm current sources halved the gm
+offset, but with their L = 1 diodes the mirror ratio moved and left a
+systematic -4.7 uA of output common-mode current, so the change was not
+kept. The gm needs its own common-mode control and larger matched sources,
+and the th buffer matched loads, to close the mismatch row.

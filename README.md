@@ -80,16 +80,16 @@ yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC tracking at +-0.5 FS, typical | at most 2% FS | 1.04% FS | tt | schematic, dc bench |
-| DC tracking at +-0.5 FS, every corner | at most 2% FS | 1.29% FS | ff_hot | schematic, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 2.98% FS, not met | tt sample 6 | schematic, dc bench |
-| First integrator swing, -6 dBFS 500 kHz | at most 80% | 49.7% | ff_hot | schematic, conv bench |
-| Second integrator swing | at most 80% | 40.0% | ff_hot | schematic, conv bench |
+| DC tracking at +-0.5 FS, typical | at most 2% FS | 0.52% FS | tt | schematic, dc bench |
+| DC tracking at +-0.5 FS, every corner | at most 2% FS | 1.04% FS | ss_cold | schematic, dc bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 2.21% FS, not met (1 of 10 samples) | tt sample 9 | schematic, dc bench |
+| First integrator swing, -6 dBFS 500 kHz | at most 80% | 49.9% | ff_hot | schematic, conv bench |
+| Second integrator swing | at most 80% | 27.7% | ff_hot | schematic, conv bench |
 | Power, converting | at most 16 mW | 6.62 mW | tt | schematic, conv bench |
 | Power-down supply current | at most 25 uA | 5.5 uA | ff_hot | schematic, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.888 us | every corner | schematic and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | 0.88% FS | ff_hot | schematic, wake bench |
-| Phase margin, int1 / int2 / summer | at least 45 deg | 89.2 / 88.7 / 77.0 deg | ff_hot | schematic, stab bench |
+| Tracking after ready | at most 2% FS | 1.05% FS | ss_cold | schematic, wake bench |
+| Phase margin, int1 / int2 / summer | at least 45 deg | 89.2 / 88.7 / 77.1 deg | ff_hot | schematic, stab bench |
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 50.8 / 53.2 deg | ff_hot / tt | schematic, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
 | Peak SNDR in 2 MHz | at least 56 dB (stretch 60 dB) | not measured | | model not built yet |
@@ -98,12 +98,12 @@ yet, so no figure comes from an extracted layout.
 | Sequencer bench, reset test, flow | | not measured | | not built yet |
 
 The peak SNDR row is expected to be out of reach: the behavioural loop of the
-coefficient study (`make coeffs`, model) peaks at 49.6 dB of SQNR at its
+coefficient study (`make coeffs`, model) peaks at 48.7 dB of SQNR at its
 worst RC and delay, and `doc/attempts/sndr-analysis.rst` gives the analysis.
-The transistor modulator at tt gives an SNDR estimate of 49.0 dB from a
-4096-point spectrum of its bitstream (`make main`, schematic, transistor
-devices are silent in transient so this is quantization and distortion
-only). Everything that is not met or not built yet stands in
+The transistor modulator at tt gives an SNDR estimate of 53.9 dB from a
+4096-point spectrum of its bitstream at -6 dBFS (`make main`, schematic;
+transistor devices are silent in transient, so this is quantization and
+distortion only, and a 4096-point record is an estimate). Everything that is not met or not built yet stands in
 `signoff/pending` with its reason.
 
 ![Bitstream spectrum at tt](doc/spectrum_tt.png)
