@@ -14,6 +14,7 @@ stab: loop gain of every feedback loop in place, Tian's method
 .include ../netlist/int2.spice
 .include ../netlist/summer.spice
 .include ../netlist/core.spice
+.include ../netlist/wires.spice
 
 * ----------------------------------------------------------------------------
 * Supply, controls and reference
@@ -103,20 +104,9 @@ Ist3n      g3n 0 dc 0 pwl(0 0 1n 0 1.1n {istep})
 .param istep = {2*25u*ck0_w*ck0_l/(c1_w*c1_l)}
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads, as in rotsa_analog
+* Estimated wire loads of rotsa_analog
 * ----------------------------------------------------------------------------
-CW1P   x1p  vss 8f
-CW1N   x1n  vss 8f
-CW2P   x2p  vss 8f
-CW2N   x2n  vss 8f
-CWVP   vp   vss 6f
-CWVN   vn   vss 6f
-CWG1P  g1p  vss 5f
-CWG1N  g1n  vss 5f
-CWG3P  g3p  vss 5f
-CWG3N  g3n  vss 5f
-CWBS   d    vss 10f
-CWDB   db   vss 10f
+Xwires x1p x1n x2p x2n vp vn g1p g1n g3p g3n d db vss wires
 
 * gate stopper replica, same kit resistor as the amplifiers'
 Xstop  rstop 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
