@@ -70,7 +70,7 @@ Vvgn ion 0 {vdd/2}
 * ----------------------------------------------------------------------------
 * Blocks, wired and loaded as in the core
 * ----------------------------------------------------------------------------
-Xclk  clk pd clk_comp clk_th clk_dff vdd_dig 0 clkbuf
+Xclk  clk pd clk_comp clk_th clk_dff clk_seq vdd_dig 0 clkbuf
 Xatt  vinp vinn attp attn vcm vdd 0 att
 Xth   attp attn thp thn clk_th ibth pd vdd_th 0 th
 Xgm   thp thn iop ion ibgm pd vdd_gm 0 gm

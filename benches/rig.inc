@@ -28,7 +28,9 @@ RDN vinn0 inn 50
 RPD pd0 pd 50
 RRST rst0 int_rst 50
 
-XDUT inp inn vref clk pd int_rst bs vdd 0 rotsa_analog
+XDUT inp inn vref clk clk_seq pd int_rst bs vdd 0 rotsa_analog
 
-* next-stage load on the bitstream
+* next-stage load on the bitstream, and the sequencer's clock pins on the
+* gated clock
 CBS bs 0 10f
+CSEQ clk_seq 0 20f

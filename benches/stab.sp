@@ -96,7 +96,7 @@ Idm_sump   0 o3p dc 0 ac 0
 Idm_sumn   0 o3n dc 0 ac 0
 Vcm_sum    xamp3.cmsense xamp3.cmgate dc 0 ac 0
 Icm_sum    0 xamp3.cmsense dc 0 ac 0
-Xcore      vp vn g3p g3n bsq dbq clk pd ib4 ib5 vcm rstb vdd vss core
+Xcore      vp vn g3p g3n bsq dbq clk clk_seq pd ib4 ib5 vcm rstb vdd vss core
 Ist3p      0 g3p dc 0 pwl(0 0 1n 0 1.1n {istep})
 Ist3n      g3n 0 dc 0 pwl(0 0 1n 0 1.1n {istep})
 

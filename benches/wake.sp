@@ -22,7 +22,7 @@ VPD  pd0 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
 * Sequencer, in Icarus through d_cosim
 * ============================================================================
 
-ATOD [pd clk] [pd_d clk_d] seq_in
+ATOD [pd clk_seq] [pd_d clk_d] seq_in
 .model seq_in adc_bridge in_low='vdd/2' in_high='vdd/2' rise_delay=1p fall_delay=1p
 ASEQ [pd_d clk_d] [ready_d rst_d] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/rotsa_seq.vvp"] delay=1p

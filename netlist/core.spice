@@ -2,12 +2,12 @@
 * core.spice  Fast-loop core: att, th, gm, comp, dff, clkbuf
 * ============================================================================
 
-.subckt core vinp vinn iop ion d db clk pd ibth ibgm vcm rstb vdd vss
+.subckt core vinp vinn iop ion d db clk clk_seq pd ibth ibgm vcm rstb vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock drivers
 * ----------------------------------------------------------------------------
-Xclkbuf clk pd clk_comp clk_th clk_dff vdd vss clkbuf
+Xclkbuf clk pd clk_comp clk_th clk_dff clk_seq vdd vss clkbuf
 
 * ----------------------------------------------------------------------------
 * Fast loop: attenuator, track-and-hold, transconductor

@@ -9,7 +9,7 @@
 .include core.spice
 .include wires.spice
 
-.subckt rotsa_analog inp inn vref clk pd int_rst bs vdd vss
+.subckt rotsa_analog inp inn vref clk clk_seq pd int_rst bs vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias, reference and controls
@@ -38,7 +38,7 @@ XSUM x1p x1n x2p x2n inp inn g3p g3n vp vn vcm ib2 pd vdd vss summer
 
 * gm into the summer uncrossed: the fast loop adds +0.21 of the held v (kf = -0.21);
 * bs high steers the DAC current into g1n, which pulls x1 negative
-XCORE vp vn g3p g3n bs db clk pd ib4 ib5 vcm pdb vdd vss core
+XCORE vp vn g3p g3n bs db clk clk_seq pd ib4 ib5 vcm pdb vdd vss core
 XDAC bs db g1n g1p vbp vbpc vbn vbnc vdd vss dac
 
 * ----------------------------------------------------------------------------

@@ -10,8 +10,9 @@ C {devices/ipin.sym} 120 -440 0 0 {name=p2 lab=pd}
 C {devices/opin.sym} 240 -440 0 0 {name=p3 lab=clk_comp}
 C {devices/opin.sym} 360 -440 0 0 {name=p4 lab=clk_th}
 C {devices/opin.sym} 480 -440 0 0 {name=p5 lab=clk_dff}
-C {devices/iopin.sym} 600 -440 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} 720 -440 0 0 {name=p7 lab=vss}
+C {devices/opin.sym} 600 -440 0 0 {name=p8 lab=clk_seq}
+C {devices/iopin.sym} 720 -440 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} 840 -440 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=pd}
@@ -76,3 +77,14 @@ C {devices/lab_pin.sym} 2020 350 0 0 {name=l45 sig_type=std_logic lab=clk_dff}
 C {devices/lab_pin.sym} 1980 320 0 1 {name=l46 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2020 290 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 320 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=MNI5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 610 0 0 {name=l49 sig_type=std_logic lab=clk_seq}
+C {devices/lab_pin.sym} 1580 640 0 1 {name=l50 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1620 670 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 640 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {dff clock input} 1660 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 640 0 0 {name=MPI5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 670 0 0 {name=l53 sig_type=std_logic lab=clk_seq}
+C {devices/lab_pin.sym} 1980 640 0 1 {name=l54 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2020 610 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 640 0 0 {name=l56 sig_type=std_logic lab=vdd}
