@@ -73,7 +73,7 @@ Vvgn ion 0 {vdd/2}
 Xclk  clk pd clk_comp clk_th clk_dff clk_seq vdd_dig 0 clkbuf
 Xatt  vinp vinn attp attn vcm vdd 0 att
 Xth   attp attn thp thn clk_th ibth pd vdd_th 0 th
-Xgm   thp thn iop ion ibgm pd vdd_gm 0 gm
+Xgm   thp thn iop ion vcm ibgm pd vdd_gm 0 gm
 Xcomp vinp vinn clk_comp q qb vdd_dig 0 comp
 Xdff  q clk_dff rstb d db vdd_dig 0 dff
 

@@ -14,7 +14,7 @@ Xclkbuf clk pd clk_comp clk_th clk_dff clk_seq vdd vss clkbuf
 * ----------------------------------------------------------------------------
 Xatt vinp vinn attp attn vcm vdd vss att
 Xth  attp attn thp thn clk_th ibth pd vdd vss th
-Xgm  thp thn iop ion ibgm pd vdd vss gm
+Xgm  thp thn iop ion vcm ibgm pd vdd vss gm
 
 * ----------------------------------------------------------------------------
 * Quantizer and retiming
