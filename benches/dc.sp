@@ -38,9 +38,24 @@ VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 .meas tran err_neg_pct_fs param='100*abs(mean_neg + vdiff/(2*vrefv))'
 .meas tran err_pct_fs param='max(err_pos_pct_fs, err_neg_pct_fs)'
 
+* ============================================================================
+* Summer operating point over the first window
+* ============================================================================
+* The transconductor's common-mode current lands on the summer's virtual
+* grounds, so their common mode and the summer's tail are printed for every
+* corner and sample.
+
+.meas tran vg_cm_v avg par('(v(xdut.g3p) + v(xdut.g3n))/2') from={tp} to={tm}
+.meas tran vcm_v avg v(xdut.vcm) from={tp} to={tm}
+.meas tran vg_cm_err_mv param='1000*(vg_cm_v - vcm_v)'
+.meas tran vtail_sum_v avg v(xdut.xsum.xamp.tail) from={tp} to={tm}
+.meas tran vdsat_tail_sum avg @m.xdut.xsum.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat] from={tp} to={tm}
+.meas tran tail_margin_sum_v param='vtail_sum_v - vdsat_tail_sum'
+
 .control
 set num_threads=1
-save v(bs)
+save v(bs) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xsum.xamp.tail)
+save @m.xdut.xsum.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 
 .end

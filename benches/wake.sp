@@ -5,13 +5,11 @@
 * ============================================================================
 * pd falls 37% of a period after clock 40. The sequencer counts 2 clocks of
 * synchronization, 48 of integrator reset and 64 of settling, so ready is
-* expected at clock 154; the tracking window is the 512 clocks after it.
+* expected at clock 154.
 
 .include rig.inc
 
 .param tpd   = {(40 + 0.37)*tper}
-.param trdy  = {154*tper}
-.param trel  = {90*tper}
 .param vdiff = {vrefv}
 
 VINP vinp0 0 {vcmi + vdiff/2}
@@ -30,29 +28,47 @@ ATOA [ready_d rst_d] [ready rst0] seq_out
 .model seq_out dac_bridge out_low=0 out_high='vdd' t_rise=100p t_fall=100p
 CRDY ready 0 10f
 
-.tran 250p {trdy + 512.5*tper + 10n}
-
 * ============================================================================
 * Figures
 * ============================================================================
-
-.meas tran t_ready when v(ready)='vdd/2' rise=1
-.meas tran ready_us param='1e6*(t_ready - tpd)'
-.meas tran bs_track avg v(bs) from={trdy + 0.5*tper} to={trdy + 512.5*tper}
-.meas tran track_err_pct_fs param='100*abs(2*bs_track/vdd - 1 - vdiff/(2*vrefv))'
-
-* diagnostics: supply current at integrator release and at the end, and the
-* error over the first 128 clocks after ready
-.meas tran idd_release avg i(v1) from={trel - tper} to={trel}
-.meas tran idd_end avg i(v1) from={trdy + 384*tper} to={trdy + 512*tper}
-.meas tran idd_release_ma param='-1e3*idd_release'
-.meas tran idd_end_ma param='-1e3*idd_end'
-.meas tran bs_first avg v(bs) from={trdy + 0.5*tper} to={trdy + 128.5*tper}
-.meas tran first_err_pct_fs param='100*abs(2*bs_first/vdd - 1 - vdiff/(2*vrefv))'
+* Tracking is judged over the 512 clocks after the measured rise of ready.
+* The run goes 16 clocks past the expected window, so a ready later than
+* that leaves the window unmeasured and the run fails.
 
 .control
 set num_threads=1
 save v(bs) v(ready) i(v1)
+* a .tran line would run a second time in batch mode, so the stop time
+* (154 + 512.5 + 16 clocks, plus 10 ns) is written out here
+tran 250p 5342.03n
+
+let tper = 7.8125e-9
+let tpd = 40.37*tper
+let trel = 90*tper
+let vh = 0.5*v(vdd)[0]
+let vdiff = 0.5
+meas tran t_ready when v(ready)=$&vh rise=1
+let ready_us = 1e6*(t_ready - tpd)
+
+let ta = t_ready + 0.5*tper
+let tb = t_ready + 512.5*tper
+meas tran bs_track avg v(bs) from=$&ta to=$&tb
+let track_err_pct_fs = 100*abs(2*bs_track/v(vdd)[0] - 1 - vdiff/(2*0.5))
+
+* diagnostics: supply current at integrator release and at the end, and the
+* error over the first 128 clocks after ready
+let ta = trel - tper
+meas tran idd_release avg i(v1) from=$&ta to=$&trel
+let ta = t_ready + 384*tper
+let tb = t_ready + 512*tper
+meas tran idd_end avg i(v1) from=$&ta to=$&tb
+let idd_release_ma = -1e3*idd_release
+let idd_end_ma = -1e3*idd_end
+let ta = t_ready + 0.5*tper
+let tb = t_ready + 128.5*tper
+meas tran bs_first avg v(bs) from=$&ta to=$&tb
+let first_err_pct_fs = 100*abs(2*bs_first/v(vdd)[0] - 1 - vdiff/(2*0.5))
+print ready_us track_err_pct_fs idd_release_ma idd_end_ma first_err_pct_fs
 .endc
 
 .end
