@@ -3,11 +3,12 @@
 # ============================================================================
 
 PYTHON   ?= python3
+CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main test pytest clean
+.PHONY: all netlists coeffs run main crossed test pytest clean
 
 all: netlists build/seq/rotsa_seq.vvp
 
@@ -44,7 +45,20 @@ run: all
 	signoff run signoff/rotsa.toml
 
 main: all
-	signoff sim signoff/rotsa.toml main --corner tt
+	signoff sim signoff/rotsa.toml main --corner $(CORNER)
+
+# Block benches at the crossed corners (make -j5 crossed); not part of CI
+CROSSED         := ss_hot ff_cold ff_hot_low_supply ff_rc_high ss_rc_low
+CROSSED_BENCHES := stab start core_blocks pd dc
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.log)
+	@grep -h '^row ' $^
+
+build/crossed/%.log: all
+	@mkdir -p $(@D)
+	status=0; for corner in $(CROSSED); do \
+	  signoff sim crossed/crossed.toml $* --corner $$corner --samples 0 || status=1; \
+	done > $@.tmp 2>&1; mv $@.tmp $@; exit $$status
 
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

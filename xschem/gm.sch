@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 1620 290 0 0 {name=l37 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1580 320 0 1 {name=l38 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M1 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 640 0 1 {name=l42 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l43 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {pair in weak inversion; inp up pulls current from outn} 60 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 640 0 0 {name=M2 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 640 0 0 {name=M2 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l46 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l47 sig_type=std_logic lab=sn}

@@ -1,0 +1,70 @@
+DC tracking over mismatch: attempt 3
+====================================
+
+1. Error of the worst sample by block
+-------------------------------------
+
+Sample 9 of the fixed-seed run at tt (first cut, commit b740ed1) missed by an
+offset alone: the bitstream means were 0.478 at +0.5 FS and -0.522 at
+-0.5 FS, a shift of -2.2% FS with no gain error. The sample was rerun with
+the mismatch of one block at a time. Its deck from
+``signoff sim signoff/rotsa.toml dc --corner tt`` was copied, the global
+``mismatch_factor`` was set to 0 and the one block's subcircuit was given
+``mismatch_factor=1``, which keeps every random draw of the sample in place.
+The table below gives the shift of the offset against the same deck with no
+mismatch at all. A 512-clock mean resolves about 0.2% FS, and reruns with
+no mismatch in any block moved by up to 0.4% FS, so small entries are at
+the resolution of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block with mismatch
+     - Offset shift, % FS
+   * - gm
+     - -0.48
+   * - th
+     - -0.39
+   * - comp
+     - -0.29
+   * - dac, dac_ref, Rin and Rg1
+     - -0.18
+   * - ota_sum
+     - -0.09
+   * - ota_int1
+     - +0.09
+   * - ota_int2, att, bias, networks, clock and reset logic
+     - 0.00
+   * - every block (the sample itself)
+     - -2.33
+
+The fast-loop blocks that feed the summer's virtual ground and the
+comparator (gm, th, comp and ota_sum) give 85% of the sum of the single
+shifts, and together they shift more than their sum, because an offset at
+v is held by the resonator's finite DC gain rather than removed. The DAC,
+its reference and the first integrator, which set the loop's gain and its
+input offset, give little.
+
+2. What was tried
+-----------------
+
+The transconductor was rebuilt at the cause. Its standing current fell from
+50 uA to 10 uA a side, six times the peak signal current, with the matching
+area of its sources kept or raised (tails W 24, L 5; loads W 14, L 4), and
+its output common mode is now held at vcm by a sense-pair loop that trims
+3 uA of each 10 uA load. In a fixed-seed run of 20 transconductors alone
+(tt, virtual grounds at a common mode through 26.5 kOhm, the summer's
+resistance) the output offset current fell from 0.92 uA to 0.12 uA (one
+sigma) and the common-mode current from 0 to 11.5 uA to under 0.7 uA, which
+holds the virtual-ground common mode within 10 mV of nominal.
+
+3. Run and figure
+-----------------
+
+The figure of this attempt is the mismatch row of the whole sign-off run
+of ``make test`` recorded in section 4 below.
+
+4. Result
+---------
+
+Not run yet.
