@@ -9,12 +9,7 @@ stab: loop gain of every feedback loop in place, Tian's method
 * broken at vr by current injection, since rtop is a cascode output and Rref
 * is low. Every loop sees the loads it has in rotsa_analog.
 
-.include ../netlist/coeffs.spice
-.include ../netlist/int1.spice
-.include ../netlist/int2.spice
-.include ../netlist/summer.spice
-.include ../netlist/core.spice
-.include ../netlist/wires.spice
+.include ../netlist/loop.spice
 
 * ----------------------------------------------------------------------------
 * Supply, controls and reference
@@ -25,7 +20,6 @@ Vmi1   vdd   vdd_int1  0
 Vmi2   vdd   vdd_int2  0
 Vmsm   vdd   vdd_sum   0
 Vpd    pd    0         0
-Vrstb  rstb  0         {vdd}
 Vrst   rst   0         0
 Vclk   clk0  0         {vdd}
 Rclk   clk0  clk       50
@@ -46,24 +40,21 @@ Rdp    inp0  inp       50
 Rdn    inn0  inn       50
 
 * ----------------------------------------------------------------------------
-* Bias, reference loop and DAC
+* Loop, wired as in rotsa_analog
 * ----------------------------------------------------------------------------
-Xbias  pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd vss bias
-Xref   vref ib3 pd vbp vbpc vbn vbnc rtop vr vdd vss dac_ref
-Xdac   d db g1n g1p vbp vbpc vbn vbnc vdd vss dac
-
-* Rref is two rin units from vr to vss, as in rotsa_analog. Vret carries
-* the current that the cell returns, Vrr the resistor current.
+* The core's outputs (bsq, dbq) are left on their own nets and the DAC is
+* driven from d, db. Vret carries the current that the reference cell
+* returns, Vrr the current of Rref.
+Xloop  inp inn vref clk clk_seq pd rst
++      g1p g1n x1p x1n g2p g2n x2p x2n g3p g3n vp vn
++      vcm ib0 ib1 ib2 rtop vr rref_top bsq dbq d db vdd vss loop_net
 Vret   rtop  vr        dc 0
 Iinj   0     vr        dc 0 ac 0
 Vrr    vr    rref_top  dc 0
-XRREF1 rref_top rref_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
-XRREF2 rref_1 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
 
 * ----------------------------------------------------------------------------
-* First integrator
+* First integrator amplifier
 * ----------------------------------------------------------------------------
-Xint1      inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss int1_net
 Xamp1      g1p g1n o1p o1n vcm ib0 pd vdd_int1 vss ota_int1
 Vdm_int1p  o1p x1p dc 0 ac 0
 Vdm_int1n  o1n x1n dc 0 ac 0
@@ -73,9 +64,8 @@ Vcm_int1   xamp1.cmsense xamp1.cmgate dc 0 ac 0
 Icm_int1   0 xamp1.cmsense dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Second integrator
+* Second integrator amplifier
 * ----------------------------------------------------------------------------
-Xint2      x1p x1n x2p x2n g2p g2n rst rstb vdd vss int2_net
 Xamp2      g2p g2n o2p o2n vcm ib1 pd vdd_int2 vss ota_int2
 Vdm_int2p  o2p x2p dc 0 ac 0
 Vdm_int2n  o2n x2n dc 0 ac 0
@@ -85,10 +75,9 @@ Vcm_int2   xamp2.cmsense xamp2.cmgate dc 0 ac 0
 Icm_int2   0 xamp2.cmsense dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Summing amplifier and fast-loop core
+* Summing amplifier
 * ----------------------------------------------------------------------------
-* core wired as in rotsa_analog; Ist is the step of the settling check
-Xsum       x1p x1n x2p x2n inp inn g3p g3n vp vn vss summer_net
+* Ist is the step of the settling check
 Xamp3      g3p g3n o3p o3n vcm ib2 pd vdd_sum vss ota_sum
 Vdm_sump   o3p vp dc 0 ac 0
 Vdm_sumn   o3n vn dc 0 ac 0
@@ -96,17 +85,11 @@ Idm_sump   0 o3p dc 0 ac 0
 Idm_sumn   0 o3n dc 0 ac 0
 Vcm_sum    xamp3.cmsense xamp3.cmgate dc 0 ac 0
 Icm_sum    0 xamp3.cmsense dc 0 ac 0
-Xcore      vp vn g3p g3n bsq dbq clk clk_seq pd ib4 ib5 vcm rstb vdd vss core
 Ist3p      0 g3p dc 0 pwl(0 0 1n 0 1.1n {istep})
 Ist3n      g3n 0 dc 0 pwl(0 0 1n 0 1.1n {istep})
 
 * k0 step of a full DAC reversal, 2 Idac Ck0/C1 (area ratio)
 .param istep = {2*25u*ck0_w*ck0_l/(c1_w*c1_l)}
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads of rotsa_analog
-* ----------------------------------------------------------------------------
-Xwires x1p x1n x2p x2n vp vn g1p g1n g3p g3n d db vss wires
 
 * gate stopper replica, same kit resistor as the amplifiers'
 Xstop  rstop 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
@@ -136,6 +119,14 @@ echo "idd_int1_ma = $&idd_int1"
 echo "idd_int2_ma = $&idd_int2"
 echo "idd_sum_ma = $&idd_sum"
 echo "iref_ua = $&iref"
+
+* summer tail: its drain voltage and the margin over its own vdsat
+let vtail_sum = v(xamp3.tail)
+let vdsat_tail_sum = @m.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_sum = vtail_sum - vdsat_tail_sum
+echo "vtail_sum_v = $&vtail_sum"
+echo "vdsat_tail_sum_v = $&vdsat_tail_sum"
+echo "tail_margin_sum_v = $&tail_margin_sum"
 
 * ----------------------------------------------------------------------------
 * int1: differential loop, voltage then current injection
@@ -446,6 +437,25 @@ if tsettle > 1n
   echo "settle_sum_ns = $&settle"
 else
   echo "stab: summer output never settles to 1%"
+end
+
+* closed-loop time constant: the area above the normalized step response,
+* from the midpoint of the input edge, which is the time constant of a
+* first-order lag with the same low-frequency delay
+let shortfall = (vfinal - vod)/(vfinal - vstart)
+let area = 0
+meas tran area integ shortfall from=1.05n to=39.5n
+let t63 = 0
+meas tran t63 when shortfall=0.3679 cross=1 from=1.05n
+if area > 0
+  let tau_sum = 1e9*area
+  let tau_sum_clk = area/7.8125n
+  let t63_sum = 1e9*(t63 - 1.05n)
+  echo "tau_sum_ns = $&tau_sum"
+  echo "tau_sum_clk = $&tau_sum_clk"
+  echo "t63_sum_ns = $&t63_sum"
+else
+  echo "stab: summer step response has no area"
 end
 .endc
 

@@ -33,8 +33,3 @@ XSWP x1n g1p rst rstb vdd vss rstsw
 XSWN x1p g1n rst rstb vdd vss rstsw
 
 .ends int1_net
-
-.subckt int1 inp inn x2p x2n g1p g1n x1p x1n vcm ib pd rst rstb vdd vss
-XNET inp inn x2p x2n g1p g1n x1p x1n rst rstb vdd vss int1_net
-XAMP g1p g1n x1p x1n vcm ib pd vdd vss ota_int1
-.ends int1

@@ -19,8 +19,3 @@ XSWP x2n g2p rst rstb vdd vss rstsw
 XSWN x2p g2n rst rstb vdd vss rstsw
 
 .ends int2_net
-
-.subckt int2 x1p x1n x2p x2n vcm ib pd rst rstb vdd vss
-XNET x1p x1n x2p x2n g2p g2n rst rstb vdd vss int2_net
-XAMP g2p g2n x2p x2n vcm ib pd vdd vss ota_int2
-.ends int2

@@ -49,8 +49,3 @@ XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 mult=1
 XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 mult=1
 
 .ends summer_net
-
-.subckt summer x1p x1n x2p x2n inp inn g3p g3n vp vn vcm ib pd vdd vss
-XNET x1p x1n x2p x2n inp inn g3p g3n vp vn vss summer_net
-XAMP g3p g3n vp vn vcm ib pd vdd vss ota_sum
-.ends summer
