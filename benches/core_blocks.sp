@@ -144,6 +144,17 @@ meas tran tset when err=0.01 cross=last from=$&tc8 to=$&tf
 let th_settle_ns = 1e9*(tset - tc8)
 print th_settle_ns
 
+* fast-loop delay: the gm output current crosses half its step after the
+* comparator's edge 8
+let iod = i(vvgp) - i(vvgn)
+meas tran igm_end find iod at=$&tf
+meas tran igm_beg find iod at=$&ti
+let igm_mid = (igm_end + igm_beg)/2
+meas tran tgm when iod=$&igm_mid cross=1 from=$&tc8 to=$&tf
+let thgm_delay_ns = 1e9*(tgm - tc8)
+let thgm_delay_clk = (tgm - tc8)/tclk
+print thgm_delay_ns thgm_delay_clk
+
 * staircase: v, att and th outputs and gm current at the end of each clock-high phase
 let npt = 33
 let vin = vector(npt)
@@ -152,7 +163,6 @@ let vth = vector(npt)
 let iot = vector(npt)
 let vatd = v(attp) - v(attn)
 let vind = v(vinp) - v(vinn)
-let iod = i(vvgp) - i(vvgn)
 let k = 0
 while k < npt
   let ts = t0 + (12 + k)*tclk + 3.3n

@@ -42,10 +42,11 @@ XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XRFP vn g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 XRFN vp g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 
-* 60 fF across each rf sets the feedback factor at crossover against the
-* 0.5 pF that ck0 and the input pair put on the virtual ground; 25 fF left
-* 47 degrees of margin at ff_hot
-XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 mult=1
-XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 mult=1
+* 17 fF across each rf sets the feedback factor at crossover against the
+* about 0.15 pF that ck0, the input pair and gm put on the virtual ground.
+* Rf Cf is most of the summer's closed-loop time constant, so it is kept
+* as small as 55 degrees of margin at ff_hot allows.
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mult=1
 
 .ends summer_net

@@ -2,8 +2,10 @@
 # test_coeffs.py  Coefficient realization and loop model checks
 # ============================================================================
 
+import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +18,7 @@ from rotsa import coeffs  # noqa: E402
 from rotsa.loop import Loop, Run, ntf, ntf_impulse, simulate  # noqa: E402
 
 NETLIST = ROOT / "netlist"
-USERS = ("int1.spice", "int2.spice", "summer.spice", "rotsa_analog.spice")
+USERS = ("int1.spice", "int2.spice", "summer.spice", "loop.spice", "rotsa_analog.spice")
 
 
 def params(text):
@@ -153,14 +155,147 @@ def test_netlists_use_generated_widths_and_units():
 def test_loop_file_holds_its_a0_choice():
     data, realized, _, _ = coeffs.read_loop_file()
     record = data["feedforward"]
+    summer = coeffs.loop_summer(data)
     assert realized.a0 == pytest.approx(data["realized"]["a0"])
-    assert coeffs.dc_fit_error(realized) == pytest.approx(record["dc_error"], abs=1e-3)
+    assert coeffs.dc_fit_error(realized, summer) == pytest.approx(record["dc_error"], abs=1e-3)
     taken = [entry for entry in record["finalists"] if entry[0] == pytest.approx(realized.a0)]
-    assert taken and taken[0][3]
+    assert taken and taken[0][4]
     assert taken[0][2] >= record["reference_worst_db"] - record["sqnr_allowance_db"]
+    assert taken[0][3] <= data["run"]["eld_limit_db"]
+
+
+def test_loop_file_summer_is_the_measured_one():
+    data, _, _, _ = coeffs.read_loop_file()
+    assert coeffs.same_summer(coeffs.loop_summer(data), coeffs.read_summer_file())
 
 
 def test_realized_loop_tracks_dc():
-    _, realized, _, _ = coeffs.read_loop_file()
-    errors = coeffs.dc_table(realized, coeffs.DC_AVERAGE_LEVELS, coeffs.DC_SETTLE, coeffs.DC_CLOCKS)
+    data, realized, _, _ = coeffs.read_loop_file()
+    errors = coeffs.dc_table(realized, coeffs.DC_AVERAGE_LEVELS, coeffs.DC_SETTLE, coeffs.DC_CLOCKS,
+                             coeffs.loop_summer(data))
     assert np.abs(errors.mean(axis=3)).max() <= 0.5
+
+
+# ----------------------------------------------------------------------------
+# Summer lag and fast-loop delay
+# ----------------------------------------------------------------------------
+
+
+def test_lag_step_through_the_dac_path():
+    # v(0) settles on -k0 y_old = -1, so y = -1 and, with tau = 0, the DAC
+    # at -1 drives the ideal sum to +1 from t = 0. y(1) = +1 reverses it at t = 2.
+    loop = Loop(a1=0.0, a2=0.0, g1=1e-9, k0=1.0, kf=0.0, a0=0.0)
+    lag = 0.5
+    _, v = simulate(loop, [Run(1.0, 0.0, 0.0, 0.0, lag=lag)], 4, summer=True)
+    after_one = 1.0 - 2.0 * math.exp(-1.0 / lag)
+    after_two = 1.0 - 2.0 * math.exp(-2.0 / lag)
+    expected = [-1.0, after_one, after_two, -1.0 + (after_two + 1.0) * math.exp(-1.0 / lag)]
+    assert v[0] == pytest.approx(expected, abs=1e-6)
+
+
+def test_lag_and_hold_in_the_fast_loop():
+    # v settles on a0 u = 0.5 with nothing held; the sample 0.5 is held from
+    # 0.25 on, so the ideal sum falls to 0.5 - kf 0.5 = 0.25 there
+    loop = Loop(a1=0.0, a2=0.0, g1=1e-3, k0=0.0, kf=0.5, a0=1.0)
+    _, v = simulate(loop, [Run(1.0, 0.0, 0.5, 0.0, lag=0.5, hold=0.25)], 2, summer=True)
+    assert v[0, 0] == pytest.approx(0.5)
+    assert v[0, 1] == pytest.approx(0.25 + 0.25 * math.exp(-0.75 / 0.5), abs=1e-9)
+
+
+def test_small_lag_approaches_the_ideal_summer():
+    run = Run(1.0, 0.15, 0.5, 0.004)
+    ideal_bits, ideal_v = simulate(LOOP, [run], 1000, summer=True)
+    lag_bits, lag_v = simulate(LOOP, [Run(1.0, 0.15, 0.5, 0.004, lag=1e-6)], 1000, summer=True)
+    assert np.array_equal(ideal_bits, lag_bits)
+    assert np.abs(ideal_v - lag_v).max() < 1e-4
+
+
+def test_small_lag_keeps_the_ntf():
+    plain = ntf_impulse(*ntf(LOOP, 1.0, 0.15, 0.2), 6)
+    lagged = ntf_impulse(*ntf(LOOP, 1.0, 0.15, 0.2, lag=1e-6), 6)
+    slow = ntf_impulse(*ntf(LOOP, 1.0, 0.15, 0.2, lag=0.3), 6)
+    assert lagged == pytest.approx(plain, abs=1e-4)
+    assert lagged[1] == pytest.approx(0.0, abs=1e-9)
+    assert np.abs(slow - plain).max() > 1e-2
+
+
+@pytest.mark.parametrize("field", [{"lag": -0.1}, {"hold": 1.0}, {"hold": -0.01}, {"lag": float("nan")}])
+def test_bad_run_raises(field):
+    with pytest.raises(ValueError):
+        Run(1.0, 0.15, 0.5, 0.0, **field)
+
+
+# ----------------------------------------------------------------------------
+# Measured summer file
+# ----------------------------------------------------------------------------
+
+
+def summer_text(values):
+    return "".join(f"[corner.{name}]\nrc = {rc}\nlag_clk = {lag}\nhold_clk = {hold}\n\n"
+                   for name, (rc, lag, hold) in values.items())
+
+
+@pytest.mark.parametrize("values, lag, hold", [
+    ({"tt": (1.0, 0.15, 0.01), "ss_cold": (1.24, 0.2, 0.02), "ff_hot": (0.8, 0.1, 0.0)}, 0.2 / 1.24, 0.02),
+    ({"tt": (1.0, 0.15, 0.03), "ss_cold": (1.24, 0.1, 0.02), "ff_hot": (0.8, 0.14, 0.0)}, 0.14 / 0.8, 0.03),
+])
+def test_summer_file_takes_the_largest_referred_lag(tmp_path, values, lag, hold):
+    path = tmp_path / "summer.toml"
+    path.write_text(summer_text(values))
+    summer = coeffs.read_summer_file(path)
+    assert summer.lag == pytest.approx(lag)
+    assert summer.hold == pytest.approx(hold)
+    assert [corner[0] for corner in summer.corners] == list(coeffs.CORNERS)
+
+
+def test_summer_file_missing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        coeffs.read_summer_file(tmp_path / "summer.toml")
+
+
+GOOD = {"tt": (1.0, 0.15, 0.01), "ss_cold": (1.24, 0.2, 0.02), "ff_hot": (0.8, 0.1, 0.0)}
+
+
+@pytest.mark.parametrize("text", [
+    summer_text(GOOD).replace("lag_clk = 0.2", "lag_clk = 'fast'"),
+    summer_text(GOOD).replace("lag_clk = 0.2", "lag_clk = -0.2"),
+    summer_text(GOOD).replace("hold_clk = 0.01", "hold_clk = true"),
+    summer_text(GOOD).replace("rc = 0.8", "rc = 0"),
+    summer_text({"tt": GOOD["tt"], "ss_cold": GOOD["ss_cold"]}),
+    summer_text(GOOD).replace("hold_clk = 0.0\n", ""),
+    "corner = 3\n",
+])
+def test_summer_file_garbled_fails(tmp_path, text):
+    path = tmp_path / "summer.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        coeffs.read_summer_file(path)
+
+
+def test_summer_file_not_toml_fails(tmp_path):
+    path = tmp_path / "summer.toml"
+    path.write_text("[corner.tt\nrc = 1.0\n")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        coeffs.read_summer_file(path)
+
+
+# ----------------------------------------------------------------------------
+# Loop-delay cost
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("peaks, cost", [
+    ([[50.0, 47.0], [48.0, 49.0], [51.0, 50.5]], 3.0),
+    ([[48.0, 49.0], [51.0, 50.5], [50.0, 47.0]], 3.0),
+    ([[48.0, 49.0], [51.0, 50.5], [50.0, 49.0]], 1.0),
+])
+def test_eld_cost_is_the_worst_corner(peaks, cost):
+    assert coeffs.eld_cost(np.array(peaks)) == pytest.approx(cost)
+
+
+def test_score_penalizes_only_over_the_bound():
+    nine = np.full((3, 3), 50.0)
+    nine[2, 1] = 48.0
+    assert coeffs.score(nine, np.array([[50.0, 48.5]] * 3)) == pytest.approx(48.0)
+    over = np.array([[50.0, 47.0], [50.0, 49.0], [50.0, 49.0]])
+    assert coeffs.score(nine, over) == pytest.approx(48.0 - coeffs.ELD_WEIGHT * 1.0)

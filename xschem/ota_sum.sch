@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 700 300 0 1 {name=l42 sel=true lab=pdb}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l43 sel=true lab=vdd}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l44 sel=true lab=vdd}
 T {pd: PMOS output gate to vdd} 660 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 300 0 0 {name=M1 L=0.35 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 300 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l45 sel=true lab=x1p}
 C {devices/lab_pin.sym} 960 300 0 1 {name=l46 sel=true lab=inp}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l47 sel=true lab=tail}
 C {devices/lab_pin.sym} 1000 300 0 0 {name=l48 sel=true lab=vss}
-T {input: wide for Vgs <= 0.60 V at ss_cold} 920 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 300 0 0 {name=M2 L=0.35 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input: small, its Cgs is on the virtual ground} 920 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 300 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 270 0 0 {name=l49 sel=true lab=x1n}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l50 sel=true lab=inn}
 C {devices/lab_pin.sym} 1260 330 0 0 {name=l51 sel=true lab=tail}

@@ -24,6 +24,7 @@ from .loop import Loop, Run, effective_gain, ntf, ntf_impulse, ntf_response, sim
 
 ROOT         = Path(__file__).resolve().parents[2]
 LOOP_FILE    = Path(__file__).with_name("loop.toml")
+SUMMER_FILE  = Path(__file__).with_name("summer.toml")
 NETLIST_FILE = ROOT / "netlist" / "coeffs.spice"
 DOC_FILE     = ROOT / "doc" / "coefficients.rst"
 GENERATOR    = "python3 -m rotsa.coeffs"
@@ -53,6 +54,17 @@ DC_AVERAGE_LEVELS = (0.48, 0.49, 0.50, 0.51, 0.52)
 DC_SETTLE         = 64
 DC_CLOCKS         = 512
 NTF_FREQUENCIES   = (100e3, 500e3, 1e6, 1.15e6, 2e6, 8e6, 32e6, 64e6)
+
+# Loop-delay cost, peak SQNR at 1.0T less that at 1.3T, bounded at each
+# corner's own RC factor with the summer measured there
+CORNERS      = ("tt", "ss_cold", "ff_hot")
+ELD_DELAYS   = (1.00, 1.30)
+ELD_LIMIT_DB = 2.0
+ELD_WEIGHT   = 2.0                    # dB of worst peak per dB over the limit, in the search
+
+# First-cut coefficients and the single summer poles of the first-cut review
+FIRST_CUT   = (1.953710, 0.522277, 0.0034847, 2.701764, -0.207130, 4.25)
+REVIEW_LAGS = (0.2, 0.4)              # clocks, at every RC factor
 
 # ----------------------------------------------------------------------------
 # Search budget
@@ -138,29 +150,153 @@ RESISTOR_LAYOUT = {
 
 
 # ----------------------------------------------------------------------------
+# Summer
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Summer:
+    lag: float             # closed-loop time constant over the RC factor, clocks
+    hold: float            # fast-loop delay from the sampling edge, clocks
+    corners: tuple         # (name, rc, lag, hold) at each corner's own RC factor
+    scaled: bool = True    # lag applied as lag times the RC factor on the grid
+
+
+def read_summer_file(path=SUMMER_FILE):
+    """Measured summer time constant and fast-loop delay at each corner.
+
+    The time constant is Rf times capacitances, so it is referred to RC 1.00
+    by the corner's own RC factor, and the largest is taken for the grid.
+    """
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    table = data.get("corner")
+    if not isinstance(table, dict):
+        raise ValueError(f"{path}: no [corner] tables")
+    corners = []
+    for name in CORNERS:
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise ValueError(f"{path}: corner {name} missing")
+        values = []
+        for key in ("rc", "lag_clk", "hold_clk"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{path}: corner {name} {key} is not a number: {value!r}")
+            values.append(float(value))
+        rc, lag, hold = values
+        if rc <= 0.0 or lag < 0.0 or not 0.0 <= hold < 1.0:
+            raise ValueError(f"{path}: corner {name} out of range: rc {rc}, lag_clk {lag}, hold_clk {hold}")
+        corners.append((name, rc, lag, hold))
+    return Summer(max(lag / rc for _, rc, lag, _ in corners), max(hold for *_, hold in corners), tuple(corners))
+
+
+def ideal_summer(summer):
+    """The same corners with an ideal summer and no fast-loop delay."""
+    return Summer(0.0, 0.0, tuple((name, rc, 0.0, 0.0) for name, rc, _, _ in summer.corners))
+
+
+def summer_record(summer):
+    """Summer as written in loop.toml, for the stage that used it."""
+    return {"lag_clk": summer.lag, "hold_clk": summer.hold,
+            "corners": [[name, rc, lag, hold] for name, rc, lag, hold in summer.corners]}
+
+
+def same_summer(first, second, tolerance=5e-5):
+    """Equal to the four decimals that loop.toml keeps."""
+    values = [(first.lag, second.lag), (first.hold, second.hold)]
+    values += [(a, b) for one, other in zip(first.corners, second.corners) for a, b in zip(one[1:], other[1:])]
+    names = [one[0] for one in first.corners] == [other[0] for other in second.corners]
+    return names and all(abs(a - b) <= tolerance for a, b in values)
+
+
+def summer_from_record(record):
+    return Summer(float(record["lag_clk"]), float(record["hold_clk"]),
+                  tuple((str(name), float(rc), float(lag), float(hold)) for name, rc, lag, hold in record["corners"]))
+
+
+_SEARCH_SUMMER = None
+
+
+def _search_summer():
+    # read once in each worker process
+    global _SEARCH_SUMMER
+    if _SEARCH_SUMMER is None:
+        _SEARCH_SUMMER = read_summer_file()
+    return _SEARCH_SUMMER
+
+
+# ----------------------------------------------------------------------------
 # Peak SQNR over the grid
 # ----------------------------------------------------------------------------
 
 
-def grid_runs(amplitudes, frequency):
-    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency)
+def grid_runs(amplitudes, frequency, summer=None):
+    lag, hold = (summer.lag, summer.hold) if summer else (0.0, 0.0)
+    scaled = summer.scaled if summer else True
+    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency, lag * rc if scaled else lag, hold)
             for rc in RC_FACTORS for delay in DELAYS for amplitude in amplitudes]
 
 
-def peak_table(loop, points, amplitudes):
+def eld_runs(amplitudes, frequency, summer):
+    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency, lag, hold)
+            for _, rc, lag, hold in summer.corners for delay in ELD_DELAYS for amplitude in amplitudes]
+
+
+def _peaks(loop, runs, points, amplitudes):
+    frequency = runs[0].frequency
+    bits = simulate(loop, runs, points + SETTLE)
+    sqnr = np.array([bitstream.sndr_db(row[SETTLE:], tone_hz=frequency * CLOCK_HZ) for row in bits])
+    sqnr = sqnr.reshape(-1, len(amplitudes))
+    return sqnr.max(axis=1), np.array(amplitudes, dtype=float)[sqnr.argmax(axis=1)]
+
+
+def _frequency(points):
+    return round(TONE_HZ / CLOCK_HZ * points) / points
+
+
+def peak_table(loop, points, amplitudes, summer=None):
     """Peak SQNR and its amplitude at each (RC, delay), shape (3, 3)."""
     amplitudes = list(amplitudes)
-    frequency = round(TONE_HZ / CLOCK_HZ * points) / points
-    bits = simulate(loop, grid_runs(amplitudes, frequency), points + SETTLE)
-    sqnr = np.array([bitstream.sndr_db(row[SETTLE:], tone_hz=frequency * CLOCK_HZ) for row in bits])
-    sqnr = sqnr.reshape(len(RC_FACTORS), len(DELAYS), len(amplitudes))
-    best = sqnr.argmax(axis=2)
-    return sqnr.max(axis=2), np.array(amplitudes, dtype=float)[best]
+    peaks, best = _peaks(loop, grid_runs(amplitudes, _frequency(points), summer), points, amplitudes)
+    shape = (len(RC_FACTORS), len(DELAYS))
+    return peaks.reshape(shape), best.reshape(shape)
+
+
+def eld_table(loop, points, amplitudes, summer):
+    """Peak SQNR and its amplitude at each corner and ELD_DELAYS, shape (corners, 2)."""
+    amplitudes = list(amplitudes)
+    peaks, best = _peaks(loop, eld_runs(amplitudes, _frequency(points), summer), points, amplitudes)
+    shape = (len(summer.corners), len(ELD_DELAYS))
+    return peaks.reshape(shape), best.reshape(shape)
+
+
+def tables(loop, points, amplitudes, summer):
+    """Nine-point table and loop-delay cost table in one batch."""
+    amplitudes = list(amplitudes)
+    frequency = _frequency(points)
+    grid = grid_runs(amplitudes, frequency, summer)
+    peaks, best = _peaks(loop, grid + eld_runs(amplitudes, frequency, summer), points, amplitudes)
+    split = len(grid) // len(amplitudes)
+    nine = (peaks[:split].reshape(len(RC_FACTORS), len(DELAYS)), best[:split].reshape(len(RC_FACTORS), len(DELAYS)))
+    eld = (peaks[split:].reshape(len(summer.corners), len(ELD_DELAYS)),
+           best[split:].reshape(len(summer.corners), len(ELD_DELAYS)))
+    return nine, eld
+
+
+def eld_cost(eld_peaks):
+    """Worst loop-delay cost over the corners, dB (1.0T less 1.3T)."""
+    return float((eld_peaks[:, 0] - eld_peaks[:, -1]).max())
+
+
+def score(nine_peaks, eld_peaks):
+    """Worst peak SQNR less the penalty for a loop-delay cost over its bound."""
+    return float(nine_peaks.min()) - ELD_WEIGHT * max(0.0, eld_cost(eld_peaks) - ELD_LIMIT_DB)
 
 
 def _cost(coefficients):
-    peaks, _ = peak_table(Loop(*coefficients), SEARCH_POINTS, SEARCH_AMPLITUDES)
-    return -float(peaks.min())
+    (nine, _), (eld, _) = tables(Loop(*coefficients), SEARCH_POINTS, SEARCH_AMPLITUDES, _search_summer())
+    return -score(nine, eld)
 
 
 def _kf_from_unit(value):
@@ -180,7 +316,7 @@ def _constrained_cost(coefficients):
 
 
 def _final(coefficients):
-    return peak_table(Loop(*coefficients), FINAL_POINTS, FINAL_AMPLITUDES)
+    return tables(Loop(*coefficients), FINAL_POINTS, FINAL_AMPLITUDES, _search_summer())
 
 
 # ----------------------------------------------------------------------------
@@ -190,7 +326,6 @@ def _final(coefficients):
 
 def search():
     """Two bounded searches, then the finalists rerun with the full FFT."""
-    started = time.process_time()
     with Pool(WORKERS) as pool:
         free = differential_evolution(
             _cost, BOUNDS, popsize=POPULATION, maxiter=GENERATIONS, seed=SEED,
@@ -206,26 +341,29 @@ def search():
 
         finalists = [tuple(free.population[index]) for index in np.argsort(free.population_energies)[:FINALISTS]]
         finalists += [_constrained(held.population[index]) for index in np.argsort(held.population_energies)[:FINALISTS]]
-        tables = pool.map(_final, finalists)
+        results = pool.map(_final, finalists)
 
-    worst = [float(peaks.min()) for peaks, _ in tables]
-    optimum = int(np.argmax(worst))
+    scores = [score(nine[0], eld[0]) for nine, eld in results]
+    optimum = int(np.argmax(scores))
     eligible = [index for index, entry in enumerate(finalists) if abs(entry[4]) >= KF_MIN]
-    realized = max(eligible, key=lambda index: worst[index])
+    realized = max(eligible, key=lambda index: scores[index])
     return {
         "optimum": Loop(*map(float, finalists[optimum])),
         "realized": Loop(*map(float, finalists[realized])),
-        "optimum_worst_db": worst[optimum],
-        "realized_worst_db": worst[realized],
+        "optimum_worst_db": float(results[optimum][0][0].min()),
+        "realized_worst_db": float(results[realized][0][0].min()),
+        "optimum_eld_db": eld_cost(results[optimum][1][0]),
+        "realized_eld_db": eld_cost(results[realized][1][0]),
         "evaluations": int(free.nfev + held.nfev),
         "final_evaluations": len(finalists),
-        "cpu_s": time.process_time() - started,
+        "summer": _search_summer(),
     }
 
 
-def swing_peaks(loop, rc=NOMINAL_RC, delay=NOMINAL_DELAY):
+def swing_peaks(loop, rc=NOMINAL_RC, delay=NOMINAL_DELAY, summer=None):
     """Peaks of xi1, xi2 and v (FS units, before scaling) at -6 dBFS 500 kHz."""
-    run = Run(rc, delay - 1.0, 10 ** (SWING_AMPLITUDE / 20), TONE_HZ / CLOCK_HZ)
+    lag, hold = (summer.lag * rc, summer.hold) if summer else (0.0, 0.0)
+    run = Run(rc, delay - 1.0, 10 ** (SWING_AMPLITUDE / 20), TONE_HZ / CLOCK_HZ, lag, hold)
     times, x1, x2, v, _ = trace(loop, run, SWING_SETTLE + SWING_CLOCKS)
     kept = times >= SWING_SETTLE
     return {"x1": float(np.abs(x1[kept]).max()),
@@ -233,8 +371,8 @@ def swing_peaks(loop, rc=NOMINAL_RC, delay=NOMINAL_DELAY):
             "v": float(np.abs(v[kept]).max())}
 
 
-def state_scales(loop):
-    peaks = swing_peaks(loop)
+def state_scales(loop, summer=None):
+    peaks = swing_peaks(loop, summer=summer)
     return {name: SWING_MARGIN * SWING_LIMIT[name] / FULL_SCALE_V / peaks[name] for name in peaks}
 
 
@@ -247,12 +385,13 @@ def swings_within_limits(peaks, scales):
 # ----------------------------------------------------------------------------
 
 
-def dc_table(loop, levels, settle, clocks):
+def dc_table(loop, levels, settle, clocks, summer=None):
     """Signed tracking error in % FS, shape (RC, delay, sign, level).
 
     Positive where the bitstream mean exceeds the input in magnitude.
     """
-    runs = [Run(rc, delay - 1.0, sign * level, 0.0)
+    lag, hold = (summer.lag, summer.hold) if summer else (0.0, 0.0)
+    runs = [Run(rc, delay - 1.0, sign * level, 0.0, lag * rc, hold)
             for rc in RC_FACTORS for delay in DELAYS for sign in (1.0, -1.0) for level in levels]
     bits = simulate(loop, runs, settle + clocks)
     errors = [100.0 * np.sign(run.amplitude) * (np.mean(row[settle:]) - run.amplitude) / bitstream.FULL_SCALE
@@ -260,18 +399,22 @@ def dc_table(loop, levels, settle, clocks):
     return np.array(errors).reshape(len(RC_FACTORS), len(DELAYS), 2, len(levels))
 
 
-def dc_fit_error(loop):
+def dc_fit_error(loop, summer=None):
     """Worst over the nine points and both signs of the level-averaged long-window error."""
-    return float(np.abs(dc_table(loop, DC_FIT_LEVELS, DC_FIT_SETTLE, DC_FIT_CLOCKS).mean(axis=3)).max())
+    return float(np.abs(dc_table(loop, DC_FIT_LEVELS, DC_FIT_SETTLE, DC_FIT_CLOCKS, summer).mean(axis=3)).max())
+
+
+def _search_dc_fit_error(loop):
+    return dc_fit_error(loop, _search_summer())
 
 
 def _checked(loop):
-    peaks, _ = _final(astuple(loop))
-    return float(peaks.min()), swing_peaks(loop)
+    (nine, _), (eld, _) = _final(astuple(loop))
+    return float(nine.min()), eld_cost(eld), swing_peaks(loop, summer=_search_summer())
 
 
-def feedforward(loop, scales, reference_db):
-    """a0 with the lowest DC error that keeps SQNR within the allowance and the swings within limits.
+def feedforward(loop, scales, reference_db, reference_eld):
+    """a0 with the lowest DC error that keeps SQNR, loop-delay cost and swings within limits.
 
     The state scales stay those of the loop with a0 = 1 + kf. A larger a0
     lowers x2 at tt but raises its growth toward RC 0.75, so a rescale at tt
@@ -281,24 +424,26 @@ def feedforward(loop, scales, reference_db):
     candidates = [Loop(loop.a1, loop.a2, loop.g1, loop.k0, loop.kf, round(A0_FIRST + A0_STEP * step, 4))
                   for step in range(count)]
     with Pool(WORKERS) as pool:
-        errors = pool.map(dc_fit_error, candidates)
+        errors = pool.map(_search_dc_fit_error, candidates)
         order = [int(index) for index in np.argsort(errors, kind="stable")[:A0_FINALISTS]]
         checks = pool.map(_checked, [candidates[index] for index in order])
 
-    reference_error = dc_fit_error(loop)
+    reference_error = _search_dc_fit_error(loop)
     finalists = []
     chosen = None
-    for index, (worst, peaks) in zip(order, checks):
-        passed = worst >= reference_db - SQNR_ALLOWANCE_DB and swings_within_limits(peaks, scales)
-        finalists.append((candidates[index].a0, errors[index], worst, passed))
+    for index, (worst, eld, peaks) in zip(order, checks):
+        passed = (worst >= reference_db - SQNR_ALLOWANCE_DB and eld <= ELD_LIMIT_DB
+                  and swings_within_limits(peaks, scales))
+        finalists.append((candidates[index].a0, errors[index], worst, eld, passed))
         if passed and chosen is None:
-            chosen = (candidates[index], errors[index], worst)
+            chosen = (candidates[index], errors[index], worst, eld)
     if chosen is None:
-        chosen = (loop, reference_error, reference_db)
+        chosen = (loop, reference_error, reference_db, reference_eld)
     return {
         "loop": chosen[0],
         "dc_error": chosen[1],
         "worst_db": chosen[2],
+        "eld_db": chosen[3],
         "reference_a0": loop.a0,
         "reference_dc_error": reference_error,
         "reference_db": reference_db,
@@ -308,7 +453,7 @@ def feedforward(loop, scales, reference_db):
 
 
 def write_loop_file(result, scales, fed, path=LOOP_FILE):
-    def block(name, loop, worst):
+    def block(name, loop, worst, eld):
         return (f"[{name}]\n"
                 f"a1 = {loop.a1:.6f}\n"
                 f"a2 = {loop.a2:.6f}\n"
@@ -316,7 +461,11 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
                 f"k0 = {loop.k0:.6f}\n"
                 f"kf = {loop.kf:.6f}\n"
                 f"a0 = {loop.a0:.6f}\n"
-                f"worst_peak_sqnr_db = {worst:.2f}\n")
+                f"worst_peak_sqnr_db = {worst:.2f}\n"
+                f"worst_eld_cost_db = {eld:.2f}\n")
+
+    summer = result["summer"]
+    corners = "".join(f'    ["{name}", {rc:.2f}, {lag:.4f}, {hold:.4f}],\n' for name, rc, lag, hold in summer.corners)
 
     text = (
         "# ============================================================================\n"
@@ -331,19 +480,31 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
         f"search_points      = {SEARCH_POINTS}\n"
         f"final_evaluations  = {result['final_evaluations']}\n"
         f"final_points       = {FINAL_POINTS}\n"
+        f"search_cpu_min     = {result['cpu_min']:.1f}\n"
         f"rc_factors         = [{', '.join(f'{value:.2f}' for value in RC_FACTORS)}]\n"
         f"delays_clock       = [{', '.join(f'{value:.2f}' for value in DELAYS)}]\n"
+        f"eld_delays_clock   = [{', '.join(f'{value:.2f}' for value in ELD_DELAYS)}]\n"
+        f"eld_limit_db       = {ELD_LIMIT_DB:.1f}\n"
+        f"eld_weight         = {ELD_WEIGHT:.1f}\n"
+        "\n"
+        "# Summer used by every stage, from python/rotsa/summer.toml: time constant\n"
+        "# over the RC factor and fast-loop delay on the grid, and [corner, RC factor,\n"
+        "# time constant, delay] in clocks at each corner for the loop-delay cost\n"
+        "[summer]\n"
+        f"lag_clk            = {summer.lag:.4f}\n"
+        f"hold_clk           = {summer.hold:.4f}\n"
+        "corners            = [\n" + corners + "]\n"
         "\n"
         "# Coefficients used by the netlists (|kf| >= 0.2, a0 from the feed-forward stage)\n"
-        + block("realized", fed["loop"], fed["worst_db"]) +
+        + block("realized", fed["loop"], fed["worst_db"], fed["eld_db"]) +
         "\n"
-        "# Best worst-case peak SQNR at any kf, as searched (a0 = 1 + kf)\n"
-        + block("optimum", result["optimum"], result["optimum_worst_db"]) +
+        "# Best score at any kf, as searched (a0 = 1 + kf)\n"
+        + block("optimum", result["optimum"], result["optimum_worst_db"], result["optimum_eld_db"]) +
         "\n"
         "# a0 over a grid, lowest worst-case DC error first (long window, averaged\n"
         "# over levels); the first finalist within the SQNR allowance and the swing\n"
         "# limits is taken. Finalists are [a0, DC error % FS, worst peak SQNR dB,\n"
-        "# within the allowance and limits].\n"
+        "# loop-delay cost dB, within the allowance and limits].\n"
         "[feedforward]\n"
         f"a0_grid            = [{A0_FIRST:.2f}, {A0_LAST:.2f}, {A0_STEP:.2f}]\n"
         f"candidates         = {fed['candidates']}\n"
@@ -356,8 +517,8 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
         f"reference_worst_db = {fed['reference_db']:.2f}\n"
         f"dc_error           = {fed['dc_error']:.3f}\n"
         "finalists          = [\n"
-        + "".join(f"    [{a0:.2f}, {error:.3f}, {worst:.2f}, {str(passed).lower()}],\n"
-                  for a0, error, worst, passed in fed["finalists"]) +
+        + "".join(f"    [{a0:.2f}, {error:.3f}, {worst:.2f}, {eld:.2f}, {str(passed).lower()}],\n"
+                  for a0, error, worst, eld, passed in fed["finalists"]) +
         "]\n"
         "\n"
         "# State scaling, circuit state over canonical state, set on the realized\n"
@@ -496,21 +657,24 @@ def realization_text(loop_file=LOOP_FILE):
 # ----------------------------------------------------------------------------
 
 
-def dc_errors(loop):
+def dc_errors(loop, summer=None):
     """Tracking error in % FS at each (RC, delay) and DC level, shape (3, 3, 2)."""
-    runs = [Run(rc, delay - 1.0, level, 0.0) for rc in RC_FACTORS for delay in DELAYS for level in DC_LEVELS]
+    lag, hold = (summer.lag, summer.hold) if summer else (0.0, 0.0)
+    runs = [Run(rc, delay - 1.0, level, 0.0, lag * rc, hold)
+            for rc in RC_FACTORS for delay in DELAYS for level in DC_LEVELS]
     bits = simulate(loop, runs, DC_SETTLE + DC_CLOCKS)
     errors = [bitstream.tracking_error_pct(row[DC_SETTLE:], run.amplitude) for row, run in zip(bits, runs)]
     return np.array(errors).reshape(len(RC_FACTORS), len(DELAYS), len(DC_LEVELS))
 
 
-def ntf_summary(loop):
+def ntf_summary(loop, summer=None):
     """NTF at tt with the quantizer gain seen at -6 dBFS."""
     frequency = round(TONE_HZ / CLOCK_HZ * FINAL_POINTS) / FINAL_POINTS
-    run = Run(NOMINAL_RC, NOMINAL_DELAY - 1.0, 10 ** (SWING_AMPLITUDE / 20), frequency)
-    bits, summer = simulate(loop, [run], FINAL_POINTS + SETTLE, summer=True)
-    gain = effective_gain(bits[0, SETTLE:], summer[0, SETTLE:])
-    zeros, poles, scale = ntf(loop, NOMINAL_RC, NOMINAL_DELAY - 1.0, gain)
+    lag, hold = (summer.lag * NOMINAL_RC, summer.hold) if summer else (0.0, 0.0)
+    run = Run(NOMINAL_RC, NOMINAL_DELAY - 1.0, 10 ** (SWING_AMPLITUDE / 20), frequency, lag, hold)
+    bits, sampled = simulate(loop, [run], FINAL_POINTS + SETTLE, summer=True)
+    gain = effective_gain(bits[0, SETTLE:], sampled[0, SETTLE:])
+    zeros, poles, scale = ntf(loop, NOMINAL_RC, NOMINAL_DELAY - 1.0, gain, lag, hold)
     magnitude = ntf_response(zeros, poles, scale, np.array(NTF_FREQUENCIES) / CLOCK_HZ)
     impulse = ntf_impulse(zeros, poles, scale, 4)
     return gain, zeros, poles, magnitude, impulse
@@ -541,26 +705,49 @@ def _complex(value):
 
 
 def _swing_table(entry):
-    coefficients, factors = entry
+    coefficients, factors, summer = entry
     loop = Loop(*coefficients)
-    return {rc: swing_peaks(loop, rc) for rc in factors}
+    return {rc: swing_peaks(loop, rc, summer=summer) for rc in factors}
+
+
+def _report_tables(entry):
+    coefficients, summer, points, amplitudes = entry
+    return tables(Loop(*coefficients), points, amplitudes, summer)
+
+
+def loop_summer(data):
+    """Summer that the search and feed-forward stages used, from loop.toml."""
+    return summer_from_record(data["summer"])
 
 
 def report(loop_file=LOOP_FILE):
     data, realized, optimum, scales = read_loop_file(loop_file)
     run = data["run"]
     fed = data["feedforward"]
+    searched = loop_summer(data)
+    measured = read_summer_file()
+    ideal = ideal_summer(measured)
+    first_cut = Loop(*FIRST_CUT)
+    review = [Summer(lag, 0.0, ideal.corners, scaled=False) for lag in REVIEW_LAGS]
     reference = Loop(realized.a1, realized.a2, realized.g1, realized.k0, realized.kf)
-    with Pool(WORKERS) as pool:
-        tables = pool.map(_final, [astuple(realized), astuple(optimum)])
-        swings, reference_swings = pool.map(
-            _swing_table, [(astuple(realized), SWING_RC), (astuple(reference), SWING_RC)])
     same = astuple(realized) == astuple(optimum)
+    jobs = [(astuple(realized), measured, FINAL_POINTS, FINAL_AMPLITUDES),
+            (astuple(realized), ideal, FINAL_POINTS, FINAL_AMPLITUDES),
+            (astuple(optimum), measured, FINAL_POINTS, FINAL_AMPLITUDES),
+            (astuple(first_cut), ideal, SEARCH_POINTS, SEARCH_AMPLITUDES)]
+    jobs += [(astuple(first_cut), summer, SEARCH_POINTS, SEARCH_AMPLITUDES) for summer in review]
+    with Pool(WORKERS) as pool:
+        results = pool.map(_report_tables, jobs)
+        swings, reference_swings = pool.map(
+            _swing_table, [(astuple(realized), SWING_RC, measured), (astuple(reference), SWING_RC, measured)])
+    (nine, eld), (nine_ideal, eld_ideal), (nine_optimum, eld_optimum) = results[:3]
+    first_cut_ideal = results[3][0]
+    first_cut_review = [result[0] for result in results[4:]]
 
-    gain, zeros, poles, magnitude, impulse = ntf_summary(realized)
-    errors = dc_errors(realized)
-    averaged = dc_table(realized, DC_AVERAGE_LEVELS, DC_SETTLE, DC_CLOCKS).mean(axis=3)
-    reference_averaged = dc_table(reference, DC_AVERAGE_LEVELS, DC_SETTLE, DC_CLOCKS).mean(axis=3)
+    gain, zeros, poles, magnitude, impulse = ntf_summary(realized, measured)
+    errors = dc_errors(realized, measured)
+    averaged = dc_table(realized, DC_AVERAGE_LEVELS, DC_SETTLE, DC_CLOCKS, measured).mean(axis=3)
+    reference_averaged = dc_table(reference, DC_AVERAGE_LEVELS, DC_SETTLE, DC_CLOCKS, measured).mean(axis=3)
     parts = realize(realized, scales)
     header = ["RC"] + [f"{delay:.2f}T" for delay in DELAYS]
 
@@ -589,8 +776,45 @@ def report(loop_file=LOOP_FILE):
     add("")
     add("where u is the input over FS, y is the DAC level (+-1) and v_h the held sample. "
         "The k0 term does not scale with RC because it is the ratio Rf Ck0 / (Rin C1). "
-        f"The search stage maximized the worst peak SQNR over RC {', '.join(f'{value:.2f}' for value in RC_FACTORS)} "
-        f"and delay {', '.join(f'{value:.2f}T' for value in DELAYS)}. "
+        "The summer is not ideal. Its closed-loop response is taken as a first-order lag of the sum "
+        "above, which the comparator and the track-and-hold sample, and the held sample reaches the "
+        "summer a fast-loop delay t_h after the sampling edge. The lag's time constant is Rf times "
+        "capacitances, so it scales with the RC factor like the integrators. The model integrates "
+        "integrators and lag exactly between events.")
+    add("")
+    add(".. math::")
+    add("")
+    add("   \\tau_s \\dot v = v_{ideal} - v, \\qquad \\tau_s = r_{RC} \\tau_{s0}")
+    add("")
+    add("The time constant and the delay were measured on the schematic at each corner "
+        "(python/rotsa/summer.toml). The time constant is the area above the summer's normalized "
+        "response to a current step on its virtual grounds (stab bench, tau_sum_clk), and the delay "
+        "is the time from the comparator's edge to half the step of the transconductor's output "
+        "current (core_blocks bench, thgm_delay_clk). They are listed below with the corner's own RC "
+        "factor.")
+    add("")
+    add(_table(["Corner", "RC", "tau_s (T)", "tau_s / RC (T)", "t_h (T)"],
+               [[name, f"{rc:.2f}", f"{lag:.3f}", f"{lag / rc:.3f}", f"{hold:.3f}"]
+                for name, rc, lag, hold in measured.corners]))
+    add("")
+    add(f"The grid takes the largest, tau_s0 = {measured.lag:.3f}T times the RC factor and "
+        f"t_h = {measured.hold:.3f}T.")
+    if not same_summer(searched, measured):
+        add(f"The search and feed-forward stages ran with tau_s0 = {searched.lag:.3f}T and "
+            f"t_h = {searched.hold:.3f}T (python/rotsa/loop.toml), before the summer was measured "
+            "with the coefficients they chose; every table below uses the measured values.")
+    add("")
+    add("")
+    add("Coefficients")
+    add("^^^^^^^^^^^^")
+    add("")
+    add("The search maximized the worst peak SQNR with the measured summer, less "
+        f"{ELD_WEIGHT:.0f} dB for each dB by which the loop-delay cost at any corner exceeded "
+        f"{ELD_LIMIT_DB:.0f} dB. "
+        f"The grid is RC {', '.join(f'{value:.2f}' for value in RC_FACTORS)} "
+        f"and delay {', '.join(f'{value:.2f}T' for value in DELAYS)}, and the loop-delay cost is "
+        f"the peak at {ELD_DELAYS[0]:.1f}T less that at {ELD_DELAYS[-1]:.1f}T at each corner's own RC "
+        "factor with its own summer. "
         "It held the input feed-forward at a0 = 1 + kf, and a second stage then set a0 for DC "
         "tracking (section 5). The coefficients are listed below. The realized set is the one the "
         "netlists use, and the optimum at any kf is given as searched.")
@@ -616,31 +840,67 @@ def report(loop_file=LOOP_FILE):
         f"{bitstream.BAND_HZ / 1e6:.0f} MHz at {CLOCK_HZ / 1e6:.0f} MS/s. The figures come from the "
         "behavioural loop model with an ideal 1-bit quantizer, without circuit noise, not from transistors.")
     add("")
-    add("Realized loop (rows RC factor, columns loop delay):")
+    add("Realized loop with the measured summer (rows RC factor, columns loop delay):")
     add("")
-    add(_table(header, _peak_rows(*tables[0])))
+    add(_table(header, _peak_rows(*nine)))
     add("")
-    add(f"The worst of the nine is {tables[0][0].min():.1f} dB. A figure far above its neighbours "
+    add(f"The worst of the nine is {nine[0].min():.1f} dB. A figure far above its neighbours "
         "comes from a limit cycle of the noiseless model at one amplitude, which puts the "
         "quantization noise into tones out of band. It is no margin, because circuit noise breaks such cycles.")
     add("")
+    add("The same loop with an ideal summer is tabulated below.")
+    add("")
+    add(_table(header, _peak_rows(*nine_ideal)))
+    add("")
+    add(f"The worst of the nine is {nine_ideal[0].min():.1f} dB, against {nine[0].min():.1f} dB "
+        "with the measured summer.")
+    add("")
+    add("The loop-delay cost at each corner's own RC factor is given below, with the measured "
+        "summer and with an ideal one. Each peak is in dB with its amplitude in dBFS.")
+    add("")
+    cost_rows = []
+    for index, (name, rc, lag, hold) in enumerate(measured.corners):
+        row = [name, f"{rc:.2f}"]
+        for peaks, amplitudes in (eld, eld_ideal):
+            row += [f"{peaks[index, 0]:.1f} ({amplitudes[index, 0]:+.0f})",
+                    f"{peaks[index, -1]:.1f} ({amplitudes[index, -1]:+.0f})",
+                    f"{peaks[index, 0] - peaks[index, -1]:+.1f}"]
+        cost_rows.append(row)
+    delay_names = [f"{ELD_DELAYS[0]:.1f}T", f"{ELD_DELAYS[-1]:.1f}T"]
+    add(_table(["Corner", "RC"] + [f"{name}, measured" for name in delay_names] + ["Cost, measured"]
+               + [f"{name}, ideal" for name in delay_names] + ["Cost, ideal"], cost_rows))
+    add("")
+    add(f"The worst cost with the measured summer is {eld_cost(eld[0]):.1f} dB against the "
+        f"{ELD_LIMIT_DB:.0f} dB bound of the search ({eld_cost(eld_ideal[0]):.1f} dB with an ideal summer).")
+    add("")
     if not same:
-        add(f"The optimum at any kf (kf = {optimum.kf:.3f}, a0 = 1 + kf) is tabulated below. "
-            f"With a0 = 1 + kf in both loops, holding |kf| at {KF_MIN} or more keeps the fast loop in "
-            f"the circuit and costs {tables[1][0].min() - fed['reference_worst_db']:.1f} dB of the worst "
-            f"figure ({fed['reference_worst_db']:.1f} dB against {tables[1][0].min():.1f} dB). Raising a0 "
-            f"from {fed['reference_a0']:.3f} to {realized.a0:.2f} for DC tracking costs a further "
-            f"{fed['reference_worst_db'] - tables[0][0].min():.1f} dB.")
+        add(f"The optimum at any kf (kf = {optimum.kf:.3f}, a0 = 1 + kf) with the measured summer is "
+            f"tabulated below. Its worst figure is {nine_optimum[0].min():.1f} dB and its worst loop-delay "
+            f"cost {eld_cost(eld_optimum[0]):.1f} dB. The realized loop holds |kf| at {KF_MIN} or more, "
+            f"which keeps the fast loop in the circuit, and its a0 was raised from {fed['reference_a0']:.3f} "
+            f"to {realized.a0:.2f} for DC tracking (section 5).")
         add("")
-        add(_table(header, _peak_rows(*tables[1])))
+        add(_table(header, _peak_rows(*nine_optimum)))
         add("")
-        add(f"The worst of the nine is {tables[1][0].min():.1f} dB.")
-        add("")
+
+    add("The first-cut coefficients (a1 {:.4f}, a2 {:.4f}, g1 {:.6f}, k0 {:.4f}, kf {:.4f}, a0 {:.2f}) "
+        "are kept below for the case of the first-cut review, a single summer pole of fixed time "
+        "constant at every RC factor, at {} points and {} to {} dBFS as in that review.".format(
+            *FIRST_CUT, SEARCH_POINTS, min(SEARCH_AMPLITUDES), max(SEARCH_AMPLITUDES)))
+    add("")
+    review_rows = [["ideal", f"{first_cut_ideal[0].min():.1f}"]]
+    review_rows += [[f"{lag:.1f}T", f"{table[0].min():.1f}"] for lag, table in zip(REVIEW_LAGS, first_cut_review)]
+    add(_table(["Summer pole", "Worst of the nine (dB)"], review_rows))
+    add("")
+    add(f"With the {REVIEW_LAGS[-1]:.1f}T pole the nine points are:")
+    add("")
+    add(_table(header, _peak_rows(*first_cut_review[-1])))
+    add("")
 
     add("3. Noise transfer function")
     add("--------------------------")
     add("")
-    add(f"The equivalent discrete-time NTF is taken at RC {NOMINAL_RC:.2f} and delay {NOMINAL_DELAY:.2f}T "
+    add(f"The equivalent discrete-time NTF is taken with the measured summer at RC {NOMINAL_RC:.2f} and delay {NOMINAL_DELAY:.2f}T "
         f"with the quantizer gain that the 1-bit loop shows at {SWING_AMPLITUDE:.0f} dBFS, "
         f"k = {gain:.3f} (least-squares fit of y to v). Its impulse response starts "
         f"{', '.join(f'{value:.3f}' for value in impulse)}, so h1 = 0 as the loop delay requires. "
@@ -670,7 +930,7 @@ def report(loop_file=LOOP_FILE):
         f"{SWING_LIMIT['v']:.2f} V (v). The scaling is kept for the realized a0. The table gives the peak "
         f"differential swings of the realized loop in volts over {SWING_CLOCKS} clocks after "
         f"{SWING_SETTLE} settling clocks, with 16 points per clock and both sides of every step of v, "
-        "at each RC factor.")
+        "at each RC factor, with the measured summer.")
     add("")
     swing_rows = []
     for rc in SWING_RC:
@@ -693,7 +953,7 @@ def report(loop_file=LOOP_FILE):
         resonator = realized.a2 / realized.g1
         return (a0 + resonator) / ((1 + realized.kf) / gain + resonator)
 
-    add(f"The ideal tracking error is the bitstream mean over {DC_CLOCKS} clocks after {DC_SETTLE} "
+    add(f"The tracking error of the model with the measured summer is the bitstream mean over {DC_CLOCKS} clocks after {DC_SETTLE} "
         "settling clocks, from reset, less the input, in % of FS (the full-scale peak, 1 in the +-1 scale). "
         "Each cell of the first table gives the magnitude of the error at +0.5 FS and at -0.5 FS.")
     add("")
@@ -720,12 +980,14 @@ def report(loop_file=LOOP_FILE):
         f"mean taken over {DC_FIT_CLOCKS} clocks after {DC_FIT_SETTLE} settling clocks and averaged over "
         f"{len(DC_FIT_LEVELS)} magnitudes from {min(DC_FIT_LEVELS):.3f} to {max(DC_FIT_LEVELS):.3f} FS. "
         f"The {len(fed['finalists'])} lowest were checked in order, and the first whose worst peak SQNR "
-        f"was within {SQNR_ALLOWANCE_DB:.1f} dB of the loop with a0 = 1 + kf and whose swings at tt met "
-        "their targets was taken. The finalists are listed below.")
+        f"was within {SQNR_ALLOWANCE_DB:.1f} dB of the loop with a0 = 1 + kf, whose loop-delay cost was within "
+        f"{ELD_LIMIT_DB:.0f} dB and whose swings at tt met their targets was taken. Both were rated with the "
+        "summer of the search. The finalists are listed below.")
     add("")
-    add(_table(["a0", "DC error (% FS)", "Worst peak SQNR (dB)", "Taken"],
-               [[f"{a0:.2f}", f"{error:.3f}", f"{worst:.2f}", "yes" if abs(a0 - realized.a0) < 1e-9 else ""]
-                for a0, error, worst, _ in fed["finalists"]]))
+    add(_table(["a0", "DC error (% FS)", "Worst peak SQNR (dB)", "Loop-delay cost (dB)", "Taken"],
+               [[f"{a0:.2f}", f"{error:.3f}", f"{worst:.2f}", f"{eld:.2f}",
+                 "yes" if abs(a0 - realized.a0) < 1e-9 else ""]
+                for a0, error, worst, eld, _ in fed["finalists"]]))
     add("")
     add(f"The taken a0 = {realized.a0:.2f} rates {fed['dc_error']:.2f}% FS, against "
         f"{fed['reference_dc_error']:.2f}% FS for a0 = 1 + kf, and gives a linearized STF(DC) of "
@@ -757,13 +1019,15 @@ def report(loop_file=LOOP_FILE):
     add("------")
     add("")
     add(f"The search stage ran two bounded differential-evolution searches (seed {run['seed']}, "
-        f"{run['evaluations']} evaluations of the nine-point grid at {run['search_points']} points and "
+        f"{run['evaluations']} evaluations of the nine-point grid and the three loop-delay cost points "
+        f"at {run['search_points']} points and "
         f"{min(SEARCH_AMPLITUDES)} to {max(SEARCH_AMPLITUDES)} dBFS), the first over any kf and the second "
         f"with |kf| >= {KF_MIN}, then reran {run['final_evaluations']} finalists at {run['final_points']} "
         f"points. The feed-forward stage then rated {fed['candidates']} values of a0 for DC tracking and "
         f"checked {len(fed['finalists'])} of them at {run['final_points']} points. Both choices are kept "
-        "in python/rotsa/loop.toml. Every table above was made by "
-        f"`make coeffs` ({GENERATOR}) from that file, with the behavioural loop model.")
+        "in python/rotsa/loop.toml. The two stages took "
+        f"{run['search_cpu_min']:.0f} CPU minutes with {WORKERS} worker processes. Every table above was made by "
+        f"`make coeffs` ({GENERATOR}) from that file and python/rotsa/summer.toml, with the behavioural loop model.")
     add("")
 
     document = "\n".join(text)
@@ -791,19 +1055,27 @@ def main(argv=None):
 
     if not arguments.no_search:
         result = search()
-        scales = state_scales(result["realized"])
-        fed = feedforward(result["realized"], scales, result["realized_worst_db"])
+        scales = state_scales(result["realized"], result["summer"])
+        fed = feedforward(result["realized"], scales, result["realized_worst_db"], result["realized_eld_db"])
+        result["cpu_min"] = _cpu_minutes()
         write_loop_file(result, scales, fed)
         print(f"search: {result['evaluations']} + {result['final_evaluations']} evaluations, "
               f"worst peak {result['realized_worst_db']:.1f} dB realized, "
               f"{result['optimum_worst_db']:.1f} dB optimum")
         print(f"feed-forward: a0 {fed['loop'].a0:.2f} of {fed['candidates']} candidates, "
-              f"DC error {fed['dc_error']:.2f}% FS, worst peak {fed['worst_db']:.1f} dB")
+              f"DC error {fed['dc_error']:.2f}% FS, worst peak {fed['worst_db']:.1f} dB, "
+              f"loop-delay cost {fed['eld_db']:.1f} dB")
 
     print(report())
     print(write_netlist(), end="")
-    print(f"wall time {time.time() - started:.0f} s")
+    print(f"wall time {time.time() - started:.0f} s, CPU time {_cpu_minutes():.1f} min")
     return 0
+
+
+def _cpu_minutes():
+    """CPU time of this process and its finished workers."""
+    used = os.times()
+    return (used.user + used.system + used.children_user + used.children_system) / 60.0
 
 
 if __name__ == "__main__":

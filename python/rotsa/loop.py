@@ -2,6 +2,7 @@
 # loop.py  Continuous-time loop with a 1-bit quantizer
 # ============================================================================
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -84,6 +85,22 @@ class Run:
     tau: float
     amplitude: float
     frequency: float
+    lag: float = 0.0       # summer time constant, clocks, as applied at this rc
+    hold: float = 0.0      # track-and-hold and gm delay after the sampling edge, clocks
+
+    def __post_init__(self):
+        for name in ("rc", "tau", "lag", "hold"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"run {name} is not a finite number: {value!r}")
+        if self.rc <= 0.0:
+            raise ValueError(f"run rc must be positive: {self.rc}")
+        if not 0.0 <= self.tau < 1.0:
+            raise ValueError(f"run tau must lie in [0, 1): {self.tau}")
+        if self.lag < 0.0:
+            raise ValueError(f"run lag must not be negative: {self.lag}")
+        if not 0.0 <= self.hold < 1.0:
+            raise ValueError(f"run hold must lie in [0, 1): {self.hold}")
 
 
 def simulate(loop, runs, clocks, summer=False):
@@ -91,8 +108,28 @@ def simulate(loop, runs, clocks, summer=False):
 
     frequency is in cycles per clock. The comparator samples v at n (left
     limit), the DAC pulse of sample n spans [n + 1 + tau, n + 2 + tau], and
-    the track-and-hold holds v(n) for the whole clock after n.
+    the track-and-hold holds v(n) from n + hold to n + 1 + hold. A run with
+    a summer lag samples v through that first-order lag; without one, v is
+    the ideal sum and hold makes no difference to it.
     """
+    lagged = [index for index, run in enumerate(runs) if run.lag > 0.0]
+    ideal = [index for index, run in enumerate(runs) if run.lag == 0.0]
+    if not lagged:
+        return _simulate_ideal(loop, runs, clocks, summer)
+    if not ideal:
+        return _simulate_lagged(loop, runs, clocks, summer)
+
+    bits = np.empty((len(runs), clocks))
+    sampled = np.empty((len(runs), clocks)) if summer else None
+    for group, function in ((ideal, _simulate_ideal), (lagged, _simulate_lagged)):
+        result = function(loop, [runs[index] for index in group], clocks, summer)
+        bits[group] = result[0] if summer else result
+        if summer:
+            sampled[group] = result[1]
+    return (bits, sampled) if summer else bits
+
+
+def _simulate_ideal(loop, runs, clocks, summer):
     count = len(runs)
     phi = np.empty((count, 2, 2))
     gamma_old = np.empty((count, 2))
@@ -135,12 +172,174 @@ def simulate(loop, runs, clocks, summer=False):
     return (bits, sampled) if summer else bits
 
 
+# ----------------------------------------------------------------------------
+# Summer lag
+# ----------------------------------------------------------------------------
+
+# With a summer lag the state is (z1, z2, w), where w is the lag's state less
+# its particular solution, and v = v_p + w follows the ideal sum through
+#
+#   dv/dt = (a0 u + a1 xi1 + a2 xi2 + k0 (u - y - g1 xi2) - kf vh - v) / lag
+#
+# Between events y and vh are constant, so each segment is exact.
+
+
+def _lag_system(loop, rc, lag):
+    a = np.zeros((3, 3))
+    b = np.zeros((3, 2))
+    a[0, 1] = -loop.g1 / rc
+    a[1, 0] = 1.0 / rc
+    a[2] = (loop.a1 / lag, (loop.a2 - loop.k0 * loop.g1) / lag, -1.0 / lag)
+    b[0, 0] = -1.0 / rc
+    b[2] = (-loop.k0 / lag, -loop.kf / lag)
+    return a, b
+
+
+def _lag_step(system, duration):
+    """Exact propagation of (z1, z2, w) over `duration` with y and vh held."""
+    a, b = system
+    augmented = np.zeros((5, 5))
+    augmented[:3, :3] = a
+    augmented[:3, 3:] = b
+    m = linalg.expm(augmented * duration)
+    return m[:3, :3], m[:3, 3:]
+
+
+def lag_clock_matrices(loop, rc, tau, lag, hold):
+    """Phi and the gains of (y_old, y_new, vh_old, vh_new) over one clock.
+
+    y_old drives the DAC before tau and y_new after; vh_old is held before
+    hold and vh_new, the sample taken at the start of the clock, after.
+    """
+    system = _lag_system(loop, rc, lag)
+    edges = sorted({0.0, tau, hold, 1.0})
+    phi = np.eye(3)
+    gamma = np.zeros((3, 4))
+    for start, stop in zip(edges[:-1], edges[1:]):
+        step_phi, step_psi = _lag_step(system, stop - start)
+        phi = step_phi @ phi
+        gamma = step_phi @ gamma
+        gamma[:, 0 if start < tau else 1] += step_psi[:, 0]
+        gamma[:, 2 if start < hold else 3] += step_psi[:, 1]
+    return phi, gamma
+
+
+def _lag_forced(loop, rc, lag, phasor, omega):
+    """Phasors of xi1, xi2 and the lagged v for the input phasor."""
+    a = np.array([[0.0, -loop.g1], [1.0, 0.0]]) / rc
+    b = np.array([1.0, 0.0]) / rc
+    state = np.linalg.solve(1j * omega * np.eye(2) - a, b * phasor)
+    ideal = ((loop.a0 + loop.k0) * phasor + loop.a1 * state[0]
+             + (loop.a2 - loop.k0 * loop.g1) * state[1])
+    return np.array([state[0], state[1], ideal / (1.0 + 1j * omega * lag)]), ideal
+
+
+def _lag_start(loop, forced, ideal):
+    """(z1, z2, w) at n = 0: integrators at zero, summer settled on the ideal sum.
+
+    The ideal sum at 0- has y_old = 1 and no held sample.
+    """
+    z1, z2 = -np.real(forced[:2])
+    settled = np.real(ideal) + loop.a1 * z1 + (loop.a2 - loop.k0 * loop.g1) * z2 - loop.k0
+    return np.array([z1, z2, settled - np.real(forced[2])])
+
+
+def _simulate_lagged(loop, runs, clocks, summer):
+    count = len(runs)
+    phi = np.empty((count, 3, 3))
+    gamma = np.empty((count, 3, 4))
+    lagged_drive = np.empty((count, clocks))
+    state = np.empty((count, 3))
+    times = np.arange(clocks, dtype=float)
+
+    for index, run in enumerate(runs):
+        phi[index], gamma[index] = lag_clock_matrices(loop, run.rc, run.tau, run.lag, run.hold)
+        omega = 2 * np.pi * run.frequency
+        forced, ideal = _lag_forced(loop, run.rc, run.lag, input_phasor(run.amplitude, run.frequency), omega)
+        lagged_drive[index] = np.real(forced[2] * np.exp(1j * omega * times))
+        state[index] = _lag_start(loop, forced, ideal)
+
+    z1, z2, w = state[:, 0].copy(), state[:, 1].copy(), state[:, 2].copy()
+    p = [[phi[:, i, j] for j in range(3)] for i in range(3)]
+    g = [[gamma[:, i, j] for j in range(4)] for i in range(3)]
+
+    y_old = np.full(count, 1.0)
+    y_new = np.full(count, -1.0)
+    held = np.zeros(count)
+    bits = np.empty((count, clocks))
+    sampled = np.empty((count, clocks)) if summer else None
+
+    for n in range(clocks):
+        v = lagged_drive[:, n] + w
+        y = np.where(v >= 0.0, 1.0, -1.0)
+        bits[:, n] = y
+        if summer:
+            sampled[:, n] = v
+        z1, z2, w = [p[i][0] * z1 + p[i][1] * z2 + p[i][2] * w
+                     + g[i][0] * y_old + g[i][1] * y_new + g[i][2] * held + g[i][3] * v
+                     for i in range(3)]
+        held = v
+        y_old, y_new = y_new, y
+    return (bits, sampled) if summer else bits
+
+
+def _trace_lagged(loop, run, clocks, substeps):
+    edges = sorted(set(np.linspace(0.0, 1.0, substeps + 1)) | {run.tau, run.hold})
+    segments = [(start, stop) for start, stop in zip(edges[:-1], edges[1:]) if stop > start]
+    system = _lag_system(loop, run.rc, run.lag)
+    step = {}
+    for start, stop in segments:
+        if (stop - start) not in step:
+            step[stop - start] = _lag_step(system, stop - start)
+
+    omega = 2 * np.pi * run.frequency
+    forced, ideal = _lag_forced(loop, run.rc, run.lag, input_phasor(run.amplitude, run.frequency), omega)
+
+    def particular(t):
+        return np.real(forced * np.exp(1j * omega * t))
+
+    def observe(t, s):
+        total = s + particular(t)
+        return total[:2], total[2]
+
+    s = _lag_start(loop, forced, ideal)
+    y_old, y_new, held = 1.0, -1.0, 0.0
+    times, states, summed, bits = [], [], [], []
+    for n in range(clocks):
+        x, v = observe(n, s)
+        times.append(float(n))
+        states.append(x)
+        summed.append(v)
+        y = 1.0 if v >= 0.0 else -1.0
+        bits.append(y)
+        sample = v
+        for start, stop in segments:
+            dac = y_old if start < run.tau else y_new
+            hold = held if start < run.hold else sample
+            x, v = observe(n + start, s)
+            times.append(n + start)
+            states.append(x)
+            summed.append(v)
+            phi, psi = step[stop - start]
+            s = phi @ s + psi @ np.array([dac, hold])
+            x, v = observe(n + stop, s)
+            times.append(n + stop)
+            states.append(x)
+            summed.append(v)
+        held = sample
+        y_old, y_new = y_new, y
+    states = np.array(states)
+    return np.array(times), states[:, 0], states[:, 1], np.array(summed), np.array(bits)
+
+
 def trace(loop, run, clocks, substeps=16):
     """Fine-grained waveforms of one run: times, xi1, xi2, v and the bits.
 
     Points are taken at substeps per clock and on both sides of every DAC
     edge and track-and-hold update, so peaks of v include its steps.
     """
+    if run.lag > 0.0:
+        return _trace_lagged(loop, run, clocks, substeps)
     edges = sorted(set(np.linspace(0.0, 1.0, substeps + 1)) | {run.tau})
     segments = [(start, stop) for start, stop in zip(edges[:-1], edges[1:]) if stop > start]
     step = {}
@@ -198,11 +397,14 @@ def trace(loop, run, clocks, substeps=16):
 # ----------------------------------------------------------------------------
 
 
-def ntf(loop, rc=1.0, tau=0.0, quantizer_gain=1.0):
+def ntf(loop, rc=1.0, tau=0.0, quantizer_gain=1.0, lag=0.0, hold=0.0):
     """Zeros, poles and gain of the NTF.
 
-    State q[n] = (z1, z2, y[n-1], y[n-2], vh[n-1]) and y[n] = k v[n] + e[n].
+    State q[n] = (z1, z2, y[n-1], y[n-2], vh[n-1]) and y[n] = k v[n] + e[n],
+    with the summer lag's state w after z2 when there is a lag.
     """
+    if lag > 0.0:
+        return _ntf_lagged(loop, rc, tau, quantizer_gain, lag, hold)
     phi, gamma_old, gamma_new = clock_matrices(loop, rc, tau)
     c = np.array([loop.a1, loop.a2 - loop.k0 * loop.g1, 0.0, -loop.k0, -loop.kf])
     a = np.zeros((5, 5))
@@ -213,6 +415,24 @@ def ntf(loop, rc=1.0, tau=0.0, quantizer_gain=1.0):
     a[3, 2] = 1.0
     a[4] = c
     b = np.array([0.0, 0.0, 1.0, 0.0, 0.0])
+    zeros, poles, gain = signal.ss2zpk(a, b[:, None], quantizer_gain * c[None, :], np.array([[1.0]]))
+    return _cancel(zeros, poles) + (gain,)
+
+
+def _ntf_lagged(loop, rc, tau, quantizer_gain, lag, hold):
+    # q[n] = (z1, z2, w, y[n-1], y[n-2], vh[n-1]) and v[n] = w[n]
+    phi, gamma = lag_clock_matrices(loop, rc, tau, lag, hold)
+    c = np.array([0.0, 0.0, 1.0, 0.0, 0.0, 0.0])
+    a = np.zeros((6, 6))
+    a[:3, :3] = phi
+    a[:3, 2] += gamma[:, 3]
+    a[:3, 3] = gamma[:, 1]
+    a[:3, 4] = gamma[:, 0]
+    a[:3, 5] = gamma[:, 2]
+    a[3] = quantizer_gain * c
+    a[4, 3] = 1.0
+    a[5] = c
+    b = np.array([0.0, 0.0, 0.0, 1.0, 0.0, 0.0])
     zeros, poles, gain = signal.ss2zpk(a, b[:, None], quantizer_gain * c[None, :], np.array([[1.0]]))
     return _cancel(zeros, poles) + (gain,)
 
