@@ -44,7 +44,7 @@ XSUM x1p x1n x2p x2n inp inn g3p g3n vp vn vss summer_net
 * Fast-loop core and DAC
 * ----------------------------------------------------------------------------
 
-* gm into the summer uncrossed: the fast loop adds +0.21 of the held v (kf = -0.21);
+* gm into the summer uncrossed: the fast loop adds +0.33 of the held v (kf = -0.33);
 * d high steers the DAC current into g1n, which pulls x1 negative
 XCORE vp vn g3p g3n q qb clk clk_seq pd ib4 ib5 vcm pdb vdd vss core
 XDAC d db g1n g1p vbp vbpc vbn vbnc vdd vss dac

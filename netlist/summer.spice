@@ -7,18 +7,24 @@
 * feed-forward a1
 XRA1P1 x1p a1p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
 XRA1P2 a1p_1 a1p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
-XRA1P3 a1p_2 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1P3 a1p_2 a1p_3 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1P4 a1p_3 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
 XRA1N1 x1n a1n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
 XRA1N2 a1n_1 a1n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
-XRA1N3 a1n_2 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N3 a1n_2 a1n_3 vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
+XRA1N4 a1n_3 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra1_l} mult=1
 
 * feed-forward a2
 XRA2P1 x2p a2p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
 XRA2P2 a2p_1 a2p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
-XRA2P3 a2p_2 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P3 a2p_2 a2p_3 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P4 a2p_3 a2p_4 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2P5 a2p_4 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
 XRA2N1 x2n a2n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
 XRA2N2 a2n_1 a2n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
-XRA2N3 a2n_2 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N3 a2n_2 a2n_3 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N4 a2n_3 a2n_4 vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
+XRA2N5 a2n_4 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra2_l} mult=1
 
 * input feed-forward a0
 XRA0P1 inp a0p_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
@@ -26,27 +32,35 @@ XRA0P2 a0p_1 a0p_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P3 a0p_2 a0p_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P4 a0p_3 a0p_4 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0P5 a0p_4 a0p_5 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
-XRA0P6 a0p_5 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P6 a0p_5 a0p_6 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P7 a0p_6 a0p_7 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P8 a0p_7 a0p_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0P9 a0p_8 g3p vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N1 inn a0n_1 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N2 a0n_1 a0n_2 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N3 a0n_2 a0n_3 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N4 a0n_3 a0n_4 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 XRA0N5 a0n_4 a0n_5 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
-XRA0N6 a0n_5 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N6 a0n_5 a0n_6 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N7 a0n_6 a0n_7 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N8 a0n_7 a0n_8 vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
+XRA0N9 a0n_8 g3n vss sky130_fd_pr__res_high_po_0p35 l={ra0_l} mult=1
 
 * k0: x1 differentiated into the virtual ground
 XCK0P x1p g3p sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 
 * feedback resistors, crossed
-XRFP vn g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
-XRFN vp g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRFP1 vn rfp_1 vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRFP2 rfp_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRFN1 vp rfn_1 vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRFN2 rfn_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 
-* 17 fF across each rf sets the feedback factor at crossover against the
-* about 0.15 pF that ck0, the input pair and gm put on the virtual ground.
+* 12 fF across each rf sets the feedback factor at crossover against the
+* about 0.13 pF that ck0, the input pair and gm put on the virtual ground.
 * Rf Cf is most of the summer's closed-loop time constant, so it is kept
-* as small as 55 degrees of margin at ff_hot allows.
-XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mult=1
-XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mult=1
+* as small as 50 degrees of margin at ff_hot allows.
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
 
 .ends summer_net

@@ -155,7 +155,7 @@ def test_netlists_use_generated_widths_and_units():
 def test_loop_file_holds_its_a0_choice():
     data, realized, _, _ = coeffs.read_loop_file()
     record = data["feedforward"]
-    summer = coeffs.loop_summer(data)
+    summer = coeffs.feedforward_summer(data)
     assert realized.a0 == pytest.approx(data["realized"]["a0"])
     assert coeffs.dc_fit_error(realized, summer) == pytest.approx(record["dc_error"], abs=1e-3)
     taken = [entry for entry in record["finalists"] if entry[0] == pytest.approx(realized.a0)]
@@ -164,15 +164,23 @@ def test_loop_file_holds_its_a0_choice():
     assert taken[0][3] <= data["run"]["eld_limit_db"]
 
 
-def test_loop_file_summer_is_the_measured_one():
+def test_loop_file_summer_is_near_the_measured_one():
+    # the summer is measured with the components that a stage returns, so
+    # each stage ran with the one measured before it, within 10%
     data, _, _, _ = coeffs.read_loop_file()
-    assert coeffs.same_summer(coeffs.loop_summer(data), coeffs.read_summer_file())
+    measured = coeffs.read_summer_file()
+    for used in (coeffs.loop_summer(data), coeffs.feedforward_summer(data)):
+        assert used.lag == pytest.approx(measured.lag, rel=0.1)
+        assert used.hold == pytest.approx(measured.hold, abs=1e-4)
+        for old, new in zip(used.corners, measured.corners):
+            assert old[:2] == (new[0], pytest.approx(new[1]))
+            assert old[2] == pytest.approx(new[2], rel=0.1)
 
 
 def test_realized_loop_tracks_dc():
     data, realized, _, _ = coeffs.read_loop_file()
     errors = coeffs.dc_table(realized, coeffs.DC_AVERAGE_LEVELS, coeffs.DC_SETTLE, coeffs.DC_CLOCKS,
-                             coeffs.loop_summer(data))
+                             coeffs.feedforward_summer(data))
     assert np.abs(errors.mean(axis=3)).max() <= 0.5
 
 

@@ -141,11 +141,11 @@ RESISTOR_LAYOUT = {
     #        width   units
     "rin":  ("1p41", 2),          # same width and unit as Rref
     "r2":   ("1p41", 2),
-    "rg1":  ("0p35", 6),
-    "rf":   ("0p35", 1),          # summer on one width, so its ratios hold
-    "ra0":  ("0p35", 6),
-    "ra1":  ("0p35", 3),
-    "ra2":  ("0p35", 3),
+    "rg1":  ("0p35", 8),
+    "rf":   ("0p35", 2),          # summer on one width, so its ratios hold
+    "ra0":  ("0p35", 9),
+    "ra1":  ("0p35", 4),
+    "ra2":  ("0p35", 5),
 }
 
 
@@ -404,16 +404,18 @@ def dc_fit_error(loop, summer=None):
     return float(np.abs(dc_table(loop, DC_FIT_LEVELS, DC_FIT_SETTLE, DC_FIT_CLOCKS, summer).mean(axis=3)).max())
 
 
-def _search_dc_fit_error(loop):
-    return dc_fit_error(loop, _search_summer())
+def _checked(entry):
+    loop, summer = entry
+    (nine, _), (eld, _) = tables(loop, FINAL_POINTS, FINAL_AMPLITUDES, summer)
+    return float(nine.min()), eld_cost(eld), swing_peaks(loop, summer=summer)
 
 
-def _checked(loop):
-    (nine, _), (eld, _) = _final(astuple(loop))
-    return float(nine.min()), eld_cost(eld), swing_peaks(loop, summer=_search_summer())
+def _fit_error(entry):
+    loop, summer = entry
+    return dc_fit_error(loop, summer)
 
 
-def feedforward(loop, scales, reference_db, reference_eld):
+def feedforward(loop, scales, reference_db, reference_eld, summer):
     """a0 with the lowest DC error that keeps SQNR, loop-delay cost and swings within limits.
 
     The state scales stay those of the loop with a0 = 1 + kf. A larger a0
@@ -424,11 +426,11 @@ def feedforward(loop, scales, reference_db, reference_eld):
     candidates = [Loop(loop.a1, loop.a2, loop.g1, loop.k0, loop.kf, round(A0_FIRST + A0_STEP * step, 4))
                   for step in range(count)]
     with Pool(WORKERS) as pool:
-        errors = pool.map(_search_dc_fit_error, candidates)
+        errors = pool.map(_fit_error, [(candidate, summer) for candidate in candidates])
         order = [int(index) for index in np.argsort(errors, kind="stable")[:A0_FINALISTS]]
-        checks = pool.map(_checked, [candidates[index] for index in order])
+        checks = pool.map(_checked, [(candidates[index], summer) for index in order])
 
-    reference_error = _search_dc_fit_error(loop)
+    reference_error = dc_fit_error(loop, summer)
     finalists = []
     chosen = None
     for index, (worst, eld, peaks) in zip(order, checks):
@@ -449,6 +451,7 @@ def feedforward(loop, scales, reference_db, reference_eld):
         "reference_db": reference_db,
         "candidates": count,
         "finalists": finalists,
+        "summer": summer,
     }
 
 
@@ -487,9 +490,10 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
         f"eld_limit_db       = {ELD_LIMIT_DB:.1f}\n"
         f"eld_weight         = {ELD_WEIGHT:.1f}\n"
         "\n"
-        "# Summer used by every stage, from python/rotsa/summer.toml: time constant\n"
+        "# Summer of the search stage, from python/rotsa/summer.toml: time constant\n"
         "# over the RC factor and fast-loop delay on the grid, and [corner, RC factor,\n"
-        "# time constant, delay] in clocks at each corner for the loop-delay cost\n"
+        "# time constant, delay] in clocks at each corner for the loop-delay cost.\n"
+        "# The feed-forward stage keeps its own in [feedforward].\n"
         "[summer]\n"
         f"lag_clk            = {summer.lag:.4f}\n"
         f"hold_clk           = {summer.hold:.4f}\n"
@@ -516,13 +520,17 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
         f"reference_dc_error = {fed['reference_dc_error']:.3f}\n"
         f"reference_worst_db = {fed['reference_db']:.2f}\n"
         f"dc_error           = {fed['dc_error']:.3f}\n"
+        f"summer_lag_clk     = {fed['summer'].lag:.4f}\n"
+        f"summer_hold_clk    = {fed['summer'].hold:.4f}\n"
+        "summer_corners     = [\n" + "".join(f'    ["{name}", {rc:.2f}, {lag:.4f}, {hold:.4f}],\n'
+                                           for name, rc, lag, hold in fed["summer"].corners) + "]\n"
         "finalists          = [\n"
         + "".join(f"    [{a0:.2f}, {error:.3f}, {worst:.2f}, {eld:.2f}, {str(passed).lower()}],\n"
                   for a0, error, worst, eld, passed in fed["finalists"]) +
         "]\n"
         "\n"
         "# State scaling, circuit state over canonical state, set on the realized\n"
-        "# loop with a0 = 1 + kf and kept\n"
+        "# loop with a0 = 1 + kf and the summer of the feed-forward stage, and kept\n"
         "[scale]\n"
         f"x1 = {scales['x1']:.6f}\n"
         f"x2 = {scales['x2']:.6f}\n"
@@ -716,8 +724,15 @@ def _report_tables(entry):
 
 
 def loop_summer(data):
-    """Summer that the search and feed-forward stages used, from loop.toml."""
+    """Summer that the search stage used, from loop.toml."""
     return summer_from_record(data["summer"])
+
+
+def feedforward_summer(data):
+    """Summer that the feed-forward stage used, from loop.toml."""
+    record = data["feedforward"]
+    return summer_from_record({"lag_clk": record["summer_lag_clk"], "hold_clk": record["summer_hold_clk"],
+                               "corners": record["summer_corners"]})
 
 
 def report(loop_file=LOOP_FILE):
@@ -725,6 +740,7 @@ def report(loop_file=LOOP_FILE):
     run = data["run"]
     fed = data["feedforward"]
     searched = loop_summer(data)
+    fed_summer = feedforward_summer(data)
     measured = read_summer_file()
     ideal = ideal_summer(measured)
     first_cut = Loop(*FIRST_CUT)
@@ -799,16 +815,18 @@ def report(loop_file=LOOP_FILE):
     add("")
     add(f"The grid takes the largest, tau_s0 = {measured.lag:.3f}T times the RC factor and "
         f"t_h = {measured.hold:.3f}T.")
-    if not same_summer(searched, measured):
-        add(f"The search and feed-forward stages ran with tau_s0 = {searched.lag:.3f}T and "
-            f"t_h = {searched.hold:.3f}T (python/rotsa/loop.toml), before the summer was measured "
-            "with the coefficients they chose; every table below uses the measured values.")
+    if not (same_summer(searched, measured) and same_summer(fed_summer, measured)):
+        add(f"The summer is measured with the components that a stage returns, so each stage ran with "
+            f"the measurement before it: the search with tau_s0 = {searched.lag:.4f}T and the feed-forward "
+            f"stage with {fed_summer.lag:.4f}T (python/rotsa/loop.toml keeps both). The values above were "
+            "measured with the components of section 6.")
+    add("Every table below uses the measured values.")
     add("")
     add("")
     add("Coefficients")
     add("^^^^^^^^^^^^")
     add("")
-    add("The search maximized the worst peak SQNR with the measured summer, less "
+    add("The search maximized the worst peak SQNR with its summer, less "
         f"{ELD_WEIGHT:.0f} dB for each dB by which the loop-delay cost at any corner exceeded "
         f"{ELD_LIMIT_DB:.0f} dB. "
         f"The grid is RC {', '.join(f'{value:.2f}' for value in RC_FACTORS)} "
@@ -871,7 +889,10 @@ def report(loop_file=LOOP_FILE):
                + [f"{name}, ideal" for name in delay_names] + ["Cost, ideal"], cost_rows))
     add("")
     add(f"The worst cost with the measured summer is {eld_cost(eld[0]):.1f} dB against the "
-        f"{ELD_LIMIT_DB:.0f} dB bound of the search ({eld_cost(eld_ideal[0]):.1f} dB with an ideal summer).")
+        f"{ELD_LIMIT_DB:.0f} dB bound of the search ({eld_cost(eld_ideal[0]):.1f} dB with an ideal summer). "
+        "A peak far above its neighbours is again a limit cycle of the noiseless model, so this "
+        "difference of two peaks moves by several dB between neighbouring coefficient sets and "
+        "needs circuit noise in the model before it can carry a fault.")
     add("")
     if not same:
         add(f"The optimum at any kf (kf = {optimum.kf:.3f}, a0 = 1 + kf) with the measured summer is "
@@ -924,7 +945,7 @@ def report(loop_file=LOOP_FILE):
     def volts(peaks, name):
         return scales[name] * peaks[name] * FULL_SCALE_V
 
-    add(f"The states are scaled on the loop with a0 = 1 + kf, so that at RC {NOMINAL_RC:.2f}, delay "
+    add(f"The states are scaled on the loop with a0 = 1 + kf and the summer of the feed-forward stage, so that at RC {NOMINAL_RC:.2f}, delay "
         f"{NOMINAL_DELAY:.2f}T and a {SWING_AMPLITUDE:.0f} dBFS {TONE_HZ / 1e3:.0f} kHz sine its peaks are "
         f"{SWING_MARGIN:.0%} of {SWING_LIMIT['x1']:.2f} V (x1), {SWING_LIMIT['x2']:.2f} V (x2) and "
         f"{SWING_LIMIT['v']:.2f} V (v). The scaling is kept for the realized a0. The table gives the peak "
@@ -981,8 +1002,8 @@ def report(loop_file=LOOP_FILE):
         f"{len(DC_FIT_LEVELS)} magnitudes from {min(DC_FIT_LEVELS):.3f} to {max(DC_FIT_LEVELS):.3f} FS. "
         f"The {len(fed['finalists'])} lowest were checked in order, and the first whose worst peak SQNR "
         f"was within {SQNR_ALLOWANCE_DB:.1f} dB of the loop with a0 = 1 + kf, whose loop-delay cost was within "
-        f"{ELD_LIMIT_DB:.0f} dB and whose swings at tt met their targets was taken. Both were rated with the "
-        "summer of the search. The finalists are listed below.")
+        f"{ELD_LIMIT_DB:.0f} dB and whose swings at tt met their targets was taken, all with the summer of "
+        "the feed-forward stage. The finalists are listed below.")
     add("")
     add(_table(["a0", "DC error (% FS)", "Worst peak SQNR (dB)", "Loop-delay cost (dB)", "Taken"],
                [[f"{a0:.2f}", f"{error:.3f}", f"{worst:.2f}", f"{eld:.2f}",
@@ -1046,6 +1067,8 @@ def main(argv=None):
     stage = parser.add_mutually_exclusive_group()
     stage.add_argument("--no-search", action="store_true", help="report and realize from loop.toml")
     stage.add_argument("--realize", action="store_true", help="write netlist/coeffs.spice only")
+    stage.add_argument("--feedforward", action="store_true",
+                       help="rerun the feed-forward stage on the searched loop with python/rotsa/summer.toml")
     arguments = parser.parse_args(argv)
 
     started = time.time()
@@ -1053,10 +1076,24 @@ def main(argv=None):
         print(write_netlist(), end="")
         return 0
 
-    if not arguments.no_search:
+    if arguments.feedforward:
+        result, _ = searched_result()
+        measured = read_summer_file()
+        scales = state_scales(result["realized"], measured)
+        with Pool(WORKERS) as pool:
+            (nine, _), (eld, _) = pool.map(_report_tables, [(astuple(result["realized"]), measured,
+                                                             FINAL_POINTS, FINAL_AMPLITUDES)])[0]
+        fed = feedforward(result["realized"], scales, float(nine.min()), eld_cost(eld), measured)
+        result["cpu_min"] += _cpu_minutes()
+        write_loop_file(result, scales, fed)
+        print(f"feed-forward: a0 {fed['loop'].a0:.2f} of {fed['candidates']} candidates, "
+              f"DC error {fed['dc_error']:.2f}% FS, worst peak {fed['worst_db']:.1f} dB, "
+              f"loop-delay cost {fed['eld_db']:.1f} dB")
+    elif not arguments.no_search:
         result = search()
         scales = state_scales(result["realized"], result["summer"])
-        fed = feedforward(result["realized"], scales, result["realized_worst_db"], result["realized_eld_db"])
+        fed = feedforward(result["realized"], scales, result["realized_worst_db"], result["realized_eld_db"],
+                          result["summer"])
         result["cpu_min"] = _cpu_minutes()
         write_loop_file(result, scales, fed)
         print(f"search: {result['evaluations']} + {result['final_evaluations']} evaluations, "
@@ -1070,6 +1107,23 @@ def main(argv=None):
     print(write_netlist(), end="")
     print(f"wall time {time.time() - started:.0f} s, CPU time {_cpu_minutes():.1f} min")
     return 0
+
+
+def searched_result(loop_file=LOOP_FILE):
+    """The search stage's record in loop.toml, as search() returns it."""
+    data, realized, optimum, scales = read_loop_file(loop_file)
+    run = data["run"]
+    reference = Loop(realized.a1, realized.a2, realized.g1, realized.k0, realized.kf)
+    return {
+        "optimum": optimum,
+        "realized": reference,
+        "optimum_worst_db": data["optimum"]["worst_peak_sqnr_db"],
+        "optimum_eld_db": data["optimum"]["worst_eld_cost_db"],
+        "evaluations": run["evaluations"],
+        "final_evaluations": run["final_evaluations"],
+        "summer": loop_summer(data),
+        "cpu_min": run["search_cpu_min"],
+    }, scales
 
 
 def _cpu_minutes():

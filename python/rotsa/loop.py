@@ -20,7 +20,9 @@ from scipy import linalg, signal
 #   v       = a0 u + a1 xi1 + a2 xi2 + k0 (u - y - g1 xi2) - kf vh
 #
 # The k0 term is Rf Ck0 dx1/dt, so it carries the DAC, the input and the
-# resonator current of int1 and does not move with a global RC spread.
+# resonator current of int1 and does not move with a global RC spread. A run
+# may put the summer's closed-loop time constant (lag) between this sum and
+# the v that is sampled, and delay the held sample by hold.
 
 
 @dataclass(frozen=True)
