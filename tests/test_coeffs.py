@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from rotsa import coeffs  # noqa: E402
-from rotsa.loop import Loop, Run, ntf, ntf_impulse, simulate  # noqa: E402
+from rotsa.loop import Loop, Run, ntf, ntf_impulse, simulate, trace  # noqa: E402
 
 NETLIST = ROOT / "netlist"
 USERS = ("int1.spice", "int2.spice", "summer.spice", "loop.spice", "rotsa_analog.spice")
@@ -225,6 +225,15 @@ def test_small_lag_keeps_the_ntf():
     assert lagged == pytest.approx(plain, abs=1e-4)
     assert lagged[1] == pytest.approx(0.0, abs=1e-9)
     assert np.abs(slow - plain).max() > 1e-2
+
+
+def test_trace_meets_the_clocked_simulation_with_a_lag():
+    run = Run(0.8, 0.2, 0.5, 0.004, lag=0.15, hold=0.05)
+    bits, v = simulate(LOOP, [run], 300, summer=True)
+    times, _, _, traced, traced_bits = trace(LOOP, run, 300)
+    samples = [int(np.flatnonzero(times == n)[0]) for n in range(300)]
+    assert np.array_equal(traced_bits, bits[0])
+    assert traced[samples] == pytest.approx(v[0], abs=1e-9)
 
 
 @pytest.mark.parametrize("field", [{"lag": -0.1}, {"hold": 1.0}, {"hold": -0.01}, {"lag": float("nan")}])
