@@ -48,14 +48,14 @@ VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 .meas tran vg_cm_v avg par('(v(xdut.g3p) + v(xdut.g3n))/2') from={tp} to={tm}
 .meas tran vcm_v avg v(xdut.vcm) from={tp} to={tm}
 .meas tran vg_cm_err_mv param='1000*(vg_cm_v - vcm_v)'
-.meas tran vtail_sum_v avg v(xdut.xsum.xamp.tail) from={tp} to={tm}
-.meas tran vdsat_tail_sum avg @m.xdut.xsum.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat] from={tp} to={tm}
+.meas tran vtail_sum_v avg v(xdut.xamp3.tail) from={tp} to={tm}
+.meas tran vdsat_tail_sum avg @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat] from={tp} to={tm}
 .meas tran tail_margin_sum_v param='vtail_sum_v - vdsat_tail_sum'
 
 .control
 set num_threads=1
-save v(bs) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xsum.xamp.tail)
-save @m.xdut.xsum.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save v(bs) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xamp3.tail)
+save @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 
 .end

@@ -204,3 +204,28 @@ offset, but with their L = 1 diodes the mirror ratio moved and left a
 systematic -4.7 uA of output common-mode current, so the change was not
 kept. The gm needs its own common-mode control and larger matched sources,
 and the th buffer matched loads, to close the mismatch row.
+
+4.7 Transconductor current and common mode
+------------------------------------------
+
+The first-cut gm carried 50 uA a side for about +-2 uA of signal, and
+nothing held its output common mode. A fixed-seed run of 20 cells alone at
+tt (outputs into a common-mode resistance of 26.5 kOhm, the summer's) gave
+0.92 uA of output offset current and -1.2 to +11.5 uA of common-mode current
+(one sigma, and range), which moved the virtual grounds by up to 0.15 V. The
+standing current is now 10 uA a side, with tails of W 24, L 5 and fixed
+loads of W 14, L 4 (7 uA). A sense-pair loop compares the outputs with vcm
+and trims the other 3 uA of each load. Its PMOS diode is wide (W 20, L 2)
+because a long one left the sense pairs' drains 0.14 V above their tails at
+tt and the loop could not close. The same run now gives 0.19 uA of offset
+and -0.6 to +0.2 uA of common-mode current.
+
+4.8 Track-and-hold slowed by the transconductor pair
+----------------------------------------------------
+
+A W 20, L 1 input pair for gm halves its Vt mismatch, but its gate
+capacitance on the track-and-hold's slave made th settle in 1.92 ns at
+ss_hot (ss, 1.62 V, 125 C) against its 1.5 ns budget. This corner is not one
+of the locked three and was found by the crossed-corner runs. The pair was
+returned to W 10, L 0.5, the same W/L, and th settles in 1.13 ns there
+(``make crossed``, core_blocks bench, schematic).

@@ -138,3 +138,134 @@ table below gives the outcome of each.
        1.62 V to 1.98 V (section 2 of the README datasheet). pd is the
        sequencer's asynchronous reset, so any pd-high interval then clears it.
      - port table; sequencer bench with a late pd release (pending)
+
+3. Findings against the first cut
+=================================
+
+The first cut was reviewed as netlists, benches and run logs. The table
+below lists each finding with its failing case, the fix taken and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The summer's closed-loop time constant was about 3 ns (0.4T), set by
+       the W 200 input pair of ota_sum on the virtual ground, and a summer
+       pole of 0.4T drops the worst of the nine RC and delay points from
+       49 dB to 39 dB.
+     - high
+     - @D1FIX@
+     - @D1RUN@
+   * - D2
+     - gm carried 50 uA a side for about +-2 uA of signal. Its sources'
+       mismatch gave up to 2.2% FS of tracking error through g1, and a
+       common-mode current that nothing controlled (-1.2 to +11.5 uA over
+       20 samples) moved the summer's virtual grounds by up to 0.15 V.
+     - high
+     - Standing current 10 uA a side with the sources' area kept or
+       raised, and an output common-mode loop that trims 3 uA of each load
+       against vcm. Offset current 0.92 uA to 0.19 uA (one sigma) and the
+       virtual-ground common mode within 10 mV in a 20-sample block run.
+     - dc bench: ``vg_cm_err_mv`` and ``tail_margin_sum_v`` at every corner
+       and mismatch sample; ``tracking_mismatch`` and
+       ``doc/attempts/tracking_mismatch-3.rst``
+   * - D3
+     - ota_sum's input Vgs was 0.65 V at ss_cold, leaving 0.20 V across
+       its tail before any shift of its input common mode.
+     - medium
+     - @D3FIX@
+     - stab (``vgs_sum_v``, ``vtail_sum_v``) at three corners; dc bench's
+       ``tail_margin_sum_v`` in every mismatch sample
+   * - D4
+     - The wake bench measured tracking from the clock at which ready was
+       expected, not from its measured rise.
+     - medium
+     - The window is the 512 clocks after the measured rise of ready, and
+       the run stops 16 clocks after the expected window, so a late ready
+       leaves the window unmeasured and fails.
+     - wake bench at three corners
+   * - D5
+     - stab.sp wired its own copy of the DAC, Rref and core around the
+       split networks.
+     - low
+     - The loop is wired once in ``netlist/loop.spice`` (``loop_net``), which
+       rotsa_analog and the stab bench both instantiate around the three
+       amplifiers.
+     - stab at three corners
+   * - D6
+     - The clean-clone CI took 194 CPU minutes on 2.0 GHz cores, over the
+       time that CI has on 2 cores.
+     - high
+     - @D6FIX@
+     - ``doc/cpu_time.rst``
+
+4. Findings against the plan for the core, the model and the logic
+==================================================================
+
+The plan for the drawn core, the model and the sequencer was reviewed
+before the core was drawn. The table below lists each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The sequencer's clock ran in power-down, about 41 uA at ff_hot for
+       its flip-flops and pins against the 25 uA limit, and the pd bench
+       had no sequencer.
+     - high
+     - clkbuf has a fourth gated output, clk_seq, held low from the first
+       gate while pd is high, and the sequencer runs on it (port of core
+       and rotsa_analog). The pd bench with the routed sequencer's cells is
+       not built yet.
+     - wake bench (sequencer on clk_seq); pd bench with the sequencer's
+       cells pending (``signoff/pending``)
+   * - E2
+     - The planned CI budget added up to about 246 CPU minutes once the
+       drawn core, the model and the faults were counted.
+     - high
+     - @E2FIX@
+     - ``doc/cpu_time.rst``
+   * - E3
+     - Once the core is drawn its children are no longer cells, so the
+       model cannot take the fast loop's parameters from block benches.
+     - high
+     - The model bench will characterize the fast loop through the
+       extracted core's ports; the model is not built yet.
+     - model bench (pending)
+   * - E4
+     - The coefficient search never bounded the eld cost, which reached
+       5.2 dB at RC 0.75.
+     - high
+     - @E4FIX@
+     - @E4RUN@
+   * - E5
+     - The retimed output moves one clock plus clock-to-Q after the
+       sampling edge however slowly the comparator decides, the benches
+       clocked at 50% duty, and the DAC's switching lay outside the core.
+     - medium
+     - @E5FIX@
+     - ``signoff/core.toml`` (``core_delay``, goal on
+       ``comp_decision_ns``) at three corners
+
+5. Crossed corners
+==================
+
+Each block's shortest bench was run once at five corners that cross
+process, supply, temperature and passives beyond the three locked corners
+(``make -j5 crossed``, ``crossed/crossed.toml``, schematic netlists). The
+table below lists what failed and how it was mended.
+
+@CROSSED@

@@ -114,23 +114,23 @@ C {devices/lab_pin.sym} 780 960 0 1 {name=l69 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 960 0 0 {name=l71 sig_type=std_logic lab=vdd}
 T {wide for headroom above the sense pairs} 860 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 960 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 960 0 0 {name=MC1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 960 0 1 {name=l73 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l74 sig_type=std_logic lab=sca}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {sense pairs compare the output common mode with vcm} 1260 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MC2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {sense pairs, twelve to one, balance with the outputs 60 to 100 mV above vcm for the summer tail} 1260 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MC2 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l76 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 1580 960 0 1 {name=l77 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1620 990 0 0 {name=l78 sig_type=std_logic lab=sca}
 C {devices/lab_pin.sym} 1620 960 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=MC3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=MC3 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1280 0 1 {name=l81 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l82 sig_type=std_logic lab=scb}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1280 0 0 {name=MC4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1280 0 0 {name=MC4 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l84 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l85 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 420 1310 0 0 {name=l86 sig_type=std_logic lab=scb}

@@ -50,13 +50,17 @@ input offset, give little.
 
 The transconductor was rebuilt at the cause. Its standing current fell from
 50 uA to 10 uA a side, six times the peak signal current, with the matching
-area of its sources kept or raised (tails W 24, L 5; loads W 14, L 4), and
-its output common mode is now held at vcm by a sense-pair loop that trims
-3 uA of each 10 uA load. In a fixed-seed run of 20 transconductors alone
-(tt, virtual grounds at a common mode through 26.5 kOhm, the summer's
-resistance) the output offset current fell from 0.92 uA to 0.12 uA (one
-sigma) and the common-mode current from 0 to 11.5 uA to under 0.7 uA, which
-holds the virtual-ground common mode within 10 mV of nominal.
+area of its current sources kept or raised (tails W 24, L 5; loads W 14,
+L 4), and its output common mode is now held at vcm by a sense-pair loop
+that trims 3 uA of each 10 uA load. The input pair stayed at W 10, L 0.5,
+because a W 20, L 1 pair loads the track-and-hold's slave so much that it
+settled in 1.92 ns at ss_hot against its 1.5 ns budget. In a fixed-seed run
+of 20 transconductors alone at tt (virtual grounds held at a common mode
+through 26.5 kOhm, the summer's resistance, and compared with the same run
+of the first-cut cell) the output offset current fell from 0.92 uA to
+0.19 uA (one sigma), and the common-mode current from -1.2 to +11.5 uA to
+within +-0.7 uA, which holds the virtual-ground common mode within 10 mV of
+nominal.
 
 3. Run and figure
 -----------------
