@@ -60,6 +60,32 @@ pfet_01v8_lvt at L 0.25 has no valid model bin (the lvt PMOS bins start at
 L 0.35), and nfet_01v8 at W 4, L 1 with nf = 2 stops ngspice with a negative
 Dsub. Both sizes were avoided.
 
+1.7 Summer closed-loop time constant
+------------------------------------
+
+In the first cut the summer's time constant was 0.44T at tt and 0.54T at
+ss_cold (stab, ``tau_sum_clk``). The W 200, L 0.35 input pair put most of
+0.5 pF on each virtual ground, and the 60 fF needed across the 51 kOhm Rf
+for margin made Rf Cf alone 3 ns. The ota_sum pair is now W 40, L 0.15,
+whose noise and offset are shaped by both integrators, and 12 fF sits across
+each Rf. The time constant is 0.161T at tt, 0.205T at ss_cold and 0.129T at
+ff_hot, with 55, 57 and 52 degrees of margin (stab bench, schematic). The
+coefficient study carries it as a first-order lag. The step still rings and
+takes 10 to 15 ns to settle to 1%.
+
+1.8 Summer tail headroom
+------------------------
+
+The short pair needs a Vgs of 0.73 V at ss_cold, above the 0.60 V of the
+integrator pairs, and with the virtual grounds held at vcm by the new gm
+its tail kept only 0.04 V above Vdsat there (stab, ``tail_margin_sum_v``).
+The first-cut gm had hidden this, because its uncontrolled common-mode
+current lifted the virtual grounds to about 0.98 V. gm's common-mode loop
+now balances its twelve-to-one sense pairs (W 0.5 on the outputs, W 6 on
+vcm) with the outputs n Vt ln 12 above vcm, 60 mV at -40 C to 100 mV at
+125 C. The tail margin is 0.10 V at ss_cold, and at ff_hot the pair still
+has 0.11 V above its own Vdsat.
+
 2. DAC and reference
 ====================
 
@@ -229,3 +255,17 @@ ss_hot (ss, 1.62 V, 125 C) against its 1.5 ns budget. This corner is not one
 of the locked three and was found by the crossed-corner runs. The pair was
 returned to W 10, L 0.5, the same W/L, and th settles in 1.13 ns there
 (``make crossed``, core_blocks bench, schematic).
+
+4.9 Coefficient search with the summer pole
+-------------------------------------------
+
+The pole depends on Rf, which depends on the searched kf, so it was measured
+before and after each stage. The search with the pole of the first-cut loop
+(0.157T) returned kf -0.329, which needs an 81 kOhm Rf in 2 units, with Ra0
+in 9 units, Ra1 in 4, Ra2 in 5 and Rg1 in 8. The capacitor across Rf was cut
+to 12 fF to hold the margin. With the pole measured on that loop (0.167T)
+the state scales were reset and the feed-forward stage was rerun, which gave
+a0 = 2.80. A second search with 0.167T moved kf to -0.387 and found no a0
+within both the SQNR allowance and the loop-delay bound. Its loop-delay
+costs ran from 0.9 to 19 dB over a0 steps of 0.05, from limit cycles of the
+noiseless model, so the first search was kept (``doc/coefficients.rst``).

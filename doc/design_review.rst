@@ -161,8 +161,18 @@ that covers it.
        pole of 0.4T drops the worst of the nine RC and delay points from
        49 dB to 39 dB.
      - high
-     - @D1FIX@
-     - @D1RUN@
+     - ota_sum's input pair is W 40, L 0.15 (was W 200, L 0.35) and 12 fF sits
+       across each Rf (was 60 fF). The time constant is 0.161T (tt), 0.205T
+       (ss_cold) and 0.129T (ff_hot), about 0.165T referred to RC 1.00, at
+       52 to 57 degrees of margin. The coefficient study carries it as a
+       first-order lag scaled with RC, with the fast loop's 0.018T delay,
+       and the coefficients were searched again: the worst of the nine
+       points is 50.1 dB with the measured pole against 50.3 dB with an
+       ideal summer. The review's case, rerun on the first-cut
+       coefficients, gives 43.7 dB at 0.4T, not 39 dB.
+     - ``make coeffs`` (``doc/coefficients.rst``); stab
+       (``tau_sum_clk``, ``settle_sum_ns``, ``pm_sum``) at three corners;
+       ``make main`` at ss_cold and ff_hot
    * - D2
      - gm carried 50 uA a side for about +-2 uA of signal. Its sources'
        mismatch gave up to 2.2% FS of tracking error through g1, and a
@@ -180,7 +190,12 @@ that covers it.
      - ota_sum's input Vgs was 0.65 V at ss_cold, leaving 0.20 V across
        its tail before any shift of its input common mode.
      - medium
-     - @D3FIX@
+     - The input Vgs stays above 0.60 V (0.73 V at ss_cold, from the
+       short pair), so the tail route is taken. gm's common-mode loop holds
+       the virtual grounds 60 to 100 mV above vcm with twelve-to-one sense
+       pairs, which leaves 0.10 V (ss_cold), 0.21 V (tt) and 0.31 V (ff_hot)
+       between the tail's Vds and its Vdsat, and keeps the pair itself
+       0.11 V out of triode at ff_hot.
      - stab (``vgs_sum_v``, ``vtail_sum_v``) at three corners; dc bench's
        ``tail_margin_sum_v`` in every mismatch sample
    * - D4
@@ -249,8 +264,15 @@ before the core was drawn. The table below lists each finding.
      - The coefficient search never bounded the eld cost, which reached
        5.2 dB at RC 0.75.
      - high
-     - @E4FIX@
-     - @E4RUN@
+     - The search scores the worst peak SQNR less 2 dB for each dB of
+       eld cost over 2 dB, taken at the corners' own RC (1.00, 1.24, 0.80)
+       with each corner's measured summer pole. In the noiseless model the
+       realized loop costs +1.1 dB, +1.8 dB and -6.5 dB there, and the
+       figures jump by several dB between neighbouring coefficient sets
+       from limit cycles, so the bound is to be checked again on the model
+       with its noise estimate.
+     - ``make coeffs`` (cost table in ``doc/coefficients.rst``); eld
+       bench (pending)
    * - E5
      - The retimed output moves one clock plus clock-to-Q after the
        sampling edge however slowly the comparator decides, the benches
