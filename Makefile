@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main test pytest clean
+.PHONY: all netlists coeffs run main test pytest clean layout core-lvs core-png
 
 all: netlists build/seq/rotsa_seq.vvp
 
@@ -24,6 +24,40 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Fast-loop core layout, its LVS schematic and its plot
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := att th gm comp dff clkbuf
+
+layout: build/layout/core.gds core-lvs
+
+# Magic reads back any cell left in its folder, so every run starts empty.
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@grep "^core:" build/layout/magic.log
+	@test -s $@
+
+core-lvs: build/lvs/core.spice
+
+build/lvs/core.spice: netlist/core.spice $(CORE_CELLS:%=build/netlist/%.spice)
+	@mkdir -p $(@D)
+	( echo "* core.spice  LVS schematic of the fast-loop core (generated)"; \
+	  echo "* Written by make from netlist/core.spice without its estimated wire"; \
+	  echo "* loads, and from the leaf netlists in build/netlist. Do not edit."; \
+	  for cell in $(CORE_CELLS); do \
+	    sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[X+]/p' build/netlist/$$cell.spice; \
+	  done; \
+	  grep -v 'estimated wire load' netlist/core.spice ) > $@
+
+core-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
 
 # ----------------------------------------------------------------------------
 # Sequencer for the wake bench (Icarus through d_cosim)

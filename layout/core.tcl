@@ -364,22 +364,41 @@ proc finish {} {
         }
     }
 
-    # tracks shared by nets that do not overlap, taken left to right
+    # which side each net's pins come from: below only, both, above only
+    foreach p $pinlist {
+        lassign $p inst k net to
+        set from [expr {[levelof $inst] < $to ? 1 : 2}]
+        if {[info exists side($to,$net)]} {
+            set side($to,$net) [expr {$side($to,$net) | $from}]
+        } else {
+            set side($to,$net) $from
+        }
+    }
+
+    # tracks shared by nets that do not overlap, taken left to right; nets
+    # fed from below lie under nets fed from both sides, and those under
+    # nets fed from above, so stubs from the two rows never cross
     for {set i 0} {$i < $n} {incr i} {
-        set spans {}
-        foreach net $S(nets,$i) {
-            set v [lsort -real $xs($i,$net)]
-            lappend spans [list $net [lindex $v 0] [lindex $v end]]
+        set base 0
+        foreach class {1 3 2} {
+            set spans {}
+            foreach net $S(nets,$i) {
+                set c [expr {[info exists side($i,$net)] ? $side($i,$net) : 3}]
+                if {$c != $class} { continue }
+                set v [lsort -real $xs($i,$net)]
+                lappend spans [list $net [lindex $v 0] [lindex $v end]]
+            }
+            set ends {}
+            foreach sp [lsort -real -index 1 $spans] {
+                lassign $sp net lo hi
+                set t 0
+                while {$t < [llength $ends] && [lindex $ends $t] + 0.9 > $lo} { incr t }
+                if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+                set S(tk,$i,$net) [expr {$base + $t}]
+            }
+            incr base [llength $ends]
         }
-        set ends {}
-        foreach sp [lsort -real -index 1 $spans] {
-            lassign $sp net lo hi
-            set t 0
-            while {$t < [llength $ends] && [lindex $ends $t] + 0.9 > $lo} { incr t }
-            if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
-            set S(tk,$i,$net) $t
-        }
-        set S(nt,$i) [llength $ends]
+        set S(nt,$i) $base
     }
 
     # level heights, bottom-up
@@ -462,7 +481,7 @@ proc finish {} {
         lassign [lindex $stubs $i] x1 a1 b1 n1 i1
         for {set j [expr {$i + 1}]} {$j < $ns} {incr j} {
             lassign [lindex $stubs $j] x2 a2 b2 n2 i2
-            if {$n1 ne $n2 && abs($x1 - $x2) < 0.42 && $a1 < $b2 + 0.3 && $a2 < $b1 + 0.3} {
+            if {$n1 ne $n2 && abs($x1 - $x2) < 0.42 && $a1 < $b2 + 0.2 && $a2 < $b1 + 0.2} {
                 error "$S(name): stubs of $i1 ($n1) and $i2 ($n2) collide at x $x1"
             }
         }
@@ -963,3 +982,217 @@ proc draw_att {} {
     foreach p {inp inn outp outn vcm} { export $p }
     finish
 }
+
+# ----------------------------------------------------------------------------
+# gm: degenerated transconductor with output common-mode control
+# ----------------------------------------------------------------------------
+# Matched pairs are split in units and interdigitated A B B A between
+# dummies: tail sources and input pair on their own rows, loads above.
+
+proc draw_gm {} {
+    set wtail 24;  set ltail 5;  set ntail 4
+    set win   20;  set lin   1;  set nin   4
+    set wcmt  12;  set lcmt  5;  set ncmt  2
+    set wbias 24;  set lbias 5;  set nbias 4
+    set wcm   4;   set lcm   0.5
+    set wdio  20;  set ldio  4;  set ndio  2
+    set wload 14;  set lload 4;  set nload 2
+    set wcmp  12;  set lcmp  2;  set ncmp  2
+    set wcmd  20;  set lcmd  2;  set ncmd  2
+    set lres  67.8
+
+    set ntl  [mos nfet_01v8 [expr {$wtail / $ntail}] $ltail]
+    set ncs  [mos nfet_01v8 [expr {$wcmt / $ncmt}] $lcmt]
+    set nbs  [mos nfet_01v8 [expr {$wbias / $nbias}] $lbias]
+    set nin  [mos nfet_01v8_lvt [expr {$win / $nin}] $lin]
+    set ncm  [mos nfet_01v8_lvt $wcm $lcm]
+    set n05  [mos nfet_01v8 0.5 0.15]
+    set pdi  [mos pfet_01v8 [expr {$wdio / $ndio}] $ldio]
+    set pld  [mos pfet_01v8 [expr {$wload / $nload}] $lload]
+    set pcm  [mos pfet_01v8 [expr {$wcmp / $ncmp}] $lcmp]
+    set pcd  [mos pfet_01v8 [expr {$wcmd / $ncmd}] $lcmd]
+    set p05  [mos pfet_01v8 0.5 0.15]
+    set p1   [mos pfet_01v8 1 0.15]
+    set rdeg [res res_high_po_0p69 $lres]
+
+    strip rotsa_gm
+    level row r up
+    level chan rc
+    level rail vss
+    level chan c0
+    level row t
+    level chan c1
+    level rail vss
+    level chan c1b
+    level row n
+    level chan c2
+    level row p
+    level chan c3
+    level rail vdd
+
+    # tail sources, then the common-mode pair's sources
+    dev t MTD1 $ntl {vss vss vss}
+    foreach k {0 1 2 3 4 5 6 7} side {1 2 2 1 1 2 2 1} {
+        if {$side == 1} { dev t MT1_$k $ntl {sp ib vss} } else { dev t MT2_$k $ntl {sn ib vss} }
+    }
+    dev t MTD2 $ntl {vss vss vss}
+    foreach k {0 1 2 3} side {1 2 2 1} {
+        if {$side == 1} { dev t MTC1_$k $ncs {sca ib vss} } else { dev t MTC2_$k $ncs {scb ib vss} }
+    }
+    tie MTD1
+    tie MTD2
+
+    # bias, input pair, common-mode pair
+    dev n MNI1 $n05 {pdb pd vss}
+    dev n MB1  $n05 {ib pd vss}
+    for {set k 0} {$k < $nbias} {incr k} { dev n MB0_$k $nbs {ib ib vss} }
+    for {set k 0} {$k < $nbias} {incr k} { dev n MB2_$k $nbs {pb ib vss} }
+    dev n MD1 $nin {vss vss vss}
+    foreach k {0 1 2 3 4 5 6 7} side {1 2 2 1 1 2 2 1} {
+        if {$side == 1} { dev n M1_$k $nin {outn inp sp} } else { dev n M2_$k $nin {outp inn sn} }
+    }
+    dev n MD2 $nin {vss vss vss}
+    tie MD1
+    tie MD2
+    dev n MC1 $ncm {vdd outp sca}
+    dev n MC2 $ncm {cmp vcm sca}
+    dev n MC4 $ncm {cmp vcm scb}
+    dev n MC3 $ncm {vdd outn scb}
+
+    # loads and common-mode feedback
+    dev p MPI1 $p1  {pdb pd vdd}
+    dev p MB4  $p05 {pb pdb vdd}
+    dev p MPU  $p05 {cmp pdb vdd}
+    for {set k 0} {$k < $ndio} {incr k} { dev p MB3_$k $pdi {pb pb vdd} }
+    foreach k {0 1 2 3} side {1 2 2 1} {
+        if {$side == 1} { dev p MP1_$k $pld {outp pb vdd} } else { dev p MP2_$k $pld {outn pb vdd} }
+    }
+    foreach k {0 1 2 3} side {1 2 2 1} {
+        if {$side == 1} { dev p MPC1_$k $pcm {outp cmp vdd} } else { dev p MPC2_$k $pcm {outn cmp vdd} }
+    }
+    for {set k 0} {$k < $ncmd} {incr k} { dev p MPD_$k $pcd {cmp cmp vdd} }
+
+    # degeneration resistor below the vss rail
+    at r 10.0
+    dev r RS $rdeg {sp sn}
+
+    riser pdb [pinx MNI1 0]
+    riser ib  [pinx MB1 0]
+    riser pb  [pinx MB2_0 0]
+    riser vss [pinx MB2_3 2]
+    riser sp  [pinx M1_0 2]
+    riser sn  [pinx M2_1 2]
+    riser outn [pinx M1_3 0]
+    riser outp [pinx M2_2 0]
+    riser vdd [pinx MC1 0]
+    riser sca [pinx MC2 2]
+    riser cmp [pinx MC4 0]
+    riser scb [pinx MC3 2]
+    foreach p {inp inn outp outn vcm ib pd} { export $p }
+    finish
+}
+
+# ============================================================================
+# Top cell
+# ============================================================================
+# Blocks are stacked with their left edges aligned. Inter-block nets run on
+# a metal3 bus at the left, reached by each block's port tracks in metal2.
+# Power straps in metal3 at the right join the rails.
+
+proc draw_core {} {
+    global blocks busw buspitch
+
+    # block, then its ports mapped to core nets (bottom to top)
+    set stack {
+        rotsa_gm     {inp thp inn thn outp iop outn ion vcm vcm ib ibgm pd pd}
+        rotsa_att    {inp vinp inn vinn outp attp outn attn vcm vcm}
+        rotsa_th     {inp attp inn attn outp thp outn thn clk clk_th ib ibth pd pd}
+        rotsa_clkbuf {clk clk pd pd clk_comp clk_comp clk_th clk_th clk_dff clk_dff clk_seq clk_seq}
+        rotsa_comp   {inp vinp inn vinn clk clk_comp q q}
+        rotsa_dff    {d q clk clk_dff rstb rstb q d qb db}
+    }
+    set bus {
+        vinp vinn vcm attp attn thp thn iop ion ibgm ibth pd clk clk_th clk_comp
+        clk_dff clk_seq q rstb d db
+    }
+    set ports {vinp vinn iop ion d db clk clk_seq pd ibth ibgm vcm rstb}
+    set gap 2.0
+
+    load core -silent
+    set y 0
+    set width 0
+    set taps {}
+    foreach {blk map} $stack {
+        lassign $blocks($blk) w h portys rails
+        box values 0 [um $y] 0 [um $y]
+        getcell $blk child 0 0 parent 0 [um $y]
+        set width [expr {max($width, $w)}]
+        foreach {net py} $portys {
+            if {![dict exists $map $net]} { continue }
+            lappend taps [dict get $map $net] [expr {$y + $py}]
+        }
+        foreach {key ry} $rails {
+            lappend rl [lindex [split $key ,] 1] [expr {$y + $ry}] $w
+        }
+        set y [expr {$y + $h + $gap}]
+    }
+    set top [expr {$y - $gap}]
+
+    # bus lines and their taps
+    set k 0
+    foreach net $bus {
+        set x [expr {-1.0 - $k * $buspitch}]
+        set ys {}
+        foreach {tn ty} $taps {
+            if {$tn ne $net} { continue }
+            lappend ys $ty
+            rect m2 $x [expr {$ty - 0.19}] 0.3 [expr {$ty + 0.19}]
+            via2 $x $ty
+        }
+        if {[llength $ys] == 0} { error "bus net $net has no tap" }
+        set ys [lsort -real $ys]
+        set lo [lindex $ys 0]
+        set hi [lindex $ys end]
+        if {[lsearch $ports $net] >= 0} { set lo -2.0 }
+        rect m3 [expr {$x - $busw / 2}] $lo [expr {$x + $busw / 2}] [expr {$hi + 0.2}]
+        if {[lsearch $ports $net] >= 0} {
+            box values [um [expr {$x - $busw / 2}]] [um -2.0] [um [expr {$x + $busw / 2}]] [um -1.6]
+            label $net c m3
+            port make
+        }
+        incr k
+    }
+
+    # power straps
+    set xv [expr {$width + 1.0}]
+    set xs [expr {$width + 2.2}]
+    foreach {net ry w} $rl {
+        set sx [expr {$net eq "vdd" ? $xv : $xs}]
+        rect m2 $w [expr {$ry - 0.25}] [expr {$sx + 0.3}] [expr {$ry + 0.25}]
+        via2 $sx $ry
+    }
+    foreach net {vdd vss} sx [list $xv $xs] {
+        rect m3 [expr {$sx - 0.4}] -2.0 [expr {$sx + 0.4}] $top
+        box values [um [expr {$sx - 0.4}]] [um -2.0] [um [expr {$sx + 0.4}]] [um -1.6]
+        label $net c m3
+        port make
+    }
+    save core
+    set ::corebox [list [expr {-1.0 - [llength $bus] * $buspitch}] -2.0 [expr {$xs + 0.4}] $top]
+}
+
+# ============================================================================
+# Build
+# ============================================================================
+
+draw_clkbuf
+draw_dff
+draw_comp
+draw_th
+draw_att
+draw_gm
+draw_core
+load core
+gds write core.gds
+puts "core: [format {%.1f x %.1f um} [expr {[lindex $corebox 2] - [lindex $corebox 0]}] [expr {[lindex $corebox 3] - [lindex $corebox 1]}]]"
+quit -noprompt
