@@ -152,6 +152,7 @@ proc strip {name} {
     set S(ports) {}
     set S(ties) {}
     set S(caps) {}
+    set S(reach) {}
     set S(x) 1.0
     load $name -silent
 }
@@ -190,6 +191,14 @@ proc skip {row dx} {
 
 proc at {row x} { global S; set S(xr,$row) $x }
 
+# place a device centred at x
+proc put {row inst cell nets x} {
+    global S
+    lassign [cellbox $cell 0] x1 y1 x2 y2
+    lappend S(row,$row) [list $inst $cell $x 0 $nets]
+    set S(xr,$row) [expr {$x + $x2}]
+}
+
 proc align {row other} {
     global S
     set S(xr,$row) [expr {max($S(xr,$row), $S(xr,$other))}]
@@ -197,7 +206,13 @@ proc align {row other} {
 }
 
 proc riser {net x} { global S; lappend S(risers) [list $net $x] }
+
+# stretch a net's tracks to x, to match its wiring to a twin net
+proc reach {net chan x} { global S; lappend S(reach) [list $net $chan $x] }
 proc export {net} { global S; lappend S(ports) $net }
+
+# fixed tracks of a channel, bottom up; nets in one group share a track
+proc order {chan groups} { global S; set S(order,$chan) $groups }
 proc tie {inst} { global S; lappend S(ties) $inst }
 
 # MIM capacitor above the strip's top rail; bottom plate and top plate
@@ -363,6 +378,12 @@ proc finish {} {
             if {[lsearch $S(nets,$i) $net] >= 0} { lappend xs($i,$net) 0; break }
         }
     }
+    foreach rs $S(reach) {
+        lassign $rs net chan x
+        for {set i 0} {$i < $n} {incr i} {
+            if {[string match $chan [lindex $S(levels) $i 1]] && [lsearch $S(nets,$i) $net] >= 0} { lappend xs($i,$net) $x }
+        }
+    }
 
     # which side each net's pins come from: below only, both, above only
     foreach p $pinlist {
@@ -380,11 +401,30 @@ proc finish {} {
     # nets fed from above, so stubs from the two rows never cross
     for {set i 0} {$i < $n} {incr i} {
         set base 0
+        set fixed {}
+        set cid [lindex $S(levels) $i 1]
+        if {[info exists S(order,$cid)]} {
+            foreach group $S(order,$cid) {
+                set prev ""
+                foreach net $group {
+                    if {[lsearch $S(nets,$i) $net] < 0} { error "$S(name): $net has no pin in $cid" }
+                    set v [lsort -real $xs($i,$net)]
+                    if {$prev ne "" && !([lindex $v 0] > $prev + 0.9 || [lindex $v end] + 0.9 < $plo)} {
+                        error "$S(name): $group overlap in $cid"
+                    }
+                    set prev [lindex $v end]
+                    set plo [lindex $v 0]
+                    set S(tk,$i,$net) $base
+                    lappend fixed $net
+                }
+                incr base
+            }
+        }
         foreach class {1 3 2} {
             set spans {}
             foreach net $S(nets,$i) {
                 set c [expr {[info exists side($i,$net)] ? $side($i,$net) : 3}]
-                if {$c != $class} { continue }
+                if {$c != $class || [lsearch $fixed $net] >= 0} { continue }
                 set v [lsort -real $xs($i,$net)]
                 lappend spans [list $net [lindex $v 0] [lindex $v end]]
             }
@@ -446,6 +486,12 @@ proc finish {} {
         foreach net $S(nets,$i) {
             set S(track,$i,$net) [expr {$S(y0,$i) + $edge + $S(tk,$i,$net) * $pitch}]
             set S(span,$i,$net) {}
+        }
+    }
+    foreach rs $S(reach) {
+        lassign $rs net chan x
+        for {set i 0} {$i < $n} {incr i} {
+            if {[string match $chan [lindex $S(levels) $i 1]] && [info exists S(track,$i,$net)]} { lappend S(span,$i,$net) $x }
         }
     }
 
@@ -779,7 +825,11 @@ proc draw_dff {} {
 # ----------------------------------------------------------------------------
 # comp: StrongARM with SR latch
 # ----------------------------------------------------------------------------
-# The input pair is split in halves, placed A B B A between dummies.
+# The StrongARM is mirror-symmetric about its tail: x1 and x2, a and b
+# must see equal capacitance within about 1%, since each 1% is about 1 mV
+# of input offset. The input pair is a cross-quad on two rows, common
+# centroid and still mirror-symmetric. The SR latch sits to the left, so
+# its held outputs run over no node of the StrongARM.
 
 proc draw_comp {} {
     set nin [mos nfet_01v8_lvt 2 0.35]
@@ -790,42 +840,70 @@ proc draw_comp {} {
     set p2  [mos pfet_01v8 2 0.15]
     set p3  [mos pfet_01v8 3 0.15]
 
-    cmos rotsa_comp
-    dev n MT    $n4  {tail clk vss}
-    dev n MD1   $nin {vss vss vss}
-    dev n M1a   $nin {x1 inp tail}
-    dev n M2a   $nin {tail inn x2}
-    dev n M2b   $nin {x2 inn tail}
-    dev n M1b   $nin {tail inp x1}
-    dev n MD2   $nin {vss vss vss}
-    dev n M3    $n2  {x1 b a}
-    dev n M4    $n2  {b a x2}
+    strip rotsa_comp
+    level rail vss
+    level chan c0
+    level row t
+    level chan c1
+    level rail vss
+    level chan c1b
+    level row n
+    level chan g
+    level row p
+    level chan psd
+    level rail vdd
+
+    # StrongARM, mirrored about xc
+    set xc 14.0
+    foreach {inst cell nets x} [list \
+        MNI1 $n1  {sa a vss}    -6.2  MNI2 $n1  {vss b sb}    6.2 \
+        M3   $n2  {a b x1}      -2.8  M4   $n2  {x2 a b}      2.8 \
+        M1a  $nin {x1 inp tail} -1.0  M2a  $nin {tail inn x2} 1.0] {
+        put n $inst $cell $nets [expr {$xc + $x}]
+    }
+    foreach {inst cell nets x} [list \
+        MPI1 $p2  {sa a vdd}    -6.2  MPI2 $p2  {vdd b sb}    6.2 \
+        MR1  $p1  {a clk vdd}   -4.5  MR2  $p1  {vdd clk b}   4.5 \
+        M5   $p2  {a b vdd}     -2.8  M6   $p2  {vdd a b}     2.8 \
+        MR3  $p1  {x1 clk vdd}  -1.0  MR4  $p1  {vdd clk x2}  1.0] {
+        put p $inst $cell $nets [expr {$xc + $x}]
+    }
+    foreach {inst cell nets x} [list \
+        MD1  $nin {vss vss vss} -2.8  MD2  $nin {vss vss vss} 2.8 \
+        M2b  $nin {x2 inn tail} -1.4  M1b  $nin {tail inp x1} 1.4 \
+        MT   $n4  {tail clk vss} 0] {
+        put t $inst $cell $nets [expr {$xc + $x}]
+    }
     tie MD1
     tie MD2
 
-    dev p MR3   $p1  {x1 clk vdd}
-    dev p MR1   $p1  {vdd clk a}
-    dev p M5    $p2  {a b vdd}
-    dev p M6    $p2  {vdd a b}
-    dev p MR2   $p1  {b clk vdd}
-    dev p MR4   $p1  {vdd clk x2}
-    align n p
+    riser tail [expr {$xc}]
+    foreach {net x} {x1 0.9 inp 1.9 a 3.7 sa 5.3 vss 7.0} twin {x2 inn b sb vss} {
+        riser $net  [expr {$xc - $x}]
+        riser $twin [expr {$xc + $x}]
+    }
+    # SR latch, its halves mirrored: qb from sa and q, q from sb and qb
+    foreach {inst cell nets x} [list \
+        MNG2b $n1 {vss q qb}  -11.6  MNG1b $n1 {q qb vss}  11.6 \
+        MNG2a $n1 {qb sa vss}  -9.6  MNG1a $n1 {vss sb q}   9.6] {
+        put n $inst $cell $nets [expr {$xc + $x}]
+    }
+    foreach {inst cell nets x} [list \
+        MPG2b $p3 {vdd q pG2} -11.6  MPG1b $p3 {pG1 qb vdd} 11.6 \
+        MPG2a $p3 {qb sa pG2}  -9.6  MPG1a $p3 {pG1 sb q}   9.6] {
+        put p $inst $cell $nets [expr {$xc + $x}]
+    }
 
-    pair MNI1  $n1 {sa a vss}    MPI1  $p2 {sa a vdd}
-    pair MNI2  $n1 {vss b sb}    MPI2  $p2 {vdd b sb}
-    pair MNG2a $n1 {qb sa vss}   MPG2a $p3 {qb sa pG2}
-    pair MNG2b $n1 {vss q qb}    MPG2b $p3 {vdd q pG2}
-    pair MNG1b $n1 {q qb vss}    MPG1b $p3 {pG1 qb vdd}
-    pair MNG1a $n1 {vss sb q}    MPG1a $p3 {pG1 sb q}
-
-    riser x1 [pinx M1b 2]
-    riser x2 [pinx M2a 2]
-    riser a  [pinx M4 1]
-    riser b  [pinx M3 1]
-    riser sa [pinx MNI1 0]
-    riser sb [pinx MNI2 2]
-    riser q  [pinx MNG1a 2]
-    riser qb [pinx MNG2a 0]
+    riser clk [expr {$xc - 8.2}]
+    riser clk [expr {$xc + 8.2}]
+    # x2 lies next to the vss rail in c0; x1's track there is longer to match
+    reach x1 c0 [expr {$xc - 1.1}]
+    order c1  {inp clk inn}
+    order c1b {{x1 x2} tail {a b} {sa sb} qb q}
+    order g   {{inp inn} q sa a b sb qb clk}
+    order psd {{x1 x2} {a b} {sa sb} {pG1 pG2} {q qb}}
+    riser qb  [pinx MNG2b 2]
+    riser q   [pinx MNG1b 0]
     foreach p {inp inn clk q qb} { export $p }
     finish
 }
@@ -1185,14 +1263,17 @@ proc draw_core {} {
 # Build
 # ============================================================================
 
-draw_clkbuf
-draw_dff
-draw_comp
-draw_th
-draw_att
-draw_gm
-draw_core
-load core
-gds write core.gds
-puts "core: [format {%.1f x %.1f um} [expr {[lindex $corebox 2] - [lindex $corebox 0]}] [expr {[lindex $corebox 3] - [lindex $corebox 1]}]]"
-quit -noprompt
+# A caller that sets nobuild sources the procedures alone.
+if {![info exists nobuild]} {
+    draw_clkbuf
+    draw_dff
+    draw_comp
+    draw_th
+    draw_att
+    draw_gm
+    draw_core
+    load core
+    gds write core.gds
+    puts "core: [format {%.1f x %.1f um} [expr {[lindex $corebox 2] - [lindex $corebox 0]}] [expr {[lindex $corebox 3] - [lindex $corebox 1]}]]"
+    quit -noprompt
+}
