@@ -209,7 +209,7 @@ proc riser {net x} { global S; lappend S(risers) [list $net $x] }
 
 # stretch a net's tracks to x, to match its wiring to a twin net
 proc reach {net chan x} { global S; lappend S(reach) [list $net $chan $x] }
-proc export {net} { global S; lappend S(ports) $net }
+proc export {net {chan ""}} { global S; lappend S(ports) $net; set S(portchan,$net) $chan }
 
 # fixed tracks of a channel, bottom up; nets in one group share a track
 proc order {chan groups} { global S; set S(order,$chan) $groups }
@@ -374,7 +374,9 @@ proc finish {} {
         }
     }
     foreach net $S(ports) {
+        set pc $S(portchan,$net)
         for {set i 0} {$i < $n} {incr i} {
+            if {$pc ne "" && [lindex $S(levels) $i 1] ne $pc} { continue }
             if {[lsearch $S(nets,$i) $net] >= 0} { lappend xs($i,$net) 0; break }
         }
     }
@@ -604,7 +606,9 @@ proc finish {} {
     # ports reach the left edge on their lowest track
     set S(portys) {}
     foreach net $S(ports) {
+        set pc $S(portchan,$net)
         for {set i 0} {$i < $n} {incr i} {
+            if {$pc ne "" && [lindex $S(levels) $i 1] ne $pc} { continue }
             if {[info exists S(track,$i,$net)]} {
                 lappend S(span,$i,$net) 0
                 lappend S(portys) $net $S(track,$i,$net)
@@ -897,14 +901,17 @@ proc draw_comp {} {
     riser clk [expr {$xc - 8.2}]
     riser clk [expr {$xc + 8.2}]
     # x2 lies next to the vss rail in c0; x1's track there is longer to match
-    reach x1 c0 [expr {$xc - 1.1}]
+    reach x2 c0 [expr {$xc + -3.2}]
+    order c0  {{} x1 tail x2}
     order c1  {inp clk inn}
-    order c1b {{x1 x2} tail {a b} {sa sb} qb q}
+    order c1b {{x1 x2} tail {a b} {sa sb} {qb q}}
     order g   {{inp inn} q sa a b sb qb clk}
     order psd {{x1 x2} {a b} {sa sb} {pG1 pG2} {q qb}}
     riser qb  [pinx MNG2b 2]
     riser q   [pinx MNG1b 0]
-    foreach p {inp inn clk q qb} { export $p }
+    foreach p {inp inn clk} { export $p }
+    export q g
+    export qb g
     finish
 }
 
@@ -1180,6 +1187,9 @@ proc draw_gm {} {
 proc draw_core {} {
     global blocks busw buspitch
 
+    # The inputs run between two static bias lines, away from the clocks: a
+    # clock edge coupled into one input alone is an offset of the comparator.
+
     # block, then its ports mapped to core nets (bottom to top)
     set stack {
         rotsa_gm     {inp thp inn thn outp iop outn ion vcm vcm ib ibgm pd pd}
@@ -1190,8 +1200,8 @@ proc draw_core {} {
         rotsa_dff    {d q clk clk_dff rstb rstb q d qb db}
     }
     set bus {
-        vinp vinn vcm attp attn thp thn iop ion ibgm ibth pd clk clk_th clk_comp
-        clk_dff clk_seq q rstb d db
+        q clk_comp clk_th clk_dff d db clk clk_seq pd rstb ibth vinp vinn ibgm
+        vcm attp attn thp thn iop ion
     }
     set ports {vinp vinn iop ion d db clk clk_seq pd ibth ibgm vcm rstb}
     set gap 2.0
