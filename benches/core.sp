@@ -88,7 +88,9 @@ let t0 = 1e-9
 let vh = 0.5*v(vdd)[0]
 
 * edges 4 to 9: the comparator samples v on edge k, q follows within the
-* clock-high phase, and d and db change on edge k+1
+* clock-high phase, and d and db change on edge k+1. The loop delay runs
+* from the clock port; the decision time, as in core_blocks.sp, from the
+* comparator's own clock.
 let loop_delay_clk = 0
 let comp_decision_ns = 0
 let dac_switch_ns = 0
@@ -101,10 +103,10 @@ while k < 10
   meas tran tcn when v(clk)=$&vh rise=1 from=$&tn
   meas tran tcc when v(xcore.clk_comp)=$&vh rise=1 from=$&te
   meas tran tct when v(xcore.clk_th)=$&vh rise=1 from=$&te
-  meas tran tq  when v(xcore.q)=$&vh cross=1 from=$&tck
+  meas tran tq  when v(xcore.q)=$&vh cross=1 from=$&tcc
   meas tran td  when v(d)=$&vh cross=1 from=$&tcn
   meas tran tdb when v(db)=$&vh cross=1 from=$&tcn
-  let comp_decision_ns = max(comp_decision_ns, 1e9*(tq - tck))
+  let comp_decision_ns = max(comp_decision_ns, 1e9*(tq - tcc))
   let loop_delay_clk = max(loop_delay_clk, max(td - tck, tdb - tck)/tclk)
   let skew_ps = max(skew_ps, 1e12*abs(tct - tcc))
 

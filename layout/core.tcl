@@ -784,11 +784,11 @@ proc draw_dff {} {
     set p6  [mos pfet_01v8 6 0.15]
 
     cmos rotsa_dff
+
+    # master, its input first to keep the comparator's load short
+    pair MNT1  $n1  {d clkb m1}       MPT1  $p1 {d clk m1}
     pair MNI1  $n2  {clkb clk vss}    MPI1  $p4 {clkb clk vdd}
     pair MNI2  $n05 {rst rstb vss}    MPI2  $p1 {rst rstb vdd}
-
-    # master
-    pair MNT1  $n1  {d clkb m1}       MPT1  $p1 {d clk m1}
     pair MNG1a $n2  {m2 m1 nG1}       MPG1a $p2 {m2 m1 vdd}
     pair MNG1b $n2  {vss rstb nG1}    MPG1b $p2 {vdd rstb m2}
     pair MF1c  $n05 {m1 clk f2}       MF1b  $p05 {m1 clkb f1}
@@ -858,7 +858,7 @@ proc draw_comp {} {
     level rail vdd
 
     # StrongARM, mirrored about xc
-    set xc 14.0
+    set xc 12.6
     foreach {inst cell nets x} [list \
         MNI1 $n1  {sa a vss}    -6.2  MNI2 $n1  {vss b sb}    6.2 \
         M3   $n2  {a b x1}      -2.8  M4   $n2  {x2 a b}      2.8 \
@@ -888,13 +888,13 @@ proc draw_comp {} {
     }
     # SR latch, its halves mirrored: qb from sa and q, q from sb and qb
     foreach {inst cell nets x} [list \
-        MNG2b $n1 {vss q qb}  -11.6  MNG1b $n1 {q qb vss}  11.6 \
-        MNG2a $n1 {qb sa vss}  -9.6  MNG1a $n1 {vss sb q}   9.6] {
+        MNG2b $n1 {vss q qb}  -10.9  MNG1b $n1 {q qb vss}  10.9 \
+        MNG2a $n1 {qb sa vss}  -8.9  MNG1a $n1 {vss sb q}   8.9] {
         put n $inst $cell $nets [expr {$xc + $x}]
     }
     foreach {inst cell nets x} [list \
-        MPG2b $p3 {vdd q pG2} -11.6  MPG1b $p3 {pG1 qb vdd} 11.6 \
-        MPG2a $p3 {qb sa pG2}  -9.6  MPG1a $p3 {pG1 sb q}   9.6] {
+        MPG2b $p3 {vdd q pG2} -10.9  MPG1b $p3 {pG1 qb vdd} 10.9 \
+        MPG2a $p3 {qb sa pG2}  -8.9  MPG1a $p3 {pG1 sb q}   8.9] {
         put p $inst $cell $nets [expr {$xc + $x}]
     }
 
