@@ -858,16 +858,16 @@ proc draw_comp {} {
     level rail vdd
 
     # StrongARM, mirrored about xc
-    set xc 12.6
+    set xc 11.5
     foreach {inst cell nets x} [list \
-        MNI1 $n1  {sa a vss}    -6.2  MNI2 $n1  {vss b sb}    6.2 \
+        MNI1 $n1  {sa a vss}    -5.5  MNI2 $n1  {vss b sb}    5.5 \
         M3   $n2  {a b x1}      -2.8  M4   $n2  {x2 a b}      2.8 \
         M1a  $nin {x1 inp tail} -1.0  M2a  $nin {tail inn x2} 1.0] {
         put n $inst $cell $nets [expr {$xc + $x}]
     }
     foreach {inst cell nets x} [list \
-        MPI1 $p2  {sa a vdd}    -6.2  MPI2 $p2  {vdd b sb}    6.2 \
-        MR1  $p1  {a clk vdd}   -4.5  MR2  $p1  {vdd clk b}   4.5 \
+        MPI1 $p2  {sa a vdd}    -5.5  MPI2 $p2  {vdd b sb}    5.5 \
+        MR1  $p1  {a clk vdd}   -4.4  MR2  $p1  {vdd clk b}   4.4 \
         M5   $p2  {a b vdd}     -2.8  M6   $p2  {vdd a b}     2.8 \
         MR3  $p1  {x1 clk vdd}  -1.0  MR4  $p1  {vdd clk x2}  1.0] {
         put p $inst $cell $nets [expr {$xc + $x}]
@@ -882,19 +882,19 @@ proc draw_comp {} {
     tie MD2
 
     riser tail [expr {$xc}]
-    foreach {net x} {x1 0.9 inp 1.9 a 3.7 sa 5.3 vss 7.0} twin {x2 inn b sb vss} {
+    foreach {net x} {x1 0.9 inp 1.9 a 3.7 sa 5.72 vss 10.8} twin {x2 inn b sb vss} {
         riser $net  [expr {$xc - $x}]
         riser $twin [expr {$xc + $x}]
     }
     # SR latch, its halves mirrored: qb from sa and q, q from sb and qb
     foreach {inst cell nets x} [list \
-        MNG2b $n1 {vss q qb}  -10.9  MNG1b $n1 {q qb vss}  10.9 \
-        MNG2a $n1 {qb sa vss}  -8.9  MNG1a $n1 {vss sb q}   8.9] {
+        MNG2b $n1 {vss q qb}   -9.6  MNG1b $n1 {q qb vss}   9.6 \
+        MNG2a $n1 {qb sa vss}  -7.6  MNG1a $n1 {vss sb q}   7.6] {
         put n $inst $cell $nets [expr {$xc + $x}]
     }
     foreach {inst cell nets x} [list \
-        MPG2b $p3 {vdd q pG2} -10.9  MPG1b $p3 {pG1 qb vdd} 10.9 \
-        MPG2a $p3 {qb sa pG2}  -8.9  MPG1a $p3 {pG1 sb q}   8.9] {
+        MPG2b $p3 {vdd q pG2}  -9.6  MPG1b $p3 {pG1 qb vdd}  9.6 \
+        MPG2a $p3 {qb sa pG2}  -7.6  MPG1a $p3 {pG1 sb q}   7.6] {
         put p $inst $cell $nets [expr {$xc + $x}]
     }
 
