@@ -1076,7 +1076,7 @@ proc draw_att {} {
 
 proc draw_gm {} {
     set wtail 24;  set ltail 5;  set ntail 4
-    set win   20;  set lin   1;  set nin   4
+    set win   10;  set lin   0.5;  set npair 4
     set wcmt  12;  set lcmt  5;  set ncmt  2
     set wbias 24;  set lbias 5;  set nbias 4
     set wcm   4;   set lcm   0.5
@@ -1086,16 +1086,16 @@ proc draw_gm {} {
     set wcmd  20;  set lcmd  2;  set ncmd  2
     set lres  67.8
 
-    set ntl  [mos nfet_01v8 [expr {$wtail / $ntail}] $ltail]
-    set ncs  [mos nfet_01v8 [expr {$wcmt / $ncmt}] $lcmt]
-    set nbs  [mos nfet_01v8 [expr {$wbias / $nbias}] $lbias]
-    set nin  [mos nfet_01v8_lvt [expr {$win / $nin}] $lin]
+    set ntl  [mos nfet_01v8 [expr {double($wtail) / $ntail}] $ltail]
+    set ncs  [mos nfet_01v8 [expr {double($wcmt) / $ncmt}] $lcmt]
+    set nbs  [mos nfet_01v8 [expr {double($wbias) / $nbias}] $lbias]
+    set nin  [mos nfet_01v8_lvt [expr {double($win) / $npair}] $lin]
     set ncm  [mos nfet_01v8_lvt $wcm $lcm]
     set n05  [mos nfet_01v8 0.5 0.15]
-    set pdi  [mos pfet_01v8 [expr {$wdio / $ndio}] $ldio]
-    set pld  [mos pfet_01v8 [expr {$wload / $nload}] $lload]
-    set pcm  [mos pfet_01v8 [expr {$wcmp / $ncmp}] $lcmp]
-    set pcd  [mos pfet_01v8 [expr {$wcmd / $ncmd}] $lcmd]
+    set pdi  [mos pfet_01v8 [expr {double($wdio) / $ndio}] $ldio]
+    set pld  [mos pfet_01v8 [expr {double($wload) / $nload}] $lload]
+    set pcm  [mos pfet_01v8 [expr {double($wcmp) / $ncmp}] $lcmp]
+    set pcd  [mos pfet_01v8 [expr {double($wcmd) / $ncmd}] $lcmd]
     set p05  [mos pfet_01v8 0.5 0.15]
     set p1   [mos pfet_01v8 1 0.15]
     set rdeg [res res_high_po_0p69 $lres]
