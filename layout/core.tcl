@@ -832,8 +832,8 @@ proc draw_dff {} {
 # The StrongARM is mirror-symmetric about its tail: x1 and x2, a and b
 # must see equal capacitance within about 1%, since each 1% is about 1 mV
 # of input offset. The input pair is a cross-quad on two rows, common
-# centroid and still mirror-symmetric. The SR latch sits to the left, so
-# its held outputs run over no node of the StrongARM.
+# centroid and still mirror-symmetric, and the SR latch is split into
+# mirrored halves at the two ends.
 
 proc draw_comp {} {
     set nin [mos nfet_01v8_lvt 2 0.35]
@@ -900,13 +900,15 @@ proc draw_comp {} {
 
     riser clk [expr {$xc - 8.2}]
     riser clk [expr {$xc + 8.2}]
-    # x2 lies next to the vss rail in c0; x1's track there is longer to match
-    reach x2 c0 [expr {$xc + -3.2}]
+    # In c0 x1 lies lower than x2, with longer stubs and riser; x2's track
+    # there is lengthened to match. The tracks of a and b lie next to their
+    # rows, since 1 fF more on both costs about 60 ps of decision at ss_cold.
+    reach x2 c0 [expr {$xc - 3.2}]
     order c0  {{} x1 tail x2}
     order c1  {inp clk inn}
-    order c1b {{x1 x2} tail {a b} {sa sb} {qb q}}
-    order g   {{inp inn} q sa a b sb qb clk}
-    order psd {{x1 x2} {a b} {sa sb} {pG1 pG2} {q qb}}
+    order c1b {{x1 x2} tail {sa sb qb q} {a b}}
+    order g   {{inp inn} q {sa b} {a sb} qb clk}
+    order psd {{a b} {x1 x2} {sa sb pG1 pG2} {q qb}}
     riser qb  [pinx MNG2b 2]
     riser q   [pinx MNG1b 0]
     foreach p {inp inn clk} { export $p }
