@@ -1241,12 +1241,11 @@ proc draw_core {} {
         }
         if {[llength $ys] == 0} { error "bus net $net has no tap" }
         set ys [lsort -real $ys]
-        set lo [lindex $ys 0]
-        set hi [lindex $ys end]
-        if {[lsearch $ports $net] >= 0} { set lo -2.0 }
-        rect m3 [expr {$x - $busw / 2}] $lo [expr {$x + $busw / 2}] [expr {$hi + 0.2}]
+        set lo [expr {[lindex $ys 0] - 0.2}]
+        set hi [expr {[lindex $ys end] + 0.2}]
+        rect m3 [expr {$x - $busw / 2}] $lo [expr {$x + $busw / 2}] $hi
         if {[lsearch $ports $net] >= 0} {
-            box values [um [expr {$x - $busw / 2}]] [um -2.0] [um [expr {$x + $busw / 2}]] [um -1.6]
+            box values [um [expr {$x - $busw / 2}]] [um $lo] [um [expr {$x + $busw / 2}]] [um [expr {$lo + 0.4}]]
             label $net c m3
             port make
         }
