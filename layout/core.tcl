@@ -1195,8 +1195,8 @@ proc draw_core {} {
     # block, then its ports mapped to core nets (bottom to top)
     set stack {
         rotsa_gm     {inp thp inn thn outp iop outn ion vcm vcm ib ibgm pd pd}
-        rotsa_att    {inp vinp inn vinn outp attp outn attn vcm vcm}
         rotsa_th     {inp attp inn attn outp thp outn thn clk clk_th ib ibth pd pd}
+        rotsa_att    {inp vinp inn vinn outp attp outn attn vcm vcm}
         rotsa_clkbuf {clk clk pd pd clk_comp clk_comp clk_th clk_th clk_dff clk_dff clk_seq clk_seq}
         rotsa_comp   {inp vinp inn vinn clk clk_comp q q}
         rotsa_dff    {d q clk clk_dff rstb rstb q d qb db}
