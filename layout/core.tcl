@@ -1242,7 +1242,7 @@ proc draw_core {} {
         if {[llength $ys] == 0} { error "bus net $net has no tap" }
         set ys [lsort -real $ys]
         set lo [expr {[lindex $ys 0] - 0.2}]
-        set hi [expr {[lindex $ys end] + 0.2}]
+        set hi [expr {max([lindex $ys end] + 0.2, $lo + 1.0)}]
         rect m3 [expr {$x - $busw / 2}] $lo [expr {$x + $busw / 2}] $hi
         if {[lsearch $ports $net] >= 0} {
             box values [um [expr {$x - $busw / 2}]] [um $lo] [um [expr {$x + $busw / 2}]] [um [expr {$lo + 0.4}]]
