@@ -913,7 +913,6 @@ proc draw_comp {} {
     riser q   [pinx MNG1b 0]
     foreach p {inp inn clk} { export $p }
     export q g
-    export qb g
     finish
 }
 
