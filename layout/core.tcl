@@ -1080,7 +1080,7 @@ proc draw_gm {} {
     set win   10;  set lin   0.5;  set npair 4
     set wcmt  12;  set lcmt  5;  set ncmt  2
     set wbias 24;  set lbias 5;  set nbias 4
-    set wcm   4;   set lcm   0.5
+    set wsense 0.5; set wref 6; set lcm 0.5
     set wdio  20;  set ldio  4;  set ndio  2
     set wload 14;  set lload 4;  set nload 2
     set wcmp  12;  set lcmp  2;  set ncmp  2
@@ -1091,7 +1091,8 @@ proc draw_gm {} {
     set ncs  [mos nfet_01v8 [expr {double($wcmt) / $ncmt}] $lcmt]
     set nbs  [mos nfet_01v8 [expr {double($wbias) / $nbias}] $lbias]
     set nin  [mos nfet_01v8_lvt [expr {double($win) / $npair}] $lin]
-    set ncm  [mos nfet_01v8_lvt $wcm $lcm]
+    set nsense [mos nfet_01v8_lvt $wsense $lcm]
+    set nref   [mos nfet_01v8_lvt $wref $lcm]
     set n05  [mos nfet_01v8 0.5 0.15]
     set pdi  [mos pfet_01v8 [expr {double($wdio) / $ndio}] $ldio]
     set pld  [mos pfet_01v8 [expr {double($wload) / $nload}] $lload]
@@ -1140,10 +1141,10 @@ proc draw_gm {} {
     dev n MD2 $nin {vss vss vss}
     tie MD1
     tie MD2
-    dev n MC1 $ncm {vdd outp sca}
-    dev n MC2 $ncm {cmp vcm sca}
-    dev n MC4 $ncm {cmp vcm scb}
-    dev n MC3 $ncm {vdd outn scb}
+    dev n MC1 $nsense {vdd outp sca}
+    dev n MC2 $nref   {cmp vcm sca}
+    dev n MC4 $nref   {cmp vcm scb}
+    dev n MC3 $nsense {vdd outn scb}
 
     # loads and common-mode feedback
     dev p MPI1 $p1  {pdb pd vdd}
