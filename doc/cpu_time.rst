@@ -1,58 +1,166 @@
-=======================
-Rotsa bench run times
-=======================
+=======================================
+Rotsa simulator settings and CPU time
+=======================================
 
-1. Per-bench times
-==================
+1. Settings
+===========
 
-The table below lists the time of each ngspice run of one whole
-``signoff run signoff/rotsa.toml`` on the 8-core CI machine, with eight runs
-in parallel and one thread each, so each time is close to the CPU time of its
-run. The times were read from the run folders of that sign-off run (from the
-deck's start to the last line of its log). The loop benches simulate the
-whole modulator on the schematics.
+Every transient bench keeps ngspice's default settings: a step limit equal
+to the 250 ps print step of its ``tran`` line, reltol 1e-3 and the Sparse
+solver. Two faster settings were measured against a tight reference run of
+the dc bench at every corner and mismatch sample, and each moved a tracking
+figure by more than one bit of its window at some run, so neither was
+applied. The default settings fail the same test at sample 9, where the
+reference reads err_pct_fs 2.764% FS against 2.213% FS, and the reference
+also puts sample 6 over the 2% limit of tracking_mismatch (2.089% FS against
+1.915% FS). The 150-minute budget of ``make test`` does not close by
+simulator settings (section 6).
 
-.. list-table::
-   :header-rows: 1
+The settings were chosen on the decks of commit b740ed1 (the first cut), so
+every figure below belongs to that circuit. Later commits change the
+transconductor, the summer and the coefficients, which changes the
+bitstream but not the numerical method.
 
-   * - Bench
-     - Runs
-     - Clocks a run
-     - Seconds a run
-     - CPU minutes
-   * - dc
-     - 3 corners and 10 mismatch samples
-     - 1168
-     - 210 to 258
-     - 50
-   * - conv
-     - 3
-     - 592
-     - 167 to 185
-     - 9
-   * - wake
-     - 3
-     - 667
-     - 169 to 200
-     - 9.3
-   * - pd
-     - 1 (ff_hot)
-     - 120, then 5 us
-     - 93
-     - 1.6
-   * - stab
-     - 3
-     - AC only
-     - 13 to 31
-     - 1.3
-   * - start
-     - 3
-     - 1.6 us
-     - under 15
-     - under 1
+2. Machine and method
+=====================
 
-A 600-clock transient of the whole loop takes about 2 minutes (the dc bench
-runs 1168 clocks in 210 s to 258 s), inside the 3-minute budget. The whole
-sign-off run took 11 minutes of wall time, 620 s of it in the spec check.
-The conv bench also sweeps two OTAs for their linear swing in the same
-transient, which makes it slower per clock than dc.
+Every run was made on one machine of the CI class: an 8-core Intel Xeon
+Processor at 2.00 GHz (one thread per core), with ngspice-45 built with KLU.
+Each ngspice run had one thread, at most three runs of this study ran at
+once, and other jobs shared the remaining cores. CPU time is the user plus
+system time of the whole ngspice process (parsing included) from
+``/usr/bin/time``, because wall time and ngspice's own "Total analysis time"
+grow with the load of the machine.
+
+The decks are the run folders of ``signoff sim signoff/rotsa.toml BENCH``
+at b740ed1 (``run.sp`` and ``cells.spice``), run with ``ngspice -b run.sp``
+in the same start-up file that signoff writes (``set ngbehavior=hsa``,
+``set numdgt=10`` and the rest). Only the step limit of the ``tran`` line and
+one added ``.options`` line differ between the settings of a study. A run
+without that start-up file evaluates the kit's parameters differently and
+gives a different operating point, so runs without it are not compared
+with the sign-off's figures.
+
+The settings that were compared are listed below. The step limit is the
+fourth argument of ``tran``. Without it ngspice takes the 250 ps print step
+as its limit.
+
+=================  ==========  ========================
+Name               Step limit  Options
+=================  ==========  ========================
+default            250 ps      none (reltol 1e-3, Sparse)
+reference          125 ps      reltol=1e-4
+reference, KLU     125 ps      reltol=1e-4 klu
+A                  1 ns        klu
+B                  1 ns        reltol=3e-3 klu
+=================  ==========  ========================
+
+3. Ranking on a short run
+=========================
+
+The dc deck at tt was cut to its first 1.5 us (192 clocks, int_rst released
+at clock 16) and run once for each single change and for one combination.
+These runs were made before the sign-off start-up file was in place, so
+they rank the settings by CPU time and say nothing about the figures. The
+last column gives the mean of v(bs) from 0.5 us to 1.5 us, which shows
+whether the bitstream still matches that of the default settings (one bit
+in those 128 clocks moves it by 14 mV).
+
+The short runs gave the following CPU times.
+
+======================================  ==========  =======  ======  ==============
+Setting                                 Step limit  CPU (s)  Points  Mean v(bs) (V)
+======================================  ==========  =======  ======  ==============
+default                                 250 ps      63.6     11762   1.3377
+reltol 1e-4                             125 ps      141.8    25134   1.3512
+step limit                              500 ps      48.6     9579    1.3377
+step limit                              1 ns        53.9     8824    1.3377
+step limit                              2 ns        51.9     8609    1.3377
+reltol 3e-3                             250 ps      57.0     10060   1.3508
+reltol 1e-2                             250 ps      56.9     9195    1.3378
+abstol 1e-10, vntol 1e-5, chgtol 1e-13  250 ps      54.6     9599    1.3514
+KLU                                     250 ps      65.6     11773   1.3512
+method gear                             250 ps      77.5     13550   1.3378
+trtol 20                                250 ps      62.8     10203   1.3508
+reltol 3e-3 and KLU                     1 ns        47.0     7304    1.3508
+======================================  ==========  =======  ======  ==============
+
+CPU times of runs this short scatter by about 10% on a loaded machine (the
+500 ps limit took less CPU than the 1 ns limit with more points), so the
+count of accepted time points is the better guide here. The step limit
+gives the largest single saving, and no limit past 1 ns adds much. Loose
+tolerances save less, and gear costs more. KLU saves nothing on 192 clocks
+but does on the whole deck (section 4).
+
+4. DC bench against the reference
+=================================
+
+The dc bench was run at tt, ss_cold and ff_hot and over the 10 fixed-seed
+mismatch samples at tt (seeds 1 to 10), once with the reference settings and
+once with each candidate. The default settings' tt and sample runs are those
+of the sign-off run of b740ed1 (``signoff sim signoff/rotsa.toml dc --corner
+tt``), whose decks are the same. The loop is chaotic, so figures are
+compared and waveforms are not. A setting is kept only where, at every
+corner and sample, err_pct_fs, err_pos_pct_fs and err_neg_pct_fs stay within
+one bit of their 512-clock window of the reference (0.39% FS), and bs_pos,
+bs_neg, mean_pos and mean_neg within 1%.
+
+The reference is converged: with KLU in place of Sparse it gave the same
+figures at tt to the printed digits (reference, KLU), while a change of
+solver at the default tolerances moves the bitstream. A deviation from the
+reference is therefore numerical error of the candidate and not a second
+chaotic trajectory of equal worth.
+
+The reference runs gave the figures below, in % FS.
+
+REF_TABLE
+
+The deviations of each setting from the reference are listed below, in %
+FS, with the CPU time of each candidate run. An empty cell was not run.
+
+DEV_TABLE
+
+The reference took REF_RANGE s a run, about twice the default, and KLU
+cut that to 761 s at tt. Setting B took 202 s to 241 s a run, about 2.3
+times less than the default, but moved err_pos by 0.44% FS at tt, err_neg by
+0.39% FS at ff_hot and err_pos by 0.52% FS at sample 3, and bs_neg by 1.05%
+at tt. Setting A took 278 s to 344 s a run and moved err_pos by 0.60% FS at
+sample 1, with mean_pos off by 1.19%. Neither is kept, and the samples of A
+and B left empty above were not run once each had failed.
+
+The default settings stayed within one bit at every run but sample 9, where
+err_pos_pct_fs moved by 0.56% FS and mean_pos by 1.18%. Their worst
+deviations elsewhere were 0.38% FS (err_neg at sample 4) and 0.22% FS (err_neg
+at sample 1), so the numerical error of the default settings is already
+about one bit of the window. A faster setting adds to that error, and
+meeting the one-bit test at every run needs settings tighter than the
+default, not looser. DEFAULT_CORNERS
+
+5. Other transient benches
+==========================
+
+conv, wake and pd keep their settings too. No candidate was checked on them
+against a reference, because none was kept on dc. For scale, setting B took
+220 s of CPU for conv and 264 s for wake at tt (int1_swing_pct 38.7,
+int2_swing_pct 17.2, power_mw 6.62, ready_us 0.888, track_err_pct_fs
+0.138), which judges nothing without a reference run beside it.
+
+6. CPU time per bench
+=====================
+
+``make test`` runs ``signoff run signoff/rotsa.toml`` and pytest. The sign-off
+run simulates every bench that a row of the specification names, at every
+corner that row needs: dc at three corners and over 10 samples, conv, wake,
+stab and start at three corners, and pd at ff_hot. The planted fault
+bias_startup_open reruns start at three corners. core_blocks and main have no
+row and are not run. pytest took 4.4 s of CPU.
+
+The CPU minutes of each bench at the default settings on this machine are
+listed below against the budget of the plan. The dc figure adds the ngspice
+analysis times of the tt and sample runs of the b740ed1 sign-off run (wall
+time, up to eight runs at once) to the CPU times of the ss_cold and ff_hot runs
+above. CONV_WAKE_SOURCE
+
+BENCH_TABLE
+
+BENCH_VERDICT
