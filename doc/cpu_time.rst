@@ -107,23 +107,57 @@ bs_neg, mean_pos and mean_neg within 1%.
 
 The reference is converged: with KLU in place of Sparse it gave the same
 figures at tt to the printed digits (reference, KLU), while a change of
-solver at the default tolerances moves the bitstream. A deviation from the
+solver at the default tolerances moved the bitstream of the short runs
+(section 3). A deviation from the
 reference is therefore numerical error of the candidate and not a second
 chaotic trajectory of equal worth.
 
 The reference runs gave the figures below, in % FS.
 
-REF_TABLE
+=========  =======  =======  =====  =======
+Run        err_pos  err_neg  err    CPU (s)
+=========  =======  =======  =====  =======
+tt         0.523    0.432    0.523  917
+ss_cold    1.047    0.343    1.047  926
+ff_hot     0.113    0.118    0.118  887
+sample 1   0.145    0.247    0.247  852
+sample 2   0.643    0.647    0.647  852
+sample 3   0.350    0.135    0.350  949
+sample 4   0.244    0.635    0.635  950
+sample 5   1.875    0.748    1.875  911
+sample 6   2.089    1.709    2.089  968
+sample 7   0.085    0.647    0.647  1110
+sample 8   1.224    1.448    1.448  1143
+sample 9   2.764    2.214    2.764  1157
+sample 10  1.695    0.081    1.695  1279
+=========  =======  =======  =====  =======
 
 The deviations of each setting from the reference are listed below, in %
-FS, with the CPU time of each candidate run. An empty cell was not run.
+FS, with the CPU time of each candidate run. The columns pos and neg hold
+err_pos_pct_fs and err_neg_pct_fs, and an empty cell was not run.
 
-DEV_TABLE
+=========  ===========  ===========  ======  ======  =========  ======  ======  =========
+Run        default pos  default neg  A pos   A neg   A CPU (s)  B pos   B neg   B CPU (s)
+=========  ===========  ===========  ======  ======  =========  ======  ======  =========
+tt         -0.002       -0.172       -0.005  -0.351  344        -0.440  -0.343  222
+ss_cold    -0.004       +0.006       -0.005  +0.010  278        -0.011  -0.307  202
+ff_hot     +0.001       +0.390       +0.002  +0.000  311        -0.000  +0.393  217
+sample 1   -0.007       +0.216       +0.596  -0.207  296        +0.165  -0.141  224
+sample 2   +0.006       +0.003       +0.006  +0.004  297        -0.338  +0.040  241
+sample 3   -0.006       -0.006                                  +0.517  +0.161  231
+sample 4   +0.004       -0.384
+sample 5   -0.007       -0.006
+sample 6   -0.182       +0.206
+sample 7   +0.003       +0.009
+sample 8   +0.006       +0.004
+sample 9   -0.559       -0.001
+sample 10  -0.006       -0.000
+=========  ===========  ===========  ======  ======  =========  ======  ======  =========
 
-The reference took REF_RANGE s a run, about twice the default, and KLU
-cut that to 761 s at tt. Setting B took 202 s to 241 s a run, about 2.3
-times less than the default, but moved err_pos by 0.44% FS at tt, err_neg by
-0.39% FS at ff_hot and err_pos by 0.52% FS at sample 3, and bs_neg by 1.05%
+The reference took 852 s to 1279 s a run, about twice the default, and KLU
+cut that to 761 s at tt. Setting B took 202 s to 241 s a run, less than
+half the default's time, but moved err_pos by 0.44% FS at tt, err_neg by
+0.393% FS at ff_hot and err_pos by 0.52% FS at sample 3, and bs_neg by 1.05%
 at tt. Setting A took 278 s to 344 s a run and moved err_pos by 0.60% FS at
 sample 1, with mean_pos off by 1.19%. Neither is kept, and the samples of A
 and B left empty above were not run once each had failed.
@@ -134,7 +168,9 @@ deviations elsewhere were 0.38% FS (err_neg at sample 4) and 0.22% FS (err_neg
 at sample 1), so the numerical error of the default settings is already
 about one bit of the window. A faster setting adds to that error, and
 meeting the one-bit test at every run needs settings tighter than the
-default, not looser. DEFAULT_CORNERS
+default, not looser. At ss_cold and ff_hot the default runs
+moved err_neg by 0.006% FS and 0.390% FS, the latter 0.001% FS inside the
+bit.
 
 5. Other transient benches
 ==========================
@@ -159,8 +195,33 @@ The CPU minutes of each bench at the default settings on this machine are
 listed below against the budget of the plan. The dc figure adds the ngspice
 analysis times of the tt and sample runs of the b740ed1 sign-off run (wall
 time, up to eight runs at once) to the CPU times of the ss_cold and ff_hot runs
-above. CONV_WAKE_SOURCE
+above. conv was measured at tt alone (520 s) and
+counted three times. The wake run at tt was stopped unfinished, so wake
+carries the 25 minutes of the clean-clone CI run of the first cut on this
+class of machine.
 
-BENCH_TABLE
+=======================================  =============================  =================  ======
+Bench                                    Runs                           CPU min, measured  Budget
+=======================================  =============================  =================  ======
+dc (both signs in one 1168-clock run)    3 corners + 10 samples         109                70
+conv                                     3                              26                 14
+wake                                     3                              25 (first-cut CI)  12
+pd, stab, start                          7                              7.8                6
+fault bias_startup_open (start)          3                              0.1
+core (drc, lvs, extraction, core bench)  3                              not built          8
+agree (its own transistor runs)          3                              not built          15
+model, eld                               3 x 3 rc_spread, 3 x 2 delays  not built          15
+faults still to come                     3                              not built          10
+=======================================  =============================  =================  ======
+Sum                                                                     168                150
+=======================================  =============================  =================  ======
 
-BENCH_VERDICT
+The benches that exist already take about 168 CPU minutes at the
+default settings, over the whole budget before the drawn core, agree, the
+model, eld and the faults add the 48 minutes planned for them, so the sum
+misses the budget by about 66 minutes. The dc bench alone takes 109
+minutes against its 70, because each of its 13 runs simulates 1168 clocks of
+the whole modulator at 425 s to 567 s. Setting B would have brought it to
+about 48 minutes, and setting A to about 66, but both fail the one-bit test,
+and the default itself fails it at one sample. Simulator settings alone
+cannot reach the budget at this accuracy.
