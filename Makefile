@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists coeffs run main crossed test pytest clean layout core-lvs core-png
 
-all: netlists build/seq/rotsa_seq.vvp
+all: netlists layout build/seq/rotsa_seq.vvp
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists from the schematics
@@ -48,12 +48,12 @@ core-lvs: build/lvs/core.spice
 build/lvs/core.spice: netlist/core.spice $(CORE_CELLS:%=build/netlist/%.spice)
 	@mkdir -p $(@D)
 	( echo "* core.spice  LVS schematic of the fast-loop core (generated)"; \
-	  echo "* Written by make from netlist/core.spice without its estimated wire"; \
-	  echo "* loads, and from the leaf netlists in build/netlist. Do not edit."; \
+	  echo "* Written by make from netlist/core.spice and the leaf netlists in"; \
+	  echo "* build/netlist. Do not edit."; \
 	  for cell in $(CORE_CELLS); do \
 	    sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[X+]/p' build/netlist/$$cell.spice; \
 	  done; \
-	  grep -v 'estimated wire load' netlist/core.spice ) > $@
+	  cat netlist/core.spice ) > $@
 
 core-png: doc/core_layout.png
 
@@ -75,8 +75,12 @@ build/seq/rotsa_seq.vvp: rtl/rotsa_seq.sv tb/rotsa_seq_cosim.sv
 coeffs:
 	PYTHONPATH=python $(PYTHON) -m rotsa.coeffs
 
+# Both configurations run even when the first fails, and either failing fails
 run: all
-	signoff run signoff/rotsa.toml
+	status=0; \
+	signoff run signoff/rotsa.toml || status=1; \
+	signoff run signoff/core.toml || status=1; \
+	exit $$status
 
 main: all
 	signoff sim signoff/rotsa.toml main --corner $(CORNER)

@@ -26,7 +26,8 @@ Rrstb  rstb_src rstb 50
 
 * ----------------------------------------------------------------------------
 * Summer output v through 200 Ohm: +-1 mV, its sign changed 3 ns before
-* every rising edge, so the comparator's decision alternates
+* every rising edge, so the comparator's decision alternates; then -0.4 V
+* and +0.4 V for two clocks each, for the fast loop's gain
 * ----------------------------------------------------------------------------
 Vv vdiff 0 PWL(0 {vamp}
 + {t0+1*tclk-3n} {vamp}  {t0+1*tclk-3n+50p} {-vamp}
@@ -38,7 +39,9 @@ Vv vdiff 0 PWL(0 {vamp}
 + {t0+7*tclk-3n} {vamp}  {t0+7*tclk-3n+50p} {-vamp}
 + {t0+8*tclk-3n} {-vamp} {t0+8*tclk-3n+50p} {vamp}
 + {t0+9*tclk-3n} {vamp}  {t0+9*tclk-3n+50p} {-vamp}
-+ {t0+10*tclk-3n} {-vamp} {t0+10*tclk-3n+50p} {vamp})
++ {t0+10*tclk-3n} {-vamp} {t0+10*tclk-3n+50p} {vamp}
++ {t0+11*tclk-3n} {vamp}  {t0+11*tclk-3n+50p} -0.4
++ {t0+13*tclk-3n} -0.4    {t0+13*tclk-3n+50p} 0.4)
 Evp vp_src vcm vdiff 0  0.5
 Evn vn_src vcm vdiff 0 -0.5
 Rvp vp_src vinp 200
@@ -60,6 +63,12 @@ Cbs  d       0 10f
 Cwd  d       0 10f
 Cwdb db      0 10f
 
+* the summer's feedback resistor, two rf units as in summer.spice, for kf
+.include ../netlist/coeffs.spice
+Vrf    rf_a 0    1
+XRF1   rf_a rf_m 0 sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRF2   rf_m 0    0 sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+
 * ----------------------------------------------------------------------------
 * DAC switches as the load of d and db, copied from xschem/dac.sch with
 * their cascodes; the unit currents are bench sources of the DAC's 25 uA
@@ -80,8 +89,8 @@ Voutn  outn 0   {vdd/2-0.05}
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(d) v(db) v(xcore.q) v(xcore.clk_comp) v(xcore.clk_th) i(voutp) i(voutn)
-tran 5p 88n
+save v(vdd) v(clk) v(d) v(db) v(xcore.q) v(xcore.clk_comp) v(xcore.clk_th) i(voutp) i(voutn) i(vvgp) i(vvgn) i(vrf) v(vinp) v(vinn)
+tran 5p 126n
 
 let tclk = 7.8125e-9
 let t0 = 1e-9
@@ -126,6 +135,22 @@ while k < 10
   let k = k + 1
 end
 
-print loop_delay_clk comp_decision_ns dac_switch_ns skew_ps
+* fast loop: the held sample of v into the virtual grounds, read late in
+* the second clock of each level before v moves, and kf = Rf times that
+* transconductance
+let vin = v(vinp) - v(vinn)
+let iout = i(vvgp) - i(vvgn)
+let ta = t0 + 12.55*tclk
+let tb = t0 + 14.55*tclk
+meas tran vlo find vin at=$&ta
+meas tran vhi find vin at=$&tb
+meas tran ilo find iout at=$&ta
+meas tran ihi find iout at=$&tb
+meas tran irf find i(vrf) at=$&ta
+let fast_gm_us = 1e6*abs((ihi - ilo)/(vhi - vlo))
+let rf_kohm = 1e-3/abs(irf)
+let kf = 1e-6*fast_gm_us*1e3*rf_kohm
+
+print loop_delay_clk comp_decision_ns dac_switch_ns skew_ps fast_gm_us rf_kohm kf
 .endc
 .end

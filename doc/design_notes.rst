@@ -67,13 +67,26 @@ In the first cut the summer's time constant was 0.44T at tt and 0.54T at
 ss_cold (stab, ``tau_sum_clk``). The W 200, L 0.35 input pair put most of
 0.5 pF on each virtual ground, and the 60 fF needed across the 51 kOhm Rf
 for margin made Rf Cf alone 3 ns. The ota_sum pair is now W 40, L 0.15,
-whose noise and offset are shaped by both integrators, and 12 fF sits across
-each Rf. The time constant is 0.161T at tt, 0.205T at ss_cold and 0.129T at
+whose noise and offset are shaped by both integrators, and 12 fF sat across
+each Rf. The time constant was 0.161T at tt, 0.205T at ss_cold and 0.129T at
 ff_hot, with 55, 57 and 52 degrees of margin (stab bench, schematic). The
 coefficient study carries it as a first-order lag. The step still rings and
-takes 10 to 15 ns to settle to 1%.
+takes 10 to 17 ns to settle to 1%.
 
-1.8 Summer tail headroom
+1.8 Summer margin with the drawn core
+-------------------------------------
+
+With the core extracted, pm_sum fell to 47.4 degrees at tt and 44.5 at
+ff_hot, under the 45-degree row. The virtual-ground nets iop and ion run
+side by side on the core's port bus and couple by 15.5 fF, with about 20 fF
+more to the supplies each, which the 12 fF across Rf no longer cancelled.
+14 fF across Rf gives 52.3, 54.0 and 49.3 degrees at tt, ss_cold and ff_hot,
+and raises the time constant to 0.179T, 0.227T and 0.144T (stab bench,
+drawn core extracted). 17 fF gave 56.5 degrees at ff_hot but a 30% larger
+time constant. Separating iop and ion in the drawn core would let Cf come
+back down.
+
+1.9 Summer tail headroom
 ------------------------
 
 The short pair needs a Vgs of 0.73 V at ss_cold, above the 0.60 V of the
@@ -83,8 +96,8 @@ The first-cut gm had hidden this, because its uncontrolled common-mode
 current lifted the virtual grounds to about 0.98 V. gm's common-mode loop
 now balances its twelve-to-one sense pairs (W 0.5 on the outputs, W 6 on
 vcm) with the outputs n Vt ln 12 above vcm, 60 mV at -40 C to 100 mV at
-125 C. The tail margin is 0.10 V at ss_cold, and at ff_hot the pair still
-has 0.11 V above its own Vdsat.
+125 C. The tail margin is 0.11 V at ss_cold with the core extracted, and at
+ff_hot the pair still has 0.11 V above its own Vdsat.
 
 2. DAC and reference
 ====================
@@ -157,6 +170,40 @@ ss_cold. The top-plate switch is now driven by clk_th directly. A 50 fF
 master on 10 kOhm attenuator units kept 1% to 5% of the previous sample
 (kf deviation 5.8% at ss_cold), which a 28 fF master and 7.5 um units cut to
 1.6% (``benches/core_blocks.sp``).
+
+3.6 Offset of the drawn comparator
+----------------------------------
+
+The first extracted core gave no loop_delay_clk at tt, because the
+comparator decided one way at +-1 mV: its offset was about 2 mV. x1 and x2
+differed by up to 15% in wiring capacitance and a and b by 7%, and the clock
+bus ran beside vinp (10 fF); about 1% of x1 and x2 imbalance is 1 mV of
+offset. The StrongARM is now mirrored about its tail, with a cross-quad input
+pair and the latch split into mirrored halves, fixed mirrored track orders
+in its channels, and the inputs' bus lines between static bias lines. The
+extracted comparator decides correctly at +-0.5 mV at the three corners
+(``signoff run signoff/core.toml``, with decks derived from its run).
+
+3.7 Decision time of the drawn comparator
+-----------------------------------------
+
+The extracted comparator first took about twice the schematic's decision
+time, from wiring on a and b (8.6 fF each), q (16 fF), sa and sb (5 fF) and
+the input lines. Without a and b's wiring it decided in 1.02 ns at ss_cold
+instead of 1.58 ns. The a and b tracks now lie beside their rows, the latch
+shares tracks, att is stacked above th and the port bus lines stop at their
+own spans. It decides in 1.498 ns at ss_cold, 2 ps inside the 1.5 ns goal
+(core bench, extracted).
+
+3.8 Layout cells read back from the kit
+---------------------------------------
+
+Magic loaded a kit cell named dff from the kit's memory macros, and the
+flip-flop was drawn over it, and cells left in the build folder were
+painted over too. Every drawn cell is now named rotsa_*, and make layout
+empties build/layout before it runs. Tcl integer division also drew gm's
+pair at W 8 instead of 10, which the sign-off lvs caught; unit widths are
+now computed in floating point.
 
 4. Loop
 =======
@@ -269,3 +316,15 @@ a0 = 2.80. A second search with 0.167T moved kf to -0.387 and found no a0
 within both the SQNR allowance and the loop-delay bound. Its loop-delay
 costs ran from 0.9 to 19 dB over a0 steps of 0.05, from limit cycles of the
 noiseless model, so the first search was kept (``doc/coefficients.rst``).
+
+4.10 Simulator settings and the dc bench
+----------------------------------------
+
+Against a converged reference (reltol 1e-4, 125 ps step limit; KLU gives
+the same figures), the default settings moved err_pos_pct_fs at mismatch
+sample 9 by 0.56% FS (2.213 against 2.764), and the reference puts sample 6
+at 2.089% FS. A 1 ns step limit with KLU, with or without reltol 3e-3, cut
+the dc bench's CPU time by 40% to 60% but moved tracking figures by up to
+0.60% FS. The loop's bitstream is chaotic and carries any numerical error
+into the 512-clock means, so no setting was changed
+(``doc/cpu_time.rst``, decks of the first cut).

@@ -161,15 +161,18 @@ that covers it.
        pole of 0.4T drops the worst of the nine RC and delay points from
        49 dB to 39 dB.
      - high
-     - ota_sum's input pair is W 40, L 0.15 (was W 200, L 0.35) and 12 fF sits
-       across each Rf (was 60 fF). The time constant is 0.161T (tt), 0.205T
-       (ss_cold) and 0.129T (ff_hot), about 0.165T referred to RC 1.00, at
-       52 to 57 degrees of margin. The coefficient study carries it as a
-       first-order lag scaled with RC, with the fast loop's 0.018T delay,
-       and the coefficients were searched again: the worst of the nine
-       points is 50.1 dB with the measured pole against 50.3 dB with an
-       ideal summer. The review's case, rerun on the first-cut
-       coefficients, gives 43.7 dB at 0.4T, not 39 dB.
+     - ota_sum's input pair is W 40, L 0.15 (was W 200, L 0.35) and 14 fF sits
+       across each Rf (was 60 fF). With the drawn core extracted the time
+       constant is 0.179T (tt), 0.227T (ss_cold) and 0.144T (ff_hot),
+       about 0.18T referred to RC 1.00, at 49 to 54 degrees of margin. The
+       coefficient study carries the summer as a first-order lag scaled
+       with RC, with the fast loop's 0.018T delay, and the coefficients
+       were searched again with the schematic's 0.157T to 0.167T: the
+       worst of the nine points is 50.1 dB with that pole against 50.3 dB
+       with an ideal summer. The drawn core's 16% larger pole is not yet
+       in the search (``coeffs-pole`` in ``signoff/pending``). The
+       review's case, rerun on the first-cut coefficients, gives 43.7 dB
+       at 0.4T, not 39 dB.
      - ``make coeffs`` (``doc/coefficients.rst``); stab
        (``tau_sum_clk``, ``settle_sum_ns``, ``pm_sum``) at three corners;
        ``make main`` at ss_cold and ff_hot
@@ -193,9 +196,9 @@ that covers it.
      - The input Vgs stays above 0.60 V (0.73 V at ss_cold, from the
        short pair), so the tail route is taken. gm's common-mode loop holds
        the virtual grounds 60 to 100 mV above vcm with twelve-to-one sense
-       pairs, which leaves 0.10 V (ss_cold), 0.21 V (tt) and 0.31 V (ff_hot)
-       between the tail's Vds and its Vdsat, and keeps the pair itself
-       0.11 V out of triode at ff_hot.
+       pairs, which leaves 0.11 V (ss_cold), 0.21 V (tt) and 0.31 V (ff_hot)
+       between the tail's Vds and its Vdsat with the core extracted, and
+       keeps the pair itself 0.11 V out of triode at ff_hot.
      - stab (``vgs_sum_v``, ``vtail_sum_v``) at three corners; dc bench's
        ``tail_margin_sum_v`` in every mismatch sample
    * - D4
@@ -218,7 +221,14 @@ that covers it.
      - The clean-clone CI took 194 CPU minutes on 2.0 GHz cores, over the
        time that CI has on 2 cores.
      - high
-     - @D6FIX@
+     - A 1 ns step limit with KLU, with and without reltol 3e-3, was
+       measured against a reltol 1e-4, 125 ps reference at every corner and
+       mismatch sample of the dc bench. Each cut the dc bench's CPU time by
+       40% to 60% but moved a tracking figure by more than one bit of its
+       window (0.60% and 0.52% FS), so no setting was changed. At default
+       settings the benches take about 168 CPU minutes on the 2.0 GHz
+       machine, 18 over the budget before the model; the budget stays open
+       (``ci-budget`` in ``signoff/pending``).
      - ``doc/cpu_time.rst``
 
 4. Findings against the plan for the core, the model and the logic
@@ -251,7 +261,10 @@ before the core was drawn. The table below lists each finding.
      - The planned CI budget added up to about 246 CPU minutes once the
        drawn core, the model and the faults were counted.
      - high
-     - @E2FIX@
+     - Every bench is costed on one 2.0 GHz machine in
+       ``doc/cpu_time.rst``, with the drawn core's own configuration
+       (drc, lvs, extraction and the core bench at three corners, about
+       4 CPU minutes). The sum does not close, as under D6.
      - ``doc/cpu_time.rst``
    * - E3
      - Once the core is drawn its children are no longer cells, so the
@@ -278,7 +291,14 @@ before the core was drawn. The table below lists each finding.
        sampling edge however slowly the comparator decides, the benches
        clocked at 50% duty, and the DAC's switching lay outside the core.
      - medium
-     - @E5FIX@
+     - The core bench (``benches/core.sp``, extracted core) clocks at
+       45% duty through 50 Ohm, loads d and db with the DAC's switch and
+       cascode devices, and takes the loop delay from the clock port's
+       edge to the retimed output crossing mid-supply: 1.063, 1.098 and
+       1.050 clocks at tt, ss_cold and ff_hot. It also prints the
+       comparator's own decision time at 1 mV (0.720, 1.498 and 0.535 ns
+       against the 1.5 ns goal) and the DAC switch delay for the model
+       (0.055 to 0.099 ns).
      - ``signoff/core.toml`` (``core_delay``, goal on
        ``comp_decision_ns``) at three corners
 

@@ -56,11 +56,12 @@ XRFP2 rfp_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 XRFN1 vp rfn_1 vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 XRFN2 rfn_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
 
-* 12 fF across each rf sets the feedback factor at crossover against the
-* about 0.13 pF that ck0, the input pair and gm put on the virtual ground.
-* Rf Cf is most of the summer's closed-loop time constant, so it is kept
-* as small as 50 degrees of margin at ff_hot allows.
-XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
-XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
+* 14 fF across each rf sets the feedback factor at crossover against the
+* capacitance that ck0, the input pair and the drawn gm and its wiring put
+* on the virtual ground. Rf Cf is most of the summer's closed-loop time
+* constant, so it is kept as small as the margin at ff_hot allows; 12 fF
+* left 44.5 degrees there with the core extracted.
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
 
 .ends summer_net
