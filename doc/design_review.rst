@@ -310,4 +310,36 @@ process, supply, temperature and passives beyond the three locked corners
 (``make -j5 crossed``, ``crossed/crossed.toml``, schematic netlists). The
 table below lists what failed and how it was mended.
 
-@CROSSED@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Bench
+     - Corners run
+     - Outcome
+   * - core_blocks (att, th, gm, comp, dff, clkbuf)
+     - all five
+     - th settled in 1.92 ns at ss_hot against its 1.5 ns budget, loaded by
+       a W 20, L 1 gm pair. The pair went back to W 10, L 0.5 (design
+       notes, 4.8) and every row then held: th settles within 1.14 ns,
+       the comparator decides 1 mV within 0.87 ns, clock-to-Q is at most
+       0.29 ns, kf deviates at most 2.4% over v's swing and the sampling
+       skew is at most 41 ps.
+   * - start (bias)
+     - all five
+     - bias_startup 99.4% to 100%.
+   * - pd
+     - all five
+     - At most 5.9 uA (ff_rc_high), on the circuit before the summer and
+       the core were changed. ff_cold reads 0.021 uA, which the
+       configuration now takes as printed.
+   * - stab (amplifiers, reference loop)
+     - ff_cold, ff_hot_low_supply, ff_rc_high
+     - Every margin at least 45 degrees with the core extracted; the
+       lowest is the summer's 47.8 degrees at ff_hot_low_supply. ss_hot
+       and ss_rc_low were stopped unfinished for CPU time.
+   * - dc (the loop)
+     - none
+     - Stopped unfinished for CPU time.
+
+The crossed runs not finished stand in ``signoff/pending`` (``crossed-runs``).
