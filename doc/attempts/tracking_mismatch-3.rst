@@ -65,10 +65,19 @@ nominal.
 3. Run and figure
 -----------------
 
-The figure of this attempt is the mismatch row of the whole sign-off run
-of ``make test`` recorded in section 4 below.
+The whole ``signoff run signoff/rotsa.toml`` of ``make test`` on a clean
+clone at commit 57f338b (schematic blocks with the drawn core extracted,
+new coefficients and the fast summer in the loop as well) gave, over the
+10 fixed-seed samples at tt, 0.26% to 1.27% FS (sample 4), with no sample
+over 1.3% FS. The worst sample of the first cut, sample 9, reads 0.28% FS.
+The summer's virtual grounds sit 65 to 82 mV above vcm in every sample, as
+gm's common-mode loop sets them, and the summer's tail keeps 0.20 to
+0.23 V above its Vdsat.
 
 4. Result
 ---------
 
-Not run yet.
+The row is met. The largest offset left is the track-and-hold's: a
+fixed-seed run of 12 cells alone at tt gave 5.8 mV of output offset (one
+sigma), 4.2 mV with four times the area in its current sources, and four
+times the buffer pair's area would cut its gain.
