@@ -225,3 +225,19 @@ the whole modulator at 425 s to 567 s. Setting B would have brought it to
 about 48 minutes, and setting A to about 66, but both fail the one-bit test,
 and the default itself fails it at one sample. Simulator settings alone
 cannot reach the budget at this accuracy.
+
+7. With the drawn core
+======================
+
+Every loop bench now simulates the extracted core, whose netlist carries
+the wiring capacitance of its layout (about 800 elements against the
+schematic's few). In the clean-clone CI run of commit 57f338b on the same
+machine, with eight runs at once on eight cores and no other load, each dc
+run took 1211 s to 1298 s, about twice the first cut's, so the dc bench
+alone takes about 275 CPU minutes. conv and wake grow in proportion. The
+whole of ``make test`` is therefore near 400 CPU minutes, against the budget
+of 150, and fits the 120 minutes of CI only on a machine of eight cores. The
+budget stays open in ``signoff/pending`` (``ci-budget``). Extraction with a
+coupling-capacitance threshold, a reduced netlist of the core for the loop
+benches, or a shorter deck for the mismatch samples are the ways left, and
+none of them has been tried.

@@ -78,39 +78,47 @@ clock 114 (0.89 us).
 The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
-Every transistor figure comes from the schematic netlists in one
-`signoff run signoff/rotsa.toml` (the run of `make test`); no block is drawn
-yet, so no figure comes from an extracted layout.
+Every transistor figure comes from one `signoff run signoff/rotsa.toml`
+(the run of `make test`, on a clean clone at commit 57f338b), in which the
+fast-loop core is its extracted layout and every other block is its
+schematic; the table says "extracted core" for those. The core's own row
+comes from `signoff run signoff/core.toml` (SIGNOFF PASS: drc, lvs, pex,
+core_delay, the decision-time goal and the planted layout fault).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC tracking at +-0.5 FS, typical | at most 2% FS | 0.52% FS | tt | schematic, dc bench |
-| DC tracking at +-0.5 FS, every corner | at most 2% FS | 1.04% FS | ss_cold | schematic, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 2.21% FS, not met (1 of 10 samples) | tt sample 9 | schematic, dc bench |
-| First integrator swing, -6 dBFS 500 kHz | at most 80% | 49.9% | ff_hot | schematic, conv bench |
-| Second integrator swing | at most 80% | 27.7% | ff_hot | schematic, conv bench |
-| Power, converting | at most 16 mW | 6.62 mW | tt | schematic, conv bench |
-| Power-down supply current | at most 25 uA | 5.5 uA | ff_hot | schematic, pd bench |
-| pd falling to ready | at most 2 us (stretch 1 us) | 0.888 us | every corner | schematic and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | 1.05% FS | ss_cold | schematic, wake bench |
-| Phase margin, int1 / int2 / summer | at least 45 deg | 89.2 / 88.7 / 77.1 deg | ff_hot | schematic, stab bench |
-| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 50.8 / 53.2 deg | ff_hot / tt | schematic, stab bench |
+| DC tracking at +-0.5 FS, typical | at most 2% FS | 0.26% FS | tt | extracted core, dc bench |
+| DC tracking at +-0.5 FS, every corner | at most 2% FS | 1.00% FS | ff_hot | extracted core, dc bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 1.27% FS | tt sample 4 | extracted core, dc bench |
+| First integrator swing, -6 dBFS 500 kHz | at most 80% | 44.2% | ff_hot | extracted core, conv bench |
+| Second integrator swing | at most 80% | 26.5% | ff_hot | extracted core, conv bench |
+| Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
+| Power-down supply current | at most 25 uA | 5.92 uA | ff_hot | extracted core, pd bench (sequencer not included) |
+| pd falling to ready | at most 2 us (stretch 1 us) | @READY@ | every corner | extracted core and sequencer RTL, wake bench |
+| Tracking after ready | at most 2% FS | @WAKETRACK@ | @WAKEWHERE@ | extracted core, wake bench |
+| Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 49.3 deg | ff_hot | extracted core, stab bench |
+| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 53.1 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
+| Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
 | Peak SNDR in 2 MHz | at least 56 dB (stretch 60 dB) | not measured | | model not built yet |
 | Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | not measured | | model not built yet |
 | Model against transistors | at most 1% FS | not measured | | model not built yet |
 | Sequencer bench, reset test, flow | | not measured | | not built yet |
 
-The peak SNDR row is expected to be out of reach: the behavioural loop of the
-coefficient study (`make coeffs`, model) peaks at 48.7 dB of SQNR at its
-worst RC and delay, and `doc/attempts/sndr-analysis.rst` gives the analysis.
-The transistor modulator at tt gives an SNDR estimate of 53.9 dB from a
-4096-point spectrum of its bitstream at -6 dBFS (`make main`, schematic;
-transistor devices are silent in transient, so this is quantization and
-distortion only, and a 4096-point record is an estimate). Everything that is not met or not built yet stands in
-`signoff/pending` with its reason.
+The peak SNDR row is expected to be out of reach. The coefficient study
+(`make coeffs`, model) gives 50.1 dB of SQNR at its worst RC and delay with
+the summer's pole measured on the schematic, and `doc/attempts/sndr-analysis.rst`
+gives the analysis. The summer's pole measured with the drawn core is 16%
+larger than the one the coefficients were searched with, and kf on the
+drawn core is 0.25 to 0.37 against the 0.33 of the study (`doc/core.rst`),
+so the search is to be run again on the model's own blocks. The transistor
+spectrum of `make main` was last made on the first cut at tt (53.9 dB
+estimate from a 4096-point record, schematic); the runs at ss_cold and
+ff_hot of the current circuit were stopped unfinished for CPU time and
+stand in `signoff/pending`. Everything that is not met or not built yet
+stands there with its reason.
 
-![Bitstream spectrum at tt](doc/spectrum_tt.png)
+![Bitstream spectrum at tt, first cut](doc/spectrum_tt.png)
 
 ## 5. Use
 
