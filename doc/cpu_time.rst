@@ -238,6 +238,6 @@ alone takes about 275 CPU minutes. conv and wake grow in proportion. The
 whole of ``make test`` is therefore near 400 CPU minutes, against the budget
 of 150, and fits the 120 minutes of CI only on a machine of eight cores. The
 budget stays open in ``signoff/pending`` (``ci-budget``). Extraction with a
-coupling-capacitance threshold, a reduced netlist of the core for the loop
-benches, or a shorter deck for the mismatch samples are the ways left, and
-none of them has been tried.
+coupling-capacitance threshold and less wiring in the drawn core are the
+ways left that keep every window, sample and corner, and neither has been
+tried.
