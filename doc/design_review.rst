@@ -226,9 +226,10 @@ that covers it.
        mismatch sample of the dc bench. Each cut the dc bench's CPU time by
        40% to 60% but moved a tracking figure by more than one bit of its
        window (0.60% and 0.52% FS), so no setting was changed. At default
-       settings the benches take about 168 CPU minutes on the 2.0 GHz
-       machine, 18 over the budget before the model; the budget stays open
-       (``ci-budget`` in ``signoff/pending``).
+       settings the benches took about 168 CPU minutes on the 2.0 GHz
+       machine before the core was drawn, and near 400 with the extracted
+       core in every loop bench; the budget stays open (``ci-budget`` in
+       ``signoff/pending``).
      - ``doc/cpu_time.rst``
 
 4. Findings against the plan for the core, the model and the logic
