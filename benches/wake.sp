@@ -37,7 +37,7 @@ CRDY ready 0 10f
 
 .control
 set num_threads=1
-save v(bs) v(ready) i(v1)
+save v(bs) v(ready) i(v1) v(vdd)
 * a .tran line would run a second time in batch mode, so the stop time
 * (154 + 512.5 + 16 clocks, plus 10 ns) is written out here
 tran 250p 5342.03n
