@@ -235,8 +235,9 @@ schematic's few). In the clean-clone CI run of commit 57f338b on the same
 machine, with eight runs at once on eight cores and no other load, each dc
 run took 1211 s to 1298 s, about twice the first cut's, so the dc bench
 alone takes about 275 CPU minutes. conv and wake grow in proportion. The
-whole of ``make test`` is therefore near 400 CPU minutes, against the budget
-of 150, and fits the 120 minutes of CI only on a machine of eight cores. The
+whole clean-clone ``.ci/run`` of 57f338b took 51 minutes of wall time and
+350 CPU minutes (user and system time of the run), against the budget of
+150, so it fits the 120 minutes of CI only on a machine of eight cores. The
 budget stays open in ``signoff/pending`` (``ci-budget``). Extraction with a
 coupling-capacitance threshold and less wiring in the drawn core are the
 ways left that keep every window, sample and corner, and neither has been

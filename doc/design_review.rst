@@ -227,8 +227,8 @@ that covers it.
        40% to 60% but moved a tracking figure by more than one bit of its
        window (0.60% and 0.52% FS), so no setting was changed. At default
        settings the benches took about 168 CPU minutes on the 2.0 GHz
-       machine before the core was drawn, and near 400 with the extracted
-       core in every loop bench; the budget stays open (``ci-budget`` in
+       machine before the core was drawn, and 350 with the extracted core
+       in every loop bench (clean-clone CI run of 57f338b); the budget stays open (``ci-budget`` in
        ``signoff/pending``).
      - ``doc/cpu_time.rst``
 
