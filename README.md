@@ -94,8 +94,8 @@ core_delay, the decision-time goal and the planted layout fault).
 | Second integrator swing | at most 80% | 26.5% | ff_hot | extracted core, conv bench |
 | Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
 | Power-down supply current | at most 25 uA | 5.92 uA | ff_hot | extracted core, pd bench (sequencer not included) |
-| pd falling to ready | at most 2 us (stretch 1 us) | @READY@ | every corner | extracted core and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | @WAKETRACK@ | @WAKEWHERE@ | extracted core, wake bench |
+| pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench (`signoff sim` at the three corners, commit 8c500db) |
+| Tracking after ready | at most 2% FS | 0.77% FS | ss_cold | extracted core, wake bench (same rerun) |
 | Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 49.3 deg | ff_hot | extracted core, stab bench |
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 53.1 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
