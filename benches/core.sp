@@ -63,11 +63,11 @@ Cbs  d       0 10f
 Cwd  d       0 10f
 Cwdb db      0 10f
 
-* the summer's feedback resistor, two rf units as in summer.spice, for kf
+* the summer's feedback resistor, for kf
 .include ../netlist/coeffs.spice
+.include ../netlist/summer.spice
 Vrf    rf_a 0    1
-XRF1   rf_a rf_m 0 sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
-XRF2   rf_m 0    0 sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRF    rf_a 0    0 summer_rf
 
 * ----------------------------------------------------------------------------
 * DAC switches as the load of d and db, copied from xschem/dac.sch with

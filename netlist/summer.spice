@@ -2,6 +2,13 @@
 * summer.spice  Summing amplifier with k0 differentiator
 * ============================================================================
 
+* One feedback resistor Rf, its units in series as netlist/coeffs.spice lays
+* them out. benches/core.sp measures it for kf.
+.subckt summer_rf a b sub
+XR1 a m   sub sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XR2 m b   sub sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+.ends summer_rf
+
 .subckt summer_net x1p x1n x2p x2n inp inn g3p g3n vp vn vss
 
 * feed-forward a1
@@ -51,10 +58,8 @@ XCK0P x1p g3p sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 
 * feedback resistors, crossed
-XRFP1 vn rfp_1 vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
-XRFP2 rfp_1 g3p vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
-XRFN1 vp rfn_1 vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
-XRFN2 rfn_1 g3n vss sky130_fd_pr__res_high_po_0p35 l={rf_l} mult=1
+XRFP vn g3p vss summer_rf
+XRFN vp g3n vss summer_rf
 
 * 14 fF across each rf sets the feedback factor at crossover against the
 * capacitance that ck0, the input pair and the drawn gm and its wiring put
