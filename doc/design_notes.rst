@@ -99,6 +99,19 @@ vcm) with the outputs n Vt ln 12 above vcm, 60 mV at -40 C to 100 mV at
 125 C. The tail margin is 0.11 V at ss_cold with the core extracted, and at
 ff_hot the pair still has 0.11 V above its own Vdsat.
 
+1.10 Summer margin at slow, cold and low passives
+-------------------------------------------------
+
+The crossed-corner run at ss_rc_low (ss, 1.62 V, -40 C, resistors and
+capacitors low) gave pm_sum 44.0 degrees against 45 (``make crossed``, stab
+bench, drawn core extracted). ota_sum's zero-nulling resistor was 1 um of
+res_high_po_1p41, which with the slow second stage, the cold and the low
+resistor leaves the Miller zero too near the crossover. It is now 2 um, as
+in the integrators' OTAs. pm_sum is 48.0 degrees at ss_rc_low and 53.3 /
+56.9 / 58.8 degrees at ff_hot / tt / ss_cold (was 48.7 to 49.3 at ff_hot),
+and the summer's time constant did not move (0.1786T / 0.2271T / 0.1437T
+at tt / ss_cold / ff_hot, ``signoff sim signoff/rotsa.toml stab``).
+
 2. DAC and reference
 ====================
 
@@ -328,3 +341,23 @@ the dc bench's CPU time by 40% to 60% but moved tracking figures by up to
 0.60% FS. The loop's bitstream is chaotic and carries any numerical error
 into the 512-clock means, so no setting was changed
 (``doc/cpu_time.rst``, decks of the first cut).
+
+4.11 Coefficient search with the drawn core's pole
+--------------------------------------------------
+
+With the drawn core extracted and 14 fF across Rf, the summer's pole is
+0.179T / 0.227T / 0.144T at tt / ss_cold / ff_hot (stab bench), 16% above
+the 0.157T the coefficients were searched with. With the coefficients
+unchanged and that pole, the study's worst peak SQNR of the nine is 49.1 dB
+against 50.3 dB with an ideal summer, and its loop-delay cost at tt is
+3.0 dB against the search's 2 dB bound (``make coeffs`` stage
+``--no-search``, model, ``doc/coefficients.rst``). A full search with the
+new pole (``make coeffs``, seed 1, 40.1 CPU minutes) returned kf -0.255 and
+a0 3.60, a worst of 49.4 dB (48.5 dB after the feed-forward stage) and a
+loop-delay cost of 0.6 dB. Its kf needs Rf = 62.9 kOhm at the fixed GM,
+23% less than now, and since the pole is mostly Rf times the capacitance
+across it, that Rf would shorten the very pole the search assumed by about
+as much. The result is not consistent with its own summer, so it was not
+taken. The search has to model the pole as proportional to Rf (to |kf| at
+fixed GM) before the next search is taken; until then the coefficients of
+the schematic-pole search stand (``signoff/pending``, ``coeffs-pole``).

@@ -169,8 +169,11 @@ that covers it.
        with RC, with the fast loop's 0.018T delay, and the coefficients
        were searched again with the schematic's 0.157T to 0.167T: the
        worst of the nine points is 50.1 dB with that pole against 50.3 dB
-       with an ideal summer. The drawn core's 16% larger pole is not yet
-       in the search (``coeffs-pole`` in ``signoff/pending``). The
+       with an ideal summer. With the drawn core's 16% larger pole and
+       the same coefficients it is 49.1 dB, 1.2 dB below the ideal
+       summer's. A search with that pole moved Rf by -23%, which would
+       shorten the pole it assumed, so it was not taken (design notes,
+       4.11; ``coeffs-pole`` in ``signoff/pending``). The
        review's case, rerun on the first-cut coefficients, gives 43.7 dB
        at 0.4T, not 39 dB.
      - ``make coeffs`` (``doc/coefficients.rst``); stab
@@ -308,8 +311,12 @@ before the core was drawn. The table below lists each finding.
 
 Each block's shortest bench was run once at five corners that cross
 process, supply, temperature and passives beyond the three locked corners
-(``make -j5 crossed``, ``crossed/crossed.toml``, schematic netlists). The
-table below lists what failed and how it was mended.
+(``crossed/crossed.toml``: ss_hot, ff_cold, ff_hot_low_supply, ff_rc_high,
+ss_rc_low), with ``signoff sim crossed/crossed.toml BENCH --corner NAME
+--samples 0``, as ``make -j5 crossed`` runs them. The loop benches take the
+drawn core extracted and the other blocks as schematics; core_blocks takes
+the core's children as schematics. Two cases failed and were mended; the
+table lists each bench.
 
 .. list-table::
    :header-rows: 1
@@ -329,18 +336,29 @@ table below lists what failed and how it was mended.
    * - start (bias)
      - all five
      - bias_startup 99.4% to 100%.
+   * - stab (amplifiers, reference loop)
+     - all five
+     - pm_sum was 44.0 degrees at ss_rc_low against 45. ota_sum's
+       zero-nulling resistor went from 1 um to 2 um (design notes, 1.10),
+       and the rerun of all five gives pm_sum 48.0 (ss_rc_low), 51.7
+       (ff_hot_low_supply), 52.3 (ff_cold), 63.9 (ff_rc_high) and 61.4
+       (ss_hot) degrees. Every other margin is at least 51.6
+       degrees (the reference loop at ff_cold).
    * - pd
      - all five
-     - At most 5.9 uA (ff_rc_high), on the circuit before the summer and
-       the core were changed. ff_cold reads 0.021 uA, which the
-       configuration now takes as printed.
-   * - stab (amplifiers, reference loop)
-     - ff_cold, ff_hot_low_supply, ff_rc_high
-     - Every margin at least 45 degrees with the core extracted; the
-       lowest is the summer's 47.8 degrees at ff_hot_low_supply. ss_hot
-       and ss_rc_low were stopped unfinished for CPU time.
+     - At most 5.91 uA (ff_rc_high); 3.02 uA at ff_hot_low_supply and
+       0.02 to 0.12 uA at the cold and slow crossings. ff_cold reads
+       0.021 uA, which the configuration takes as printed. The runs at
+       ss_hot, ff_cold and ff_hot_low_supply were made before the
+       nulling-resistor change, which carries no DC current.
    * - dc (the loop)
-     - none
-     - Stopped unfinished for CPU time.
+     - all five
+     - tracking 0.37% FS (ss_hot), 0.45% (ss_rc_low), 0.70%
+       (ff_hot_low_supply), 1.00% (ff_rc_high) and 1.57% (ff_cold) against
+       2% FS. The virtual grounds sit 60 to 111 mV above vcm (the locked
+       corners give 65 to 85 mV), and ota_sum's tail keeps 0.10 V
+       (ss_rc_low) to 0.33 V above its Vdsat. These runs were made before
+       the nulling-resistor change.
 
-The crossed runs not finished stand in ``signoff/pending`` (``crossed-runs``).
+The crossed cases are kept as the project's own rows in
+``crossed/crossed.toml``, outside CI.

@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 960 500 0 1 {name=l78 sel=true lab=pbias}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l79 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1000 500 0 0 {name=l80 sel=true lab=vdd}
 T {source: matched to M6} 920 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1240 500 0 0 {name=R1 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1240 500 0 0 {name=R1 L=2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 470 0 0 {name=l81 sel=true lab=outp}
 C {devices/lab_pin.sym} 1240 530 0 0 {name=l82 sel=true lab=zp}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l83 sel=true lab=vss}
-T {zero nulling: about 1/gm2} 1180 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1500 500 0 0 {name=R2 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {zero nulling: above 1/gm2 at slow, cold and low R (ss_rc_low)} 1180 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 500 0 0 {name=R2 L=2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 470 0 0 {name=l84 sel=true lab=outn}
 C {devices/lab_pin.sym} 1500 530 0 0 {name=l85 sel=true lab=zn}
 C {devices/lab_pin.sym} 1480 500 0 1 {name=l86 sel=true lab=vss}
