@@ -802,8 +802,9 @@ def report(loop_file=LOOP_FILE):
     add("")
     add("   \\tau_s \\dot v = v_{ideal} - v, \\qquad \\tau_s = r_{RC} \\tau_{s0}")
     add("")
-    add("The time constant and the delay were measured on the schematic at each corner "
-        "(python/rotsa/summer.toml). The time constant is the area above the summer's normalized "
+    add("The time constant and the delay were measured at each corner (python/rotsa/summer.toml): "
+        "the time constant with the drawn core extracted and the delay on the schematic core. "
+        "The time constant is the area above the summer's normalized "
         "response to a current step on its virtual grounds (stab bench, tau_sum_clk), and the delay "
         "is the time from the comparator's edge to half the step of the transconductor's output "
         "current (core_blocks bench, thgm_delay_clk). They are listed below with the corner's own RC "

@@ -106,12 +106,13 @@ core_delay, the decision-time goal and the planted layout fault).
 | Sequencer bench, reset test, flow | | not measured | | not built yet |
 
 The peak SNDR row is expected to be out of reach. The coefficient study
-(`make coeffs`, model) gives 50.1 dB of SQNR at its worst RC and delay with
-the summer's pole measured on the schematic, and `doc/attempts/sndr-analysis.rst`
-gives the analysis. The summer's pole measured with the drawn core is 16%
-larger than the one the coefficients were searched with, and kf on the
-drawn core is 0.25 to 0.37 against the 0.33 of the study (`doc/core.rst`),
-so the search is to be run again on the model's own blocks. The transistor
+(`make coeffs`, model) gives 49.1 dB of SQNR at its worst RC and delay with
+the summer's pole measured with the drawn core extracted (50.1 dB with the
+schematic pole it was searched with), and `doc/attempts/sndr-analysis.rst`
+gives the analysis. kf on the drawn core is 0.25 to 0.37 against the 0.33
+of the study (`doc/core.rst`), and a search with the new pole is not yet
+consistent with its own pole (`doc/design_notes.rst`, 4.11), so it is to be
+run again on the model's own blocks. The transistor
 spectrum of `make main` was last made on the first cut at tt (53.9 dB
 estimate from a 4096-point record, schematic); the runs at ss_cold and
 ff_hot of the current circuit were stopped unfinished for CPU time and
@@ -127,7 +128,9 @@ KLayout, Icarus Verilog and `signoff`, the project's sign-off command. Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`. There are two
 configurations: `signoff/rotsa.toml` (the macro's rows, kind models) and
-`signoff/core.toml` (the drawn core, kind analog).
+`signoff/core.toml` (the drawn core, kind analog). They share the drawn core's
+entry, `signoff/core_cell.toml`, and `signoff/cells.toml` lists the macro's
+cells for `signoff/rotsa.toml` and `crossed/crossed.toml`.
 
 The main job runs the transistor modulator with a -6 dBFS sine and writes
 its bitstream spectrum with the SNDR estimate, at tt unless a corner is
