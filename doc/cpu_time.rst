@@ -242,3 +242,16 @@ budget stays open in ``signoff/pending`` (``ci-budget``). Extraction with a
 coupling-capacitance threshold and less wiring in the drawn core are the
 ways left that keep every window, sample and corner, and neither has been
 tried.
+
+The clean-clone ``.ci/run`` of commit 6c812ee (``HOME= CI=true bash
+.ci/run``, ``time``) took 81.7 minutes of wall time and 429 CPU minutes
+(427.3 user, 1.7 system). Three ``make main`` runs (``signoff sim
+signoff/rotsa.toml main``) shared the eight cores with it for its first
+75 minutes, so up to eleven simulations ran at once. Each dc run then took
+1825 s to 2041 s of ngspice's own analysis time and about 22 CPU minutes
+(``ps``), against about 21 in the run of 57f338b. The rise from 350 to 429
+CPU minutes was not split between that sharing and the design change in
+between (ota_sum's nulling resistor); no run of 6c812ee alone was made.
+Either figure is more than twice the
+150-minute budget; on a machine of two cores the run would take about
+three hours, beyond the 120 minutes of CI.

@@ -164,7 +164,8 @@ that covers it.
      - ota_sum's input pair is W 40, L 0.15 (was W 200, L 0.35) and 14 fF sits
        across each Rf (was 60 fF). With the drawn core extracted the time
        constant is 0.179T (tt), 0.227T (ss_cold) and 0.144T (ff_hot),
-       about 0.18T referred to RC 1.00, at 49 to 54 degrees of margin. The
+       about 0.18T referred to RC 1.00, at 53 to 59 degrees of margin once
+       ota_sum's nulling resistor was lengthened (design notes, 1.10). The
        coefficient study carries the summer as a first-order lag scaled
        with RC, with the fast loop's 0.018T delay, and the coefficients
        were searched again with the schematic's 0.157T to 0.167T: the

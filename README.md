@@ -79,7 +79,7 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every transistor figure comes from one `signoff run signoff/rotsa.toml`
-(the run of `make test`, on a clean clone at commit 57f338b), in which the
+(the run of `make test`, on a clean clone at commit 6c812ee), in which the
 fast-loop core is its extracted layout and every other block is its
 schematic; the table says "extracted core" for those. The core's own row
 comes from `signoff run signoff/core.toml` (SIGNOFF PASS: drc, lvs, pex,
@@ -88,16 +88,16 @@ core_delay, the decision-time goal and the planted layout fault).
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | DC tracking at +-0.5 FS, typical | at most 2% FS | 0.26% FS | tt | extracted core, dc bench |
-| DC tracking at +-0.5 FS, every corner | at most 2% FS | 1.00% FS | ff_hot | extracted core, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 1.27% FS | tt sample 4 | extracted core, dc bench |
-| First integrator swing, -6 dBFS 500 kHz | at most 80% | 44.2% | ff_hot | extracted core, conv bench |
-| Second integrator swing | at most 80% | 26.5% | ff_hot | extracted core, conv bench |
+| DC tracking at +-0.5 FS, every corner | at most 2% FS | 0.83% FS | ff_hot | extracted core, dc bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 1.22% FS | tt sample 8 | extracted core, dc bench |
+| First integrator swing, -6 dBFS 500 kHz | at most 80% | 47.1% | ff_hot | extracted core, conv bench |
+| Second integrator swing | at most 80% | 41.7% | ff_hot | extracted core, conv bench |
 | Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
 | Power-down supply current | at most 25 uA | 5.92 uA | ff_hot | extracted core, pd bench (sequencer not included) |
-| pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench (`signoff sim` at the three corners, commit 8c500db) |
-| Tracking after ready | at most 2% FS | 0.77% FS | ss_cold | extracted core, wake bench (same rerun) |
-| Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 49.3 deg | ff_hot | extracted core, stab bench |
-| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 53.1 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
+| pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
+| Tracking after ready | at most 2% FS | 0.56% FS | ss_cold | extracted core, wake bench |
+| Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 53.3 deg | ff_hot | extracted core, stab bench |
+| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 58.8 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
 | Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
 | Peak SNDR in 2 MHz | at least 56 dB (stretch 60 dB) | not measured | | model not built yet |
@@ -112,14 +112,33 @@ schematic pole it was searched with), and `doc/attempts/sndr-analysis.rst`
 gives the analysis. kf on the drawn core is 0.25 to 0.37 against the 0.33
 of the study (`doc/core.rst`), and a search with the new pole is not yet
 consistent with its own pole (`doc/design_notes.rst`, 4.11), so it is to be
-run again on the model's own blocks. The transistor
-spectrum of `make main` was last made on the first cut at tt (53.9 dB
-estimate from a 4096-point record, schematic); the runs at ss_cold and
-ff_hot of the current circuit were stopped unfinished for CPU time and
-stand in `signoff/pending`. Everything that is not met or not built yet
-stands there with its reason.
+run again on the model's own blocks.
 
-![Bitstream spectrum at tt, first cut](doc/spectrum_tt.png)
+The transistor modulator's spectrum with a -6 dBFS 500 kHz sine (`make
+main CORNER=...`, the `main` bench of `signoff/rotsa.toml` run with
+`signoff sim` at commit 6c812ee's circuit, drawn core extracted and every
+other block schematic, SNDR estimated in 2 MHz from a 4096-point record)
+is the cross-check for the model:
+
+| Corner | SNDR estimate | Bitstream mean (V) | Run |
+|---|---|---|---|
+| tt | 48.4 dB | 0.905 | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
+| ss_cold | 41.0 dB | 0.816 | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
+| ff_hot | 49.9 dB | 0.997 | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
+
+Each took about 75 CPU minutes. At ss_cold the noise between 1 and
+2 MHz stands about 10 dB above that at tt, and the estimate is 8 dB below
+the other two corners and below the study's table at RC 1.25 (49.1 to
+51.9 dB, each at its own best amplitude, not at -6 dBFS). The cause is not
+found yet; the model is to break it down into the corner's loop delay
+(1.098 clocks), kf (0.372) and summer pole (0.227T), and it stands in
+`signoff/pending` (`spectrum-ss-cold`). The first cut gave 53.9 dB at tt
+(schematic, other coefficients). Everything that is not met or not built
+yet stands in `signoff/pending` with its reason.
+
+![Bitstream spectrum at tt, extracted core](doc/spectrum_tt.png)
+
+![Bitstream spectrum at ss_cold, extracted core](doc/spectrum_ss_cold.png)
 
 ## 5. Use
 
