@@ -361,3 +361,24 @@ as much. The result is not consistent with its own summer, so it was not
 taken. The search has to model the pole as proportional to Rf (to |kf| at
 fixed GM) before the next search is taken; until then the coefficients of
 the schematic-pole search stand (``signoff/pending``, ``coeffs-pole``).
+
+4.12 Transistor spectrum at ss_cold
+-----------------------------------
+
+``make main`` at commit 6c812ee (drawn core extracted, other blocks
+schematic, -6 dBFS 500 kHz, 4096-point record) estimates 48.4 / 41.0 /
+49.9 dB SNDR at tt / ss_cold / ff_hot. As a first split of the ss_cold
+figure, the coefficient study's loop (``rotsa.loop.simulate`` with the
+realized coefficients of ``python/rotsa/loop.toml``, the same record length
+after 80 settling clocks and the same SNDR estimator) was run at each
+corner's own RC factor (1.00 / 1.24 / 0.80), its loop delay and kf from the
+extracted core (1.063 / 1.098 / 1.050 clocks; 0.303 / 0.372 / 0.254,
+``doc/core.rst``) and its summer lag and hold (``python/rotsa/summer.toml``),
+at amplitudes of 0.47 to 0.53 FS. The script was a one-off and is not kept.
+It gives 49.2 to 50.9 dB at tt, 45.1 to 48.9 dB at ss_cold and 50.8 to
+52.9 dB at ff_hot. So most of the fall at ss_cold belongs to the loop at
+that corner (slow integrators, a slow summer pole and a longer delay
+together), and the transistor figure lies a further 4 to 8 dB below the
+loop there against 1 to 3 dB at the other two corners. That remaining part
+is not explained yet; the real-number model is to take it apart
+(``signoff/pending``, ``spectrum-ss-cold``).

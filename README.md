@@ -127,12 +127,13 @@ is the cross-check for the model:
 | ff_hot | 49.9 dB | 0.997 | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
 
 Each took about 75 CPU minutes. At ss_cold the noise between 1 and
-2 MHz stands about 10 dB above that at tt, and the estimate is 8 dB below
-the other two corners and below the study's table at RC 1.25 (49.1 to
-51.9 dB, each at its own best amplitude, not at -6 dBFS). The cause is not
-found yet; the model is to break it down into the corner's loop delay
-(1.098 clocks), kf (0.372) and summer pole (0.227T), and it stands in
-`signoff/pending` (`spectrum-ss-cold`). The first cut gave 53.9 dB at tt
+2 MHz stands about 10 dB above that at tt. The study's loop (model) with each
+corner's RC factor, loop delay, kf and summer pole gives 45 to 49 dB at
+ss_cold and 49 to 53 dB at the other two (`doc/design_notes.rst`, 4.12),
+so most of the fall at ss_cold belongs to the loop at that corner, and
+the transistor figure lies a further 4 to 8 dB below it there. That part
+is not explained yet and stands in `signoff/pending` (`spectrum-ss-cold`);
+the model is to take it apart. The first cut gave 53.9 dB at tt
 (schematic, other coefficients). Everything that is not met or not built
 yet stands in `signoff/pending` with its reason.
 
