@@ -354,12 +354,12 @@ table lists each bench.
        nulling-resistor change, which carries no DC current.
    * - dc (the loop)
      - all five
-     - tracking 0.37% FS (ss_hot), 0.45% (ss_rc_low), 0.70%
+     - tracking 0.53% FS (ss_hot), 0.45% (ss_rc_low), 0.70%
        (ff_hot_low_supply), 1.00% (ff_rc_high) and 1.57% (ff_cold) against
-       2% FS. The virtual grounds sit 60 to 111 mV above vcm (the locked
-       corners give 65 to 85 mV), and ota_sum's tail keeps 0.10 V
-       (ss_rc_low) to 0.33 V above its Vdsat. These runs were made before
-       the nulling-resistor change.
+       2% FS, rerun after the nulling-resistor change (before it, ss_hot
+       read 0.37% and the rest the same to 0.01%). The virtual grounds sit
+       60 to 111 mV above vcm (the locked corners give 65 to 85 mV), and
+       ota_sum's tail keeps 0.10 V (ss_rc_low) to 0.33 V above its Vdsat.
 
 The crossed cases are kept as the project's own rows in
 ``crossed/crossed.toml``, outside CI.
