@@ -244,14 +244,16 @@ ways left that keep every window, sample and corner, and neither has been
 tried.
 
 The clean-clone ``.ci/run`` of commit 6c812ee (``HOME= CI=true bash
-.ci/run``, ``time``) took 81.7 minutes of wall time and 429 CPU minutes
-(427.3 user, 1.7 system). Three ``make main`` runs (``signoff sim
-signoff/rotsa.toml main``) shared the eight cores with it for its first
-75 minutes, so up to eleven simulations ran at once. Each dc run then took
-1825 s to 2041 s of ngspice's own analysis time and about 22 CPU minutes
-(``ps``), against about 21 in the run of 57f338b. The rise from 350 to 429
-CPU minutes was not split between that sharing and the design change in
-between (ota_sum's nulling resistor); no run of 6c812ee alone was made.
-Either figure is more than twice the
-150-minute budget; on a machine of two cores the run would take about
-three hours, beyond the 120 minutes of CI.
+.ci/run``, ``time``) took 81.7 minutes of wall time and 429 CPU minutes,
+while three ``make main`` runs shared the eight cores with it. The same
+run of commit 8cbbebe, whose circuit is the same, had the machine to
+itself: 60.0 minutes of wall time and 415.5 CPU minutes (414.2 user, 1.3
+system), with the same figures in every row. Its 13 dc runs took 17941 s of
+ngspice's own analysis time together, about 299 minutes, or 21.5 minutes
+each, eight at a time on eight cores; the other benches, the extractions
+and the tests took the remaining 116 minutes. The rise from the 350 CPU
+minutes of 57f338b was not traced; the circuit changes in between are
+ota_sum's nulling resistor and the wake bench's saved supply node. The
+whole is 2.8 times the 150-minute budget, and on a machine of two cores
+the run would take about three and a half hours, beyond the 120 minutes of
+CI.

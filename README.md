@@ -79,7 +79,7 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every transistor figure comes from one `signoff run signoff/rotsa.toml`
-(the run of `make test`, on a clean clone at commit 6c812ee), in which the
+(the run of `make test`, on a clean clone at commit 8cbbebe), in which the
 fast-loop core is its extracted layout and every other block is its
 schematic; the table says "extracted core" for those. The core's own row
 comes from `signoff run signoff/core.toml` (SIGNOFF PASS: drc, lvs, pex,
