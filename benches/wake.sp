@@ -37,10 +37,14 @@ CRDY ready 0 10f
 
 .control
 set num_threads=1
-save v(bs) v(ready) i(v1) v(vdd)
+save v(bs) v(ready) i(v1) v(vdd) v(pd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * a .tran line would run a second time in batch mode, so the stop time
 * (154 + 512.5 + 16 clocks, plus 10 ns) is written out here
 tran 250p 5342.03n
+
+* waveforms for the datasheet's wake-up plot
+set wr_singlescale
+wrdata wake.txt v(pd) v(ready) v(bs) v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) i(v1)
 
 let tper = 7.8125e-9
 let tpd = 40.37*tper

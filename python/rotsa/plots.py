@@ -1,0 +1,144 @@
+# ============================================================================
+# plots.py  Datasheet curves from model and transistor runs
+# ============================================================================
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bitstream, model
+
+
+def _axes(title, xlabel, ylabel):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    return plt, figure, axes
+
+
+def _save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Peak SNDR against amplitude, from sndr bench run folders
+# ----------------------------------------------------------------------------
+
+
+def sndr_curve(runs, path):
+    """runs: [(label, run folder holding sine.txt)]."""
+    plt, figure, axes = _axes("Model SNDR in 2 MHz, 500 kHz tone, 32768 points",
+                              "Input amplitude (dBFS)", "SNDR (dB)")
+    for label, folder in runs:
+        _, _, table = model.peak_sndr(model.read_records(Path(folder) / "sine.txt"))
+        levels, values = zip(*table)
+        axes.plot(levels, values, marker="o", markersize=3, label=label)
+    axes.axhline(56, color="gray", linestyle="--", linewidth=0.8, label="limit 56 dB")
+    axes.legend(fontsize=8)
+    _save(plt, figure, path)
+
+
+# ----------------------------------------------------------------------------
+# DC tracking against input level, on the model
+# ----------------------------------------------------------------------------
+
+DC_LEVELS = np.round(np.arange(-0.9, 0.901, 0.1), 2)
+
+
+def dc_sweep(blocks_file, run_dir):
+    """Bitstream mean error over 512 clocks after 64 at each DC level (model)."""
+    parameters = model.parameters(json.loads(Path(blocks_file).read_text()))
+    binary = model.build(run_dir, parameters)
+    errors = []
+    for level in DC_LEVELS:
+        records = model.run(binary, Path(run_dir) / f"dc_{level:+.2f}.txt",
+                            [f"+clocks={model.DC_CLOCKS}", f"+settle={model.DC_SETTLE}",
+                             f"+dc={level}", f"+reset_clocks={model.DC_RELEASE}"])
+        errors.append(100.0 * (records[0]["bits"].mean() - level) / bitstream.FULL_SCALE)
+    return DC_LEVELS, np.array(errors)
+
+
+def dc_curve(levels, errors, transistor_points, path):
+    plt, figure, axes = _axes("DC tracking, 512 clocks after 64",
+                              "Input (FS)", "Mean - input (% FS)")
+    axes.plot(levels, errors, marker="o", markersize=3, label="model, tt")
+    if transistor_points:
+        x, y = zip(*transistor_points)
+        axes.plot(x, y, linestyle="none", marker="s", color="black", label="transistors, tt")
+    axes.axhline(2, color="gray", linestyle="--", linewidth=0.8)
+    axes.axhline(-2, color="gray", linestyle="--", linewidth=0.8, label="limit +-2% FS at +-0.5 FS")
+    axes.legend(fontsize=8)
+    _save(plt, figure, path)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up waveform, from the wake bench's wrdata file
+# ----------------------------------------------------------------------------
+
+
+def wake_curve(wrdata, path):
+    columns = np.loadtxt(wrdata)
+    if columns.ndim != 2 or columns.shape[1] < 7:
+        raise model.ModelError(f"{wrdata}: expected time and six waveforms")
+    time = columns[:, 0] * 1e6
+    pd, ready, bs, x1, x2, current = (columns[:, index] for index in range(1, 7))
+    plt, figure, axes = _axes("Wake-up at tt, +0.5 FS input (extracted core)", "Time (us)", "V")
+    axes.plot(time, pd, label="pd", linewidth=0.8)
+    axes.plot(time, ready, label="ready", linewidth=0.8)
+    axes.plot(time, x1, label="x1 (diff.)", linewidth=0.6)
+    axes.plot(time, x2, label="x2 (diff.)", linewidth=0.6)
+    right = axes.twinx()
+    right.plot(time, -1e3 * current, color="gray", linewidth=0.5, label="supply current")
+    right.set_ylabel("Supply current (mA)")
+    axes.legend(fontsize=8, loc="upper left")
+    _save(plt, figure, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rotsa.plots")
+    commands = parser.add_subparsers(dest="plot", required=True)
+    sndr = commands.add_parser("sndr", help="SNDR against amplitude from sndr run folders")
+    sndr.add_argument("runs", nargs="+", help="LABEL=FOLDER")
+    sndr.add_argument("--png", required=True)
+    dc = commands.add_parser("dc", help="DC tracking against input level on the model")
+    dc.add_argument("--blocks", required=True)
+    dc.add_argument("--out", required=True)
+    dc.add_argument("--transistor", action="append", default=[], metavar="LEVEL=ERROR_PCT")
+    dc.add_argument("--png", required=True)
+    wake = commands.add_parser("wake", help="wake-up waveform from the wake bench")
+    wake.add_argument("wrdata")
+    wake.add_argument("--png", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.plot == "sndr":
+            runs = [entry.split("=", 1) for entry in arguments.runs]
+            if any(len(entry) != 2 for entry in runs):
+                raise model.ModelError("runs are LABEL=FOLDER")
+            sndr_curve(runs, arguments.png)
+        elif arguments.plot == "dc":
+            points = [tuple(float(part) for part in entry.split("=", 1)) for entry in arguments.transistor]
+            levels, errors = dc_sweep(arguments.blocks, arguments.out)
+            for level, error in zip(levels, errors):
+                print(f"  {level:+.2f} FS  {error:+.3f} % FS")
+            dc_curve(levels, errors, points, arguments.png)
+        else:
+            wake_curve(arguments.wrdata, arguments.png)
+    except (model.ModelError, bitstream.MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
