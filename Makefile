@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main crossed test pytest clean layout core-lvs core-png
+.PHONY: all netlists coeffs run main crossed test pytest clean layout core-lvs core-png logic
 
 all: netlists layout build/seq/rotsa_seq.vvp
 
@@ -61,12 +61,16 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds $@
 
 # ----------------------------------------------------------------------------
-# Sequencer for the wake bench (Icarus through d_cosim)
+# Sequencer: the wake bench's copy (Icarus through d_cosim) and its own benches
 # ----------------------------------------------------------------------------
 
 build/seq/rotsa_seq.vvp: rtl/rotsa_seq.sv tb/rotsa_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/rotsa_seq_cosim.sv rtl/rotsa_seq.sv
+
+# Bench around the model and reset test, the logic bench of signoff/rotsa.toml
+logic:
+	PYTHONPATH=python $(PYTHON) -m rotsa.logic build/logic
 
 # ----------------------------------------------------------------------------
 # Coefficient study, sign-off, main job and tests

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# make_cases.py  Generates the synthetic bitstream test cases
+# make_cases.py  Generates the synthetic test cases
 # ============================================================================
 # Every file in tests/cases except this one is written by this script, with
 # fixed seeds. Rerun it from anywhere: python3 tests/cases/make_cases.py
@@ -34,6 +34,8 @@ SPUR_TONE_BIN   = 16             # 500 kHz
 SPUR_BIN        = 24             # tone + 8, wholly outside the signal bins
 SPUR_AMPLITUDE  = 0.005
 SPUR_DC         = 0.3
+LOGIC_FAILURES  = 3              # count in the sequencer bench's log
+LOGIC_COUNT     = 2              # count printed by the stand-in bench
 
 
 def first_order(level, count):
@@ -107,6 +109,22 @@ def main():
     spurred = (SPUR_DC + TONE_AMPLITUDE * np.sin(2 * np.pi * SPUR_TONE_BIN * n / SPUR_POINTS)
                + SPUR_AMPLITUDE * np.cos(2 * np.pi * SPUR_BIN * n / SPUR_POINTS))
     np.save(HERE / "tone_spur.npy", spurred)
+
+    # sequencer bench logs: one good, one garbled, one with two counts
+    fails = [f"FAIL {100.0 * (n + 1):12.4f} ns  release: seq.ready is 1 at the clock, expected 0"
+             for n in range(LOGIC_FAILURES)]
+    (HERE / "logic_bench.log").write_text("\n".join(
+        ["seq_random starts with release_sync 10, count 19, int_rst 0, ready 1", *fails,
+         f"failures = {LOGIC_FAILURES}", "tb.sv:1: $finish called at 100 (1fs)"]) + "\n")
+    (HERE / "logic_garbled.log").write_text("\n".join([*fails, "failures = three"]) + "\n")
+    (HERE / "logic_twice.log").write_text("\n".join(["failures = 0", "failures = 1"]) + "\n")
+
+    # stand-in benches for the runner: a count, a fatal stop and no count
+    for name, body in (("logic_count", f'$display("failures = {LOGIC_COUNT}");'),
+                       ("logic_fatal", '$display("failures = 0");\n    $fatal(1, "stopped");'),
+                       ("logic_silent", '$display("no count");')):
+        (HERE / f"{name}.sv").write_text(
+            f"module {name};\n  initial begin\n    {body}\n    $finish;\n  end\nendmodule\n")
 
 
 if __name__ == "__main__":

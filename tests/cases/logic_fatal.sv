@@ -1,0 +1,7 @@
+module logic_fatal;
+  initial begin
+    $display("failures = 0");
+    $fatal(1, "stopped");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,6 @@
+module logic_silent;
+  initial begin
+    $display("no count");
+    $finish;
+  end
+endmodule
