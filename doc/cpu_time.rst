@@ -257,3 +257,23 @@ ota_sum's nulling resistor and the wake bench's saved supply node. The
 whole is 2.8 times the 150-minute budget, and on a machine of two cores
 the run would take about three and a half hours, beyond the 120 minutes of
 CI.
+
+8. Sequencer benches
+====================
+
+The logic bench runs once, at tt alone, and its planted fault
+seq_reset_off_by_one reruns it once. Both run in Icarus and take seconds,
+as the table below lists. The first two figures are the user plus system
+time of two runs of ``signoff sim signoff/rotsa.toml logic --corner tt``
+from ``/usr/bin/time``, and the CPU time that the bench script reports for
+its own Icarus runs in the same two runs. The fault's figure is the
+script's report in the fault's own run. Other simulations shared the
+machine throughout.
+
+=================================  ====  ===========
+Run                                Runs  CPU (s)
+=================================  ====  ===========
+logic, whole ``signoff sim``       1     6.3 to 7.3
+logic, Icarus runs alone           1     4.0 to 5.2
+fault seq_reset_off_by_one         1     7.9
+=================================  ====  ===========

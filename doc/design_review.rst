@@ -75,7 +75,8 @@ and stands in ``signoff/pending``.
      - Bias budget 90% within 0.3 us; the wake bench prints the supply
        current at integrator release and the error over the first 128
        clocks after ready.
-     - start and wake benches at every corner
+     - start and wake benches at every corner; logic bench (pd released
+       at six phases of the clock)
    * - R8
      - A copy held by .op follows the same dead branch as a failed start-up,
        so a dead start-up would read 100%.
@@ -137,7 +138,9 @@ table below gives the outcome of each.
      - pd must be held high while vdd rises and until vdd is within
        1.62 V to 1.98 V (section 2 of the README datasheet). pd is the
        sequencer's asynchronous reset, so any pd-high interval then clears it.
-     - port table; sequencer bench with a late pd release (pending)
+     - port table; logic bench (``seq_bench``, power-up case with pd high
+       from time 0 over unknown and random flip-flops) and reset test
+       (``seq_reset``)
 
 3. Findings against the first cut
 =================================
@@ -260,8 +263,8 @@ before the core was drawn. The table below lists each finding.
        gate while pd is high, and the sequencer runs on it (port of core
        and rotsa_analog). The pd bench with the routed sequencer's cells is
        not built yet.
-     - wake bench (sequencer on clk_seq); pd bench with the sequencer's
-       cells pending (``signoff/pending``)
+     - wake and logic benches (sequencer on clk_seq); pd bench with the
+       sequencer's cells pending (``signoff/pending``)
    * - E2
      - The planned CI budget added up to about 246 CPU minutes once the
        drawn core, the model and the faults were counted.

@@ -73,6 +73,14 @@ release is synchronized in 2 clocks, int_rst holds both integrators in reset
 for 48 clocks, and ready rises after 64 more clocks of loop settling, at
 clock 114 (0.89 us).
 
+The sequencer runs on a copy of clk that is stopped while pd is high. When
+pd falls while clk is high, that copy restarts with a rising edge at once,
+and the edge counts as clock 1. ready therefore rises 112.5 to 113 periods
+after pd falls in that case (0.880 us in the wake bench), and 113 to 113.5
+periods after it when pd falls while clk is low. The first synchronizer
+stage can miss the restart edge in silicon, because it arrives together
+with the release of the reset, and ready then rises one clock later.
+
 ## 4. Results
 
 The table below gives each row of the specification with its worst figure
@@ -103,7 +111,9 @@ core_delay, the decision-time goal and the planted layout fault).
 | Peak SNDR in 2 MHz | at least 56 dB (stretch 60 dB) | not measured | | model not built yet |
 | Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | not measured | | model not built yet |
 | Model against transistors | at most 1% FS | not measured | | model not built yet |
-| Sequencer bench, reset test, flow | | not measured | | not built yet |
+| Sequencer bench around the model | no failure | 0 failures | tt | sequencer RTL and model, logic bench |
+| Sequencer reset test | no unknown output | 0 outputs | tt | sequencer RTL, logic bench |
+| Sequencer flow | | not measured | | not built yet |
 
 The peak SNDR row is expected to be out of reach. The coefficient study
 (`make coeffs`, model) gives 49.1 dB of SQNR at its worst RC and delay with
@@ -163,8 +173,10 @@ The tests (both sign-off runs, then the measurement and coefficient tests):
 
     make test
 
-`make layout` draws the core, `make core-png` plots it, `make coeffs` reruns
-the coefficient study, and `make -j5 crossed` runs the block benches at the
+`make logic` runs the sequencer's bench around the model and its reset test
+in Icarus (the `logic` bench of `signoff/rotsa.toml`), `make layout` draws
+the core, `make core-png` plots it, `make coeffs` reruns the coefficient
+study, and `make -j5 crossed` runs the block benches at the
 crossed corners of `crossed/crossed.toml`, outside CI.
 
 ## 6. Documents
