@@ -1,11 +1,12 @@
 // ============================================================================
 // rotsa_record.sv  Bitstream records of the Rotsa model
 // ============================================================================
-// Runs the model once for each input level and writes one line of bits for
-// each. Plusargs: +out=FILE, +clocks=N (kept), +settle=N (dropped),
-// +tone_hz=F (0 for DC), +first_dbfs=A, +step_db=S, +levels=K, or
-// +dc=LEVEL for one DC input in full-scale units. The model's parameters
-// come from model_params.svh in the include path.
+// One line of bits for each input level, then the level and the peaks of
+// x1, x2 and v. Plusargs: +out=FILE, +clocks=N (kept), +settle=N (dropped)
+// and either +tone_hz=F +first_dbfs=A +step_db=S +levels=K, or +dc=LEVEL
+// with +dc_after=LEVEL from clock +dc_switch=N after the release. Levels
+// are in full-scale units. The model's parameters come from
+// model_params.svh in the include path.
 
 `timescale 1ns / 1fs
 
@@ -15,7 +16,7 @@ module rotsa_record;
   localparam real FULL_SCALE = 1.0;      // differential peak, V
   localparam real PI         = 3.14159265358979;
 
-  logic clk = 1'b0;
+  logic clk = 1'b1;         // rising edges on whole clocks, off the model's steps
   logic pd = 1'b0;
   logic int_rst = 1'b1;
   real  u = 0.0;
@@ -49,8 +50,9 @@ module rotsa_record;
   // Records
   // ==========================================================================
 
-  integer file, clocks, settle, levels, level, index;
-  real    now, tone_hz, first_dbfs, step_db, amplitude, dc_level, peak1, peak2, peakv;
+  integer file, clocks, settle, levels, level, index, dc_switch, reset_clocks;
+  real    now, tone_hz, first_dbfs, step_db, amplitude, dc_level, dc_after;
+  real    peak1, peak2, peakv;
   string  out;
   logic   dc_mode;
 
@@ -60,9 +62,13 @@ module rotsa_record;
     if (!$value$plusargs("settle=%d", settle)) $fatal(1, "no +settle");
     dc_mode = $value$plusargs("dc=%f", dc_level);
     if (dc_mode) begin
-      levels = 1;
+      levels  = 1;
       tone_hz = 0.0;
+      if (!$value$plusargs("dc_after=%f", dc_after)) dc_after = dc_level;
+      if (!$value$plusargs("dc_switch=%d", dc_switch)) dc_switch = 0;
+      if (!$value$plusargs("reset_clocks=%d", reset_clocks)) reset_clocks = 8;
     end else begin
+      reset_clocks = 8;
       if (!$value$plusargs("tone_hz=%f", tone_hz)) $fatal(1, "no +tone_hz");
       if (!$value$plusargs("first_dbfs=%f", first_dbfs)) $fatal(1, "no +first_dbfs");
       if (!$value$plusargs("step_db=%f", step_db)) $fatal(1, "no +step_db");
@@ -75,15 +81,16 @@ module rotsa_record;
     for (level = 0; level < levels; level++) begin
       amplitude = dc_mode ? dc_level : $pow(10.0, (first_dbfs + level * step_db) / 20.0);
 
-      // reset for 8 clocks between records
+      // integrators in reset before each record
       int_rst = 1'b1;
       u       = 0.0;
-      repeat (8) sample_point();
+      repeat (reset_clocks) sample_point();
       int_rst = 1'b0;
       peak1 = 0.0;  peak2 = 0.0;  peakv = 0.0;
 
       for (index = -settle; index < clocks; index++) begin
         sample_point();
+        if (dc_mode && index == dc_switch) dc_level = dc_after;
         if (index >= 0) begin
           $fwrite(file, "%0d", bs);
           if (x1 > peak1 || -x1 > peak1) peak1 = x1 > 0 ? x1 : -x1;
