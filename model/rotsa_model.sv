@@ -33,12 +33,15 @@ module rotsa_model #(
     parameter real    SUM_TAU       = 1.395e-9,      // 0.179 T
     parameter real    SUM_SWING     = 1.2,
 
-    // fast loop: gm output current i = G1 vh + G3 vh^3 + G5 vh^5 + I_OFF
+    // fast loop: gm output current i = G1 vh + G2 vh^2 + ... + G5 vh^5 + I_OFF
     parameter real    GM_G1         = 4.046e-6,
+    parameter real    GM_G2         = 0.0,
     parameter real    GM_G3         = 0.0,
+    parameter real    GM_G4         = 0.0,
     parameter real    GM_G5         = 0.0,
     parameter real    GM_OFFSET     = 0.0,
     parameter real    HOLD_MEMORY   = 0.0,
+    parameter real    HOLD_FEEDTHROUGH = 0.0,     // share of v on the held output, low phase
     parameter real    HOLD_DELAY    = 0.094e-9,
 
     // comparator, retiming flip-flop and DAC
@@ -99,7 +102,8 @@ module rotsa_model #(
   endfunction
 
   function automatic real gm_current(input real sample);
-    gm_current = GM_G1 * sample + GM_G3 * sample ** 3 + GM_G5 * sample ** 5 + GM_OFFSET;
+    gm_current = GM_G1 * sample + GM_G2 * sample ** 2 + GM_G3 * sample ** 3
+                 + GM_G4 * sample ** 4 + GM_G5 * sample ** 5 + GM_OFFSET;
   endfunction
 
   // share of the step [now - DT_NS, now] after a switch at time t, ns
@@ -160,7 +164,7 @@ module rotsa_model #(
 
     #(DT_NS / 2.0);
     forever begin
-      real input_current, dac_current, gm_out, share, x1_slope;
+      real input_current, dac_current, gm_in, gm_out, share, x1_slope;
       #(DT_NS);
       now = $realtime;
 
@@ -174,8 +178,11 @@ module rotsa_model #(
         bs          = dac > 0.0;
       end
 
-      // track-and-hold output into the gm
-      gm_out = gm_current(held);
+      // track-and-hold output into the gm; in the low phase a share of v
+      // couples onto the held output of the drawn track-and-hold
+      gm_in = held;
+      if (now - edge_time >= PERIOD_NS / 2.0) gm_in = held + HOLD_FEEDTHROUGH * (v - held);
+      gm_out = gm_current(gm_in);
       if (hold_time > 0.0 && hold_time <= now) begin
         share     = after(hold_time);
         gm_out    = gm_out * (1.0 - share) + gm_current(held_next) * share;

@@ -21,11 +21,12 @@ NOMINAL = json.loads((CASES / "blocks_nominal.json").read_text())
 
 def test_gm_fit_recovers_known_curve():
     volts = np.linspace(-0.9, 0.9, 33)
-    amperes = 4.0e-6 * volts - 3.0e-7 * volts ** 3 + 2.0e-8
-    g1, g3, g5, offset = model.gm_fit(volts, amperes)
+    amperes = 4.0e-6 * volts + 1.0e-7 * volts ** 2 - 3.0e-7 * volts ** 3 + 2.0e-8
+    g1, g2, g3, g4, g5, offset = model.gm_fit(volts, amperes)
     assert g1 == pytest.approx(4.0e-6, rel=1e-6)
+    assert g2 == pytest.approx(1.0e-7, rel=1e-5)
     assert g3 == pytest.approx(-3.0e-7, rel=1e-5)
-    assert abs(g5) < 1e-12
+    assert abs(g4) < 1e-12 and abs(g5) < 1e-12
     assert offset == pytest.approx(2.0e-8, rel=1e-6)
 
 

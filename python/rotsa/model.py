@@ -47,7 +47,7 @@ BLOCK_KEYS = (
     "int2_gain_db", "int2_gbw_hz", "int2_swing_v",
     "sum_swing_v", "sum_a0", "sum_a1", "sum_a2", "sum_rf_ohm", "sum_rfck0_s", "sum_tau_s",
     "dac_current_a", "dac_delay_s",
-    "gm_curve_v", "gm_curve_a", "hold_memory", "hold_delay_s",
+    "gm_curve_v", "gm_curve_a", "hold_memory", "hold_feedthrough", "hold_delay_s",
     "comp_offset_v", "core_delay_s", "noise_in_vrms",
 )
 
@@ -62,9 +62,10 @@ def _number(blocks, key):
 
 
 def gm_fit(volts, amperes):
-    """Odd fifth-order fit of the fast loop's current, plus its offset.
+    """Fifth-order fit of the fast loop's current.
 
-    Returns (g1, g3, g5, offset) with i = g1 v + g3 v^3 + g5 v^5 + offset.
+    Returns (g1, g2, g3, g4, g5, offset) with i = g1 v + ... + g5 v^5 + offset.
+    The even terms carry the asymmetry of the drawn core's curve.
     """
     volts = np.asarray(volts, dtype=float)
     amperes = np.asarray(amperes, dtype=float)
@@ -74,7 +75,7 @@ def gm_fit(volts, amperes):
         raise ModelError("gm curve: fewer than 8 finite points")
     if volts.min() >= 0.0 or volts.max() <= 0.0:
         raise ModelError("gm curve does not span both signs of v")
-    basis = np.stack([volts, volts ** 3, volts ** 5, np.ones_like(volts)], axis=1)
+    basis = np.stack([volts, volts ** 2, volts ** 3, volts ** 4, volts ** 5, np.ones_like(volts)], axis=1)
     solution, *_ = np.linalg.lstsq(basis, amperes, rcond=None)
     return tuple(float(value) for value in solution)
 
@@ -90,7 +91,7 @@ def parameters(blocks, scale=1.0, loop_delay_s=None):
         raise ModelError(f"block figures missing: {', '.join(missing)}")
     if not scale > 0.0:
         raise ModelError(f"time-constant scale must be positive: {scale}")
-    g1, g3, g5, offset = gm_fit(blocks["gm_curve_v"], blocks["gm_curve_a"])
+    g1, g2, g3, g4, g5, offset = gm_fit(blocks["gm_curve_v"], blocks["gm_curve_a"])
     delay = (_number(blocks, "core_delay_s") + _number(blocks, "dac_delay_s")
              if loop_delay_s is None else float(loop_delay_s))
     if not PERIOD_S <= delay < 1.5 * PERIOD_S:
@@ -115,10 +116,13 @@ def parameters(blocks, scale=1.0, loop_delay_s=None):
         "SUM_TAU":     _number(blocks, "sum_tau_s") * scale,
         "SUM_SWING":   _number(blocks, "sum_swing_v"),
         "GM_G1":       g1,
+        "GM_G2":       g2,
         "GM_G3":       g3,
+        "GM_G4":       g4,
         "GM_G5":       g5,
         "GM_OFFSET":   offset,
         "HOLD_MEMORY": _number(blocks, "hold_memory"),
+        "HOLD_FEEDTHROUGH": _number(blocks, "hold_feedthrough"),
         "HOLD_DELAY":  _number(blocks, "hold_delay_s"),
         "COMP_OFFSET": _number(blocks, "comp_offset_v"),
         "IDAC":        _number(blocks, "dac_current_a"),
@@ -339,18 +343,33 @@ def agreement_pct(model_means, transistor_means):
 
 def _blocks(arguments, run_dir):
     if arguments.blocks:
-        return json.loads(Path(arguments.blocks).read_text())
+        blocks = json.loads(Path(arguments.blocks).read_text())
+        return blocks.get("figures", blocks)
     from . import blocks
-    return blocks.characterize(run_dir, os.environ.get("SIGNOFF_CORNER", "tt"))
+    try:
+        figures = blocks.characterize(run_dir / "blocks", None)
+    except blocks.BlocksError as error:
+        raise ModelError(f"block figures: {error}") from None
+    (run_dir / "blocks.json").write_text(json.dumps({"figures": figures}, indent=2) + "\n")
+    print("block figures")
+    for line in blocks.printed(figures):
+        name, _, value = line.partition(" = ")
+        print(f"  {name:<24} {value}")
+    return figures
 
 
-def _override(model, settings):
-    """NAME=VALUE settings over the parameters, for design studies."""
+def _override(model, settings, factors=None):
+    """NAME=VALUE settings, then NAME=FACTOR products, over the parameters, for design studies."""
     for setting in settings or ():
         name, separator, text = setting.partition("=")
         if not separator or name not in model:
             raise ModelError(f"unknown parameter setting {setting!r}")
         model[name] = float(text)
+    for setting in factors or ():
+        name, separator, text = setting.partition("=")
+        if not separator or name not in model:
+            raise ModelError(f"unknown parameter factor {setting!r}")
+        model[name] *= float(text)
     return model
 
 
@@ -370,7 +389,7 @@ def sndr_bench(arguments):
             raise ModelError("no rc_spread: give --rc-spread or run under the sndr row")
         spread = float(text)
     rc_factor = _number(blocks, "rc_factor")
-    model = _override(parameters(blocks, scale=spread / rc_factor), arguments.set)
+    model = _override(parameters(blocks, scale=spread / rc_factor), arguments.set, arguments.times)
     _print_parameters(model)
     records = sine_records(build(run_dir, model), run_dir / "sine.txt")
     peak, dbfs, table = peak_sndr(records)
@@ -390,7 +409,7 @@ def eld_bench(arguments):
     blocks = _blocks(arguments, run_dir)
     peaks = []
     for delay in ELD_DELAYS:
-        model = _override(parameters(blocks, scale=1.0, loop_delay_s=delay * PERIOD_S), arguments.set)
+        model = _override(parameters(blocks, scale=1.0, loop_delay_s=delay * PERIOD_S), arguments.set, arguments.times)
         folder = run_dir / f"delay_{delay:.1f}"
         peak, dbfs, _ = peak_sndr(sine_records(build(folder, model), folder / "sine.txt"))
         print(f"  loop delay {delay:.1f} T: {peak:.2f} dB at {dbfs:.0f} dBFS")
@@ -410,7 +429,7 @@ def agree_bench(arguments):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
-    model = _override(parameters(blocks), arguments.set)
+    model = _override(parameters(blocks), arguments.set, arguments.times)
     _print_parameters(model)
     model_means = dc_record(build(run_dir, model), run_dir / "dc.txt")
     transistor_means = transistor_dc(run_dir / "transistors", header, netlist)
@@ -425,7 +444,7 @@ def spectrum_bench(arguments):
     """The transistor main bench's record on the model: -6 dBFS, 64 clocks of settling."""
     run_dir = Path(arguments.out)
     blocks = _blocks(arguments, run_dir)
-    model = _override(parameters(blocks), arguments.set)
+    model = _override(parameters(blocks), arguments.set, arguments.times)
     _print_parameters(model)
     records = run(build(run_dir, model), run_dir / "spectrum.txt",
                   [f"+clocks={arguments.points}", "+settle=64", f"+tone_hz={TONE_HZ}",
@@ -447,6 +466,8 @@ def main(argv=None):
     parser.add_argument("--rc-spread", type=float, default=None)
     parser.add_argument("--set", action="append", metavar="NAME=VALUE",
                         help="override one model parameter after scaling (design studies)")
+    parser.add_argument("--times", action="append", metavar="NAME=FACTOR",
+                        help="multiply one model parameter after scaling (design studies)")
     parser.add_argument("--points", type=int, default=4096, help="record length of the spectrum bench")
     parser.add_argument("--png", help="spectrum plot of the spectrum bench")
     arguments = parser.parse_args(argv)

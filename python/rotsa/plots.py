@@ -86,21 +86,37 @@ def dc_curve(levels, errors, transistor_points, path):
 # ----------------------------------------------------------------------------
 
 
-def wake_curve(wrdata, path):
+def wake_curve(wrdata, path, stop_us=2.0):
     columns = np.loadtxt(wrdata)
     if columns.ndim != 2 or columns.shape[1] < 7:
         raise model.ModelError(f"{wrdata}: expected time and six waveforms")
-    time = columns[:, 0] * 1e6
-    pd, ready, bs, x1, x2, current = (columns[:, index] for index in range(1, 7))
-    plt, figure, axes = _axes("Wake-up at tt, +0.5 FS input (extracted core)", "Time (us)", "V")
-    axes.plot(time, pd, label="pd", linewidth=0.8)
-    axes.plot(time, ready, label="ready", linewidth=0.8)
-    axes.plot(time, x1, label="x1 (diff.)", linewidth=0.6)
-    axes.plot(time, x2, label="x2 (diff.)", linewidth=0.6)
-    right = axes.twinx()
-    right.plot(time, -1e3 * current, color="gray", linewidth=0.5, label="supply current")
-    right.set_ylabel("Supply current (mA)")
-    axes.legend(fontsize=8, loc="upper left")
+    kept = columns[:, 0] <= stop_us * 1e-6
+    time = columns[kept, 0]
+    pd, ready, bs, x1, x2, current = (columns[kept, index] for index in range(1, 7))
+
+    # supply current averaged over one clock, on a uniform grid
+    grid = np.arange(time[0], time[-1], model.PERIOD_S / 20)
+    averaged = np.convolve(np.interp(grid, time, -current), np.ones(20) / 20, mode="valid")
+    grid = grid[10:10 + averaged.size]
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    axes[0].set_title("Wake-up at tt, +0.5 FS input (extracted core)", fontsize=10)
+    axes[0].plot(time * 1e6, pd, label="pd", linewidth=0.9)
+    axes[0].plot(time * 1e6, ready, label="ready", linewidth=0.9)
+    axes[0].set_ylabel("V")
+    axes[1].plot(time * 1e6, x1, label="x1", linewidth=0.6)
+    axes[1].plot(time * 1e6, x2, label="x2", linewidth=0.6)
+    axes[1].set_ylabel("Differential (V)")
+    axes[2].plot(grid * 1e6, averaged * 1e3, color="black", linewidth=0.8)
+    axes[2].set_ylabel("Supply (mA)")
+    axes[2].set_xlabel("Time (us)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=8, loc="center right")
+    axes[1].legend(fontsize=8, loc="upper right")
     _save(plt, figure, path)
 
 
