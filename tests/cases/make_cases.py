@@ -2,8 +2,10 @@
 # ============================================================================
 # make_cases.py  Generates the synthetic bitstream test cases
 # ============================================================================
-# Every file in tests/cases except this one is written by this script, with
-# fixed seeds. Rerun it from anywhere: python3 tests/cases/make_cases.py
+# Every file at the top level of tests/cases except this one is written by
+# this script, with fixed seeds. Rerun it from anywhere: python3
+# tests/cases/make_cases.py. The folders flow_run and routed hold hand-written
+# flow reports and netlists.
 
 from pathlib import Path
 

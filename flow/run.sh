@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh  Stock ORFS flow of rotsa_seq, slow and fast corners
+# ============================================================================
+# Usage: flow/run.sh RUN_FOLDER
+set -euo pipefail
+
+if [ $# -ne 1 ]; then
+  echo "usage: $0 RUN_FOLDER" >&2
+  exit 2
+fi
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$1"
+work=$(cd "$1" && pwd)
+
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+for tool in make yosys openroad; do
+  if ! command -v "$tool" >/dev/null 2>&1; then
+    echo "error: $tool is not installed" >&2
+    exit 1
+  fi
+done
+
+# Every folder of the run stays in the run folder, and so do the home and
+# temporary files of the tools (Yosys keeps a Liberty cache in TMPDIR).
+case "$work/" in
+  "$FLOW_HOME"/*) echo "error: run folder $work is inside FLOW_HOME" >&2; exit 1 ;;
+esac
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/home" "$work/tmp"
+mkdir -p "$work/home" "$work/tmp"
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+if ! (cd "$work" && HOME="$work/home" TMPDIR="$work/tmp" make -f "$FLOW_HOME/Makefile" \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+        > "$work/flow.log" 2>&1); then
+  echo "error: the flow failed, see $work/flow.log" >&2
+  tail -n 20 "$work/flow.log" >&2
+  exit 1
+fi
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+PYTHONPATH="$root/python" python3 -m rotsa.flow_figures "$work"
