@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists coeffs run main crossed test pytest clean layout core-lvs core-png
 
-all: netlists layout build/seq/rotsa_seq.vvp
+all: netlists layout build/seq/rotsa_seq.vvp build/seq/rotsa_seq.spice
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists from the schematics
@@ -67,6 +67,24 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 build/seq/rotsa_seq.vvp: rtl/rotsa_seq.sv tb/rotsa_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ tb/rotsa_seq_cosim.sv rtl/rotsa_seq.sv
+
+# ----------------------------------------------------------------------------
+# Sequencer for the pd bench: stock flow, then the kit's cells in SPICE
+# ----------------------------------------------------------------------------
+
+SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_RESULTS := build/flow/results/sky130hd/rotsa_seq/base
+
+build/flow/figures.txt: rtl/rotsa_seq.sv flow/config.mk flow/rotsa_seq.sdc flow/run.sh python/rotsa/flow_figures.py
+	@mkdir -p $(@D)
+	flow/run.sh build/flow > $@.tmp
+	mv $@.tmp $@
+
+build/seq/rotsa_seq.spice: build/flow/figures.txt python/rotsa/routed_netlist.py
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m rotsa.routed_netlist $(SEQ_RESULTS)/6_final.v \
+	  --def $(SEQ_RESULTS)/6_final.def --spice $(SC_HD)/spice/sky130_fd_sc_hd.spice \
+	  --lef $(SC_HD)/lef/sky130_fd_sc_hd.lef --name rotsa_seq --ports "clk pd int_rst ready" --out $@
 
 # ----------------------------------------------------------------------------
 # Coefficient study, sign-off, main job and tests
