@@ -257,3 +257,32 @@ ota_sum's nulling resistor and the wake bench's saved supply node. The
 whole is 2.8 times the 150-minute budget, and on a machine of two cores
 the run would take about three and a half hours, beyond the 120 minutes of
 CI.
+
+8. Sequencer flow and the pd bench
+==================================
+
+The flow bench runs the stock OpenROAD flow of rotsa_seq once, on two
+threads. ``signoff sim signoff/rotsa.toml flow --corner tt`` took 164 s of
+CPU (150 s user, 14 s system) and 133 s of wall time, and ``make all``
+runs the same flow once more into ``build/flow`` (159 s of CPU).
+
+The pd bench simulates the routed sequencer as the kit's standard cells,
+670 transistors beside the macro's few hundred, and its transient is about
+seven times slower than before. The table below lists the runs, two at a
+time on a machine shared with other runs.
+
+=====================================  ======  =============
+Run                                    Corner  CPU s
+=====================================  ======  =============
+pd bench, sequencer from a source      tt      236
+pd bench, sequencer's standard cells   tt      1675
+pd bench, sequencer's standard cells   ff_hot  1681
+=====================================  ======  =============
+
+The time goes into the devices, not into time steps. Over the first
+2.28 us of the tt deck, ngspice's accounting (``.options acct``) gave
+17541 time points with the sequencer's cells against 17452 with int_rst
+from a source, 5607 circuit equations against 2036, and 542 s of matrix
+load and 166 s of factoring against 133 s and 24 s. The sign-off run
+simulates pd at ff_hot alone, so the cells add about 24 CPU minutes to
+``make test``.

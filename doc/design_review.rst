@@ -258,10 +258,11 @@ before the core was drawn. The table below lists each finding.
      - high
      - clkbuf has a fourth gated output, clk_seq, held low from the first
        gate while pd is high, and the sequencer runs on it (port of core
-       and rotsa_analog). The pd bench with the routed sequencer's cells is
-       not built yet.
-     - wake bench (sequencer on clk_seq); pd bench with the sequencer's
-       cells pending (``signoff/pending``)
+       and rotsa_analog). The pd bench simulates the sequencer as routed by
+       the stock flow, as the kit's standard-cell transistors on clk_seq,
+       and drives int_rst from it.
+     - wake bench (sequencer on clk_seq); pd bench (``pd_current``, 6.01 uA
+       at ff_hot with the sequencer's cells)
    * - E2
      - The planned CI budget added up to about 246 CPU minutes once the
        drawn core, the model and the faults were counted.

@@ -46,7 +46,7 @@ simulates its extracted netlist. The table below lists the cells.
 | rstsw, inv | Integrator reset switch, and the inverter of the reset and power-down controls |
 | att, th, gm | 4:1 resistive attenuator, master-slave track-and-hold and degenerated transconductor of the fast loop; gm runs 10 uA a side and holds its outputs, the summer's virtual grounds, 60 to 100 mV above vcm |
 | comp, dff, clkbuf | StrongARM comparator with SR latch, retiming flip-flop, clock drivers gated at the first gate, with a gated clock for the sequencer that stops while pd is high |
-| rotsa_seq | Wake-up sequencer (SystemVerilog, `rtl/`) |
+| rotsa_seq | Wake-up sequencer (SystemVerilog, `rtl/`), placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`) |
 
 ## 3. Ports
 
@@ -93,7 +93,7 @@ core_delay, the decision-time goal and the planted layout fault).
 | First integrator swing, -6 dBFS 500 kHz | at most 80% | 47.1% | ff_hot | extracted core, conv bench |
 | Second integrator swing | at most 80% | 41.7% | ff_hot | extracted core, conv bench |
 | Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
-| Power-down supply current | at most 25 uA | 5.92 uA | ff_hot | extracted core, pd bench (sequencer not included) |
+| Power-down supply current | at most 25 uA | 6.01 uA | ff_hot | extracted core and the routed sequencer's standard cells, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
 | Tracking after ready | at most 2% FS | 0.56% FS | ss_cold | extracted core, wake bench |
 | Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 53.3 deg | ff_hot | extracted core, stab bench |
@@ -103,7 +103,20 @@ core_delay, the decision-time goal and the planted layout fault).
 | Peak SNDR in 2 MHz | at least 56 dB (stretch 60 dB) | not measured | | model not built yet |
 | Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | not measured | | model not built yet |
 | Model against transistors | at most 1% FS | not measured | | model not built yet |
-| Sequencer bench, reset test, flow | | not measured | | not built yet |
+| Sequencer routing, DRC and antenna violations | none | 0 | | stock OpenROAD flow, flow bench |
+| Sequencer setup slack, 5% derate | at least 0 ns | 3.27 ns | slow Liberty | flow bench |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.104 ns | fast Liberty | flow bench |
+| Sequencer bench, reset test | | not measured | | not built yet |
+
+The power-down row and the three sequencer rows come from `signoff sim`
+runs of the pd bench at ff_hot and of the flow bench, on this revision's
+circuit, and not from the clean-clone run. The pd bench simulates the routed
+sequencer as the kit's standard-cell transistors on clk_seq, so the 6.01 uA
+includes its leakage (5.92 uA without it in the clean-clone run). The flow
+bench runs the stock flow at the slow (ss, -40 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5% derate on every
+delay, early and late, and reads the worst slack of both corners after
+routing.
 
 The peak SNDR row is expected to be out of reach. The coefficient study
 (`make coeffs`, model) gives 49.1 dB of SQNR at its worst RC and delay with
@@ -144,7 +157,8 @@ yet stands in `signoff/pending` with its reason.
 ## 5. Use
 
 The tools are those of the machine image: ngspice, xschem, Magic, Netgen,
-KLayout, Icarus Verilog and `signoff`, the project's sign-off command. Only
+KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts (at
+`$FLOW_HOME`) and `signoff`, the project's sign-off command. Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`. There are two
 configurations: `signoff/rotsa.toml` (the macro's rows, kind models) and
@@ -163,6 +177,8 @@ The tests (both sign-off runs, then the measurement and coefficient tests):
 
     make test
 
+`make all` also runs the sequencer's flow once into `build/flow` and turns
+its routed netlist into `build/seq/rotsa_seq.spice` for the pd bench.
 `make layout` draws the core, `make core-png` plots it, `make coeffs` reruns
 the coefficient study, and `make -j5 crossed` runs the block benches at the
 crossed corners of `crossed/crossed.toml`, outside CI.
