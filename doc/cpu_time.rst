@@ -259,7 +259,7 @@ the run would take about three and a half hours, beyond the 120 minutes of
 CI.
 
 8. Sequencer benches
-====================
+=============
 
 The logic bench runs once, at tt alone, and its planted fault
 seq_reset_off_by_one reruns it once. Both run in Icarus and take seconds,
@@ -277,3 +277,32 @@ logic, whole ``signoff sim``       1     6.3 to 7.3
 logic, Icarus runs alone           1     4.0 to 5.2
 fault seq_reset_off_by_one         1     7.9
 =================================  ====  ===========
+=======
+9. Sequencer flow and the pd bench
+==================================
+
+The flow bench runs the stock OpenROAD flow of rotsa_seq once, on two
+threads. ``signoff sim signoff/rotsa.toml flow --corner tt`` took 164 s of
+CPU (150 s user, 14 s system) and 133 s of wall time, and ``make all``
+runs the same flow once more into ``build/flow`` (159 s of CPU).
+
+The pd bench simulates the routed sequencer as the kit's standard cells,
+670 transistors beside the macro's few hundred, and its transient is about
+seven times slower than before. The table below lists the runs, two at a
+time on a machine shared with other runs.
+
+=====================================  ======  =============
+Run                                    Corner  CPU s
+=====================================  ======  =============
+pd bench, sequencer from a source      tt      236
+pd bench, sequencer's standard cells   tt      1675
+pd bench, sequencer's standard cells   ff_hot  1681
+=====================================  ======  =============
+
+The time goes into the devices, not into time steps. Over the first
+2.28 us of the tt deck, ngspice's accounting (``.options acct``) gave
+17541 time points with the sequencer's cells against 17452 with int_rst
+from a source, 5607 circuit equations against 2036, and 542 s of matrix
+load and 166 s of factoring against 133 s and 24 s. The sign-off run
+simulates pd at ff_hot alone, so the cells add about 24 CPU minutes to
+``make test``.
