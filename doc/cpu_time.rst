@@ -306,3 +306,28 @@ from a source, 5607 circuit equations against 2036, and 542 s of matrix
 load and 166 s of factoring against 133 s and 24 s. The sign-off run
 simulates pd at ff_hot alone, so the cells add about 24 CPU minutes to
 ``make test``.
+
+10. Model benches
+=================
+
+The model, eld and agree benches each simulate the blocks at their corner
+first (``python/rotsa/blocks.py``, six decks with the drawn core
+extracted, 90 s to 126 s of CPU), then build the model with Verilator
+(about 17 s) and run it (about 11 s for the 16 amplitudes of a sweep). The
+agree bench also runs benches/dc.sp on the transistors, which is most of
+its time. The table below lists one run of each, measured by
+``/usr/bin/time`` on ``signoff sim signoff/rotsa.toml BENCH --corner C`` or
+from ngspice's own report, with other simulations sharing the machine.
+
+=========================  =======  ==========================  =========
+Bench                      Corner   Runs in the sign-off        CPU s
+=========================  =======  ==========================  =========
+model (three rc_spread)    tt       3 corners                   409
+eld (1.0T and 1.3T)        ss_cold  3 corners, and the fault    175
+agree, dc deck alone       tt       3 corners                   1081 to 1111
+logic                      tt       1, and the fault            7
+=========================  =======  ==========================  =========
+
+The three model benches and the fault ck0_third add about 105 CPU minutes
+to ``make test``, 70 of them in the agree bench's own dc runs, against the
+15 minutes that the plan allowed for model and eld and 15 for agree.

@@ -142,6 +142,22 @@ could measure its gain. Rref now sits beside Rin in the upper level, with
 the cascode output (rtop) and the amplifier input (rsense) as separate
 ports, and the stab bench injects current at the resistor node.
 
+2.4 DAC noise over its budget
+-----------------------------
+
+The blocks bench (``python/rotsa/blocks.py``, .noise on the first
+integrator with the DAC, its reference and Rref, the bitstream held high)
+estimates 274 uV / 426 uV / 275 uV referred to the input over 1 kHz to
+2 MHz at tt / ss_cold / ff_hot, of which 271 uV / 424 uV / 272 uV come from
+the DAC and its reference (143 uV to 153 uV of it flicker), against 150 uV
+in all and 100 uV for the DAC in the noise budget. The input resistors give
+36 uV and ota_int1 9 uV. The figure is an upper estimate, because in
+conversion the bitstream chops the DAC's low-frequency noise out of band,
+but the thermal part alone is over the budget. At -3 dBFS it is still
+about 20 dB under the quantization noise, and the model carries it in the
+sndr row. The DAC's sources and the reference amplifier need a lower gm/I
+and larger devices (``signoff/pending``, ``noise-dac``).
+
 3. Fast-loop core
 =================
 
@@ -217,6 +233,21 @@ painted over too. Every drawn cell is now named rotsa_*, and make layout
 empties build/layout before it runs. Tcl integer division also drew gm's
 pair at W 8 instead of 10, which the sign-off lvs caught; unit widths are
 now computed in floating point.
+
+3.9 Held output of the drawn track-and-hold
+-------------------------------------------
+
+The blocks bench found that 24% / 19% / 28% of the next input reaches the
+drawn track-and-hold's held output in the clock's low phase at tt /
+ss_cold / ff_hot, against 0.1% for the schematic core in the same deck. The
+extraction couples attp to thp by 7.1 fF and attn to thn by 8.0 fF, and
+the outputs to the master's bottom plates by 2 fF to 5 fF. The late-clock
+kf of the core bench (0.303 / 0.372 / 0.254 at tt / ss_cold / ff_hot) and
+the clock-averaged slope of the blocks bench (0.284 / 0.287 / 0.266)
+differ for that reason, most at ss_cold. The model carries the coupling
+(HOLD_FEEDTHROUGH), and without it the model's worst peak SNDR rises by
+0.65 dB (``doc/attempts/sndr-1.rst``). The att and th outputs need shielded
+tracks apart from each other (``signoff/pending``, ``th-coupling``).
 
 4. Loop
 =======
@@ -382,3 +413,30 @@ together), and the transistor figure lies a further 4 to 8 dB below the
 loop there against 1 to 3 dB at the other two corners. That remaining part
 is not explained yet; the real-number model is to take it apart
 (``signoff/pending``, ``spectrum-ss-cold``).
+
+4.13 Model against the transistor spectra
+-----------------------------------------
+
+The model's spectrum run (``python3 -m rotsa.model spectrum``, the record
+of the main bench: -6 dBFS at 500 kHz, 4096 points after 64 settling
+clocks, each corner's own RC, block figures of ``signoff sim
+signoff/rotsa.toml blocks`` at commit 9a94aac, model of commit c56683f)
+estimates 47.7 / 46.4 / 52.3 dB SNDR at tt / ss_cold / ff_hot against the
+transistors' 48.4 / 41.0 / 49.9 dB (``make main``, commit 6c812ee). The
+model lies 0.7 dB under the transistors at tt and 2.4 dB and 5.4 dB over
+them at ff_hot and ss_cold. With 32768 points the model gives 50.2 / 45.4 /
+50.8 dB, so a 4096-point estimate moves by up to 2.5 dB. The model now
+explains most of the fall at ss_cold (slow integrators, slow summer and a
+longer delay, as 4.12 found), and 5 dB of it remain. The transistor
+spectrum at ss_cold shows its second harmonic near 1 MHz at about
+-50 dBFS, which the model's does not. The model carries the even terms of
+the fast loop's measured curve, so an even-order error elsewhere, such as
+unequal rising and falling DAC edges, which the blocks bench does not
+measure apart, is the first candidate (``signoff/pending``,
+``spectrum-ss-cold``).
+
+A fast-loop gain of 0.6 times the measured one, in the direction of the
+coefficient study's optimum near kf = 0, was run on the model on top of
+``doc/attempts/sndr-1.rst`` (``--times`` on every term of the curve). Its
+worst of the nine is 46.16 dB at ff_hot and rc_spread 1.25, 2.6 dB under
+that attempt, so the drawn fast loop's gain is kept.

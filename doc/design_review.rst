@@ -28,14 +28,15 @@ and stands in ``signoff/pending``.
        nine RC and delay points and publishes that table first. No limit is
        eased.
      - ``make coeffs`` (``doc/coefficients.rst``),
-       ``doc/attempts/sndr-analysis.rst``; model bench pending
+       ``doc/attempts/sndr-analysis.rst``; model bench (``sndr``, unmet,
+       with three recorded attempts)
    * - R2
      - The model scaled integrator gains that already carry the corner's RC
        by rc_spread, so the row ran at 0.60 to 1.55 of nominal.
      - high
      - rc_spread replaces the corner's RC in the integrator time constants,
        and the bench prints the corner's own RC factor.
-     - model bench (pending)
+     - model bench (prints rc_spread and rc_factor)
    * - R3
      - At ff_hot (RC 0.80) x2 grows from 60% to about 87% of its linear
        swing at -6 dBFS, over the 80% row.
@@ -49,8 +50,9 @@ and stands in ``signoff/pending``.
      - high
      - Attenuator of at least 4 to 1 ahead of th, and a gm pair degenerated
        with res_high_po, kf within 5% over the full swing of v.
-     - ``benches/core_blocks.sp`` at three corners (own bench); model bench
-       pending
+     - ``benches/core_blocks.sp`` at three corners (own bench); the model
+       takes the drawn core's measured curve from the blocks bench's
+       staircase
    * - R5
      - In power-down the OTA outputs drift toward the driver through Rin, and
        0.25 V of drift alone draws the 25 uA limit.
@@ -83,7 +85,8 @@ and stands in ``signoff/pending``.
      - medium
      - The copy is forced by .ic to its hand-computed point, and no figure is
        printed unless the copy is within 20% of it.
-     - start bench (``bias_startup``); planted start-up fault pending
+     - start bench (``bias_startup``); planted start-up fault
+       ``bias_startup_open``
    * - R9
      - At 5 min per 600-clock transient the benches overran the CI budget.
      - medium
@@ -129,7 +132,8 @@ table below gives the outcome of each.
      - The model scales the measured Rf*Ck0 by rc_spread over the corner's
        RC factor together with the integrator time constants, and checks
        that the DAC-to-v k0 gain is the same at all three spreads.
-     - model bench (pending, with this rule in its description)
+     - model bench (prints k0_dac_v at every spread; a test holds it
+       unchanged under the scale)
    * - S2
      - With pd held low while vdd rises, the sequencer's flip-flops start in
        an arbitrary state, and ready can be high before the bias has started
@@ -279,9 +283,12 @@ before the core was drawn. The table below lists each finding.
      - Once the core is drawn its children are no longer cells, so the
        model cannot take the fast loop's parameters from block benches.
      - high
-     - The model bench will characterize the fast loop through the
-       extracted core's ports; the model is not built yet.
-     - model bench (pending)
+     - The blocks bench characterizes the fast loop through the extracted
+       core's ports with a clocked staircase (curve, hold memory, coupling,
+       offsets, delays), ``core`` is in the model benches' cell list, and
+       the planted model fault (``ck0_third``) sits in the summer.
+     - model, eld and agree benches (block figures printed at each
+       corner)
    * - E4
      - The coefficient search never bounded the eld cost, which reached
        5.2 dB at RC 0.75.
@@ -294,7 +301,8 @@ before the core was drawn. The table below lists each finding.
        from limit cycles, so the bound is to be checked again on the model
        with its noise estimate.
      - ``make coeffs`` (cost table in ``doc/coefficients.rst``); eld
-       bench (pending)
+       bench at the corners' own RC with the noise estimate (``eld_cost``),
+       and its planted fault ``ck0_third``
    * - E5
      - The retimed output moves one clock plus clock-to-Q after the
        sampling edge however slowly the comparator decides, the benches

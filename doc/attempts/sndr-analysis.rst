@@ -6,41 +6,49 @@ Peak SNDR row: analysis
 
 The specification asks for a peak SNDR of at least 56 dB in 2 MHz, on the
 model, at every corner, with the integrator time constants at 0.75, 1.00 and
-1.25 of nominal. The loop as designed is expected to fall short of this row.
-Its worst-case figure is 48.7 dB of peak SQNR, 7.3 dB under the limit. The
-loop search alone reached 49.6 dB, and 0.9 dB of that was given up to set
-the input feed-forward a0 for DC tracking. The limit is not eased. The row
-stays printed as unmet with its best figure, and three recorded attempts on
-the model go with this analysis.
+1.25 of nominal. The real-number model of the drawn circuit gives 48.07 dB
+at its worst point (ff_hot, rc_spread 1.25, -2 dBFS), 7.9 dB under the
+limit, and 51.2 to 52.4 dB at nominal RC. The coefficient study's
+behavioural loop, with ideal blocks and the drawn core's summer pole, gives
+49.1 dB at its worst. Three recorded attempts on the model (sndr-1 to
+sndr-3) reached 48.72 dB at best, a change that is not built. The limit is
+not eased. The row stays printed as unmet with the drawn circuit's figure.
 
 2. Figures
 ----------
 
-The table below gives the peak SQNR in dB of the realized loop at each RC
-factor (rows) and loop delay (columns), with the input amplitude of the peak
-in dBFS in parentheses. Each figure is the highest over -15 to 0 dBFS in 1 dB
-steps of a 500 kHz tone, with a 32768-point 4-term Blackman-Harris FFT.
+The table below gives the model's peak SNDR in dB at each corner (rows) and
+rc_spread (columns), with the input amplitude of the peak in dBFS in
+parentheses. Each figure is the highest over -15 to 0 dBFS in 1 dB steps of
+a 500 kHz tone, with a 32768-point 4-term Blackman-Harris FFT after 1024
+settling clocks, and includes the circuit noise estimated from .noise.
 
-====  =========  =========  =========
-RC    1.00T      1.15T      1.30T
-====  =========  =========  =========
-0.75  53.9 (-4)  49.9 (-6)  48.7 (-8)
-1.00  52.6 (-3)  52.4 (-4)  54.6 (-6)
-1.25  49.5 (-2)  50.1 (-2)  50.1 (-2)
-====  =========  =========  =========
+=======  ===========  ===========  ===========
+Corner   0.75         1.00         1.25
+=======  ===========  ===========  ===========
+tt       51.16 (-6)   51.94 (-3)   48.17 (-2)
+ss_cold  50.50 (-6)   51.23 (-3)   49.34 (-2)
+ff_hot   50.46 (-7)   52.39 (-3)   48.07 (-2)
+=======  ===========  ===========  ===========
 
-The figures come from the behavioural loop model (python/rotsa/loop.py),
-with ideal integrators, an ideal 1-bit quantizer and no circuit noise, not
-from transistors. They were made by `make coeffs`
-(``python3 -m rotsa.coeffs``, seed 1, 1600 search evaluations and the
-feed-forward stage), which also writes the loop coefficients document with
-the same table. The search held a0 at 1 + kf and |kf| at 0.2 or more, and
-reached 49.6 dB. The best loop at any kf (kf = -0.13) reaches 49.7 dB, so
-the fast loop costs 0.1 dB here. The feed-forward stage then raised a0 from
-0.79 to 4.25, which brings the ideal DC tracking error from up to 1.56% FS
-to at most 0.39% FS (averaged over inputs of 0.48 to 0.52 FS) and costs
-0.9 dB of the worst figure. Circuit noise at its budget (150 uVrms,
--73 dBFS) would take a further few hundredths of a dB off these figures.
+The model is ``model/rotsa_model.sv`` at commit c56683f, run by
+``PYTHONPATH=python python3 -m rotsa.model sndr --blocks BLOCKS
+--rc-spread S`` with the block figures of ``signoff sim signoff/rotsa.toml
+blocks --corner C`` (commit 9a94aac, drawn core extracted, other blocks
+schematic). The sign-off run of the ``sndr`` row makes the same figures
+with its own block runs. The model takes each OTA's gain, bandwidth and
+swing, the summer's gains, k0 path, pole and swing, the fast loop's
+measured curve, hold memory, coupling and timing, the comparator's offset,
+the DAC's current and the loop delay from those runs, and adds the input
+noise estimate as a seeded white source (274 uV at tt and ff_hot, 426 uV at
+ss_cold, most of it from the DAC, ``doc/design_notes.rst``, 2.4).
+
+The behavioural loop of the coefficient study (``doc/coefficients.rst``,
+``make coeffs``) gives 49.1 dB at its worst RC and delay with the drawn
+core's summer pole and 50.3 dB with an ideal summer, without circuit noise.
+The two agree within about 1 dB. The figures at rc_spread 1.25 move by
+about 1 dB between runs of one loop, because the noise and the 1-bit
+quantizer change its limit cycles.
 
 3. Why the row is out of reach
 ------------------------------
@@ -77,3 +85,27 @@ present architecture:
 * a third-order loop filter, or a higher clock rate for a larger OSR;
 * tuning of the RC time constants, which recovers the 2.5 dB spread loss but
   not the 4 dB at nominal.
+
+5. Attempts on the model
+------------------------
+
+Three changes aimed at the worst corner and spread were tried on the model,
+each on top of the one before, and are recorded in sndr-1 to sndr-3. The
+table below gives the worst of the nine points after each.
+
+=========================================  ==========  ================
+Change                                     Worst (dB)  Where
+=========================================  ==========  ================
+Design as drawn                            48.07       ff_hot, 1.25
+1. Track-and-hold without its coupling     48.72       ss_cold, 1.25
+2. Summer time constant halved             47.58       tt, 1.25
+3. Loop delay of exactly one clock         47.55       ff_hot, 1.25
+=========================================  ==========  ================
+
+None of them moves the worst point by more than the run-to-run spread of
+about 1 dB, as section 3 expects. A fast-loop gain cut to 0.6 of its value
+on top of attempt 1, the direction of the study's optimum near kf = 0, was
+run as well (``--times GM_G1=0.6`` and the other curve terms, same blocks):
+its worst of the nine is given in ``doc/design_notes.rst``, 4.13. The
+drawn circuit stands at 48.07 dB, and the best of the attempts is 48.72 dB.
+
