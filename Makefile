@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main crossed test pytest clean layout core-lvs core-png logic
+.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic
 
 all: netlists layout build/seq/rotsa_seq.vvp build/seq/rotsa_seq.spice
 
@@ -106,6 +106,10 @@ run: all
 
 main: all
 	signoff sim signoff/rotsa.toml main --corner $(CORNER)
+
+# The model's peak SNDR at the three rc_spread values, with its block runs
+model: all
+	signoff sim signoff/rotsa.toml model --corner $(CORNER)
 
 # Block benches at the crossed corners (make -j5 crossed); not part of CI
 CROSSED         := ss_hot ff_cold ff_hot_low_supply ff_rc_high ss_rc_low

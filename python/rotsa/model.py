@@ -341,10 +341,15 @@ def agreement_pct(model_means, transistor_means):
 # ----------------------------------------------------------------------------
 
 
+def read_blocks(path):
+    """Block figures from a blocks.json, as the blocks bench or a model bench writes it."""
+    blocks = json.loads(Path(path).read_text())
+    return blocks.get("figures", blocks)
+
+
 def _blocks(arguments, run_dir):
     if arguments.blocks:
-        blocks = json.loads(Path(arguments.blocks).read_text())
-        return blocks.get("figures", blocks)
+        return read_blocks(arguments.blocks)
     from . import blocks
     try:
         figures = blocks.characterize(run_dir / "blocks", None)

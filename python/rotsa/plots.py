@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -57,7 +56,7 @@ DC_LEVELS = np.round(np.arange(-0.9, 0.901, 0.1), 2)
 
 def dc_sweep(blocks_file, run_dir):
     """Bitstream mean error over 512 clocks after 64 at each DC level (model)."""
-    parameters = model.parameters(json.loads(Path(blocks_file).read_text()))
+    parameters = model.parameters(model.read_blocks(blocks_file))
     binary = model.build(run_dir, parameters)
     errors = []
     for level in DC_LEVELS:
@@ -120,6 +119,51 @@ def wake_curve(wrdata, path, stop_us=2.0):
     _save(plt, figure, path)
 
 
+# ----------------------------------------------------------------------------
+# Bitstream spectra, transistors against the model
+# ----------------------------------------------------------------------------
+
+
+def _dbfs(bits):
+    power = bitstream.spectrum(bits)
+    window = bitstream.windows.blackmanharris(len(bits), sym=False)
+    reference = (np.sum(window) / 2) ** 2
+    frequency = np.arange(power.size) * bitstream.CLOCK_HZ / len(bits)
+    return frequency[1:] / 1e6, 10 * np.log10(power[1:] / reference + 1e-30)
+
+
+def spectra_curve(corners, path):
+    """corners: [(name, transistor wrdata, model record)], 4096-point records."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(len(corners), 1, figsize=(6, 2.6 * len(corners)), sharex=True)
+    axes = np.atleast_1d(axes)
+    for axis, (name, wrdata, record) in zip(axes, corners):
+        time, value = bitstream.read_wrdata(wrdata)
+        transistor = bitstream.bits_from_waveform(time, value, TRANSISTOR_T0, TRANSISTOR_THRESHOLD,
+                                                  count=SPECTRUM_POINTS)
+        modelled = model.read_records(record)[0]["bits"]
+        if modelled.size != SPECTRUM_POINTS:
+            raise model.ModelError(f"{record}: {modelled.size} bits, {SPECTRUM_POINTS} expected")
+        for bits, label, width in ((transistor, "transistors", 0.7), (modelled, "model", 0.5)):
+            sndr = bitstream.sndr_db(bits, tone_hz=model.TONE_HZ)
+            axis.semilogx(*_dbfs(bits), linewidth=width, label=f"{label}, {sndr:.1f} dB")
+        axis.axvline(bitstream.BAND_HZ / 1e6, color="gray", linestyle="--", linewidth=0.8)
+        axis.set_ylim(-130, 5)
+        axis.set_ylabel("dBFS")
+        axis.set_title(f"{name}, -6 dBFS 500 kHz, 4096 points, SNDR in 2 MHz", fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=8, loc="lower right")
+    axes[-1].set_xlabel("Frequency (MHz)")
+    _save(plt, figure, path)
+
+
+TRANSISTOR_T0        = 6.25e-7     # first bit of benches/main.sp's record
+TRANSISTOR_THRESHOLD = 0.9
+SPECTRUM_POINTS      = 4096
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rotsa.plots")
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -131,6 +175,9 @@ def main(argv=None):
     dc.add_argument("--out", required=True)
     dc.add_argument("--transistor", action="append", default=[], metavar="LEVEL=ERROR_PCT")
     dc.add_argument("--png", required=True)
+    spectra = commands.add_parser("spectra", help="main bench's spectra, transistors against the model")
+    spectra.add_argument("corners", nargs="+", help="NAME=TRANSISTOR_WRDATA,MODEL_RECORD")
+    spectra.add_argument("--png", required=True)
     wake = commands.add_parser("wake", help="wake-up waveform from the wake bench")
     wake.add_argument("wrdata")
     wake.add_argument("--png", required=True)
@@ -148,6 +195,15 @@ def main(argv=None):
             for level, error in zip(levels, errors):
                 print(f"  {level:+.2f} FS  {error:+.3f} % FS")
             dc_curve(levels, errors, points, arguments.png)
+        elif arguments.plot == "spectra":
+            corners = []
+            for entry in arguments.corners:
+                name, _, files = entry.partition("=")
+                parts = files.split(",")
+                if not name or len(parts) != 2:
+                    raise model.ModelError("corners are NAME=TRANSISTOR_WRDATA,MODEL_RECORD")
+                corners.append((name, *parts))
+            spectra_curve(corners, arguments.png)
         else:
             wake_curve(arguments.wrdata, arguments.png)
     except (model.ModelError, bitstream.MeasurementError, OSError, ValueError) as error:
