@@ -259,7 +259,7 @@ the run would take about three and a half hours, beyond the 120 minutes of
 CI.
 
 8. Sequencer benches
-=============
+====================
 
 The logic bench runs once, at tt alone, and its planted fault
 seq_reset_off_by_one reruns it once. Both run in Icarus and take seconds,
@@ -277,7 +277,7 @@ logic, whole ``signoff sim``       1     6.3 to 7.3
 logic, Icarus runs alone           1     4.0 to 5.2
 fault seq_reset_off_by_one         1     7.9
 =================================  ====  ===========
-=======
+
 9. Sequencer flow and the pd bench
 ==================================
 
@@ -331,3 +331,16 @@ logic                      tt       1, and the fault            7
 The three model benches and the fault ck0_third add about 105 CPU minutes
 to ``make test``, 70 of them in the agree bench's own dc runs, against the
 15 minutes that the plan allowed for model and eld and 15 for agree.
+
+11. Clean-clone run with the model and the sequencer
+====================================================
+
+The clean-clone ``.ci/run`` of commit 383e867 (``HOME= CI=true bash
+.ci/run`` under ``/usr/bin/time``), the first with the model, eld, agree,
+logic and flow benches, the sequencer's cells in the pd bench and the two
+new planted faults, took 84.3 minutes of wall time and 552 CPU minutes
+(549.3 user, 3.0 system) with the machine to itself. The spec check of
+``signoff/rotsa.toml`` took 4580 s of wall time and its faults 231 s. That
+is 3.7 times the 150-minute budget; on a machine of two cores the run would
+take about four and a half hours, beyond the 120 minutes of CI
+(``signoff/pending``, ``ci-budget``).

@@ -389,7 +389,7 @@ loop-delay cost of 0.6 dB. Its kf needs Rf = 62.9 kOhm at the fixed GM,
 23% less than now, and since the pole is mostly Rf times the capacitance
 across it, that Rf would shorten the very pole the search assumed by about
 as much. The result is not consistent with its own summer, so it was not
-taken. The search has to model the pole as proportional to Rf (to |kf| at
+taken. The search has to model the pole as proportional to Rf (to the magnitude of kf at
 fixed GM) before the next search is taken; until then the coefficients of
 the schematic-pole search stand (``signoff/pending``, ``coeffs-pole``).
 
@@ -440,3 +440,22 @@ coefficient study's optimum near kf = 0, was run on the model on top of
 ``doc/attempts/sndr-1.rst`` (``--times`` on every term of the curve). Its
 worst of the nine is 46.16 dB at ff_hot and rc_spread 1.25, 2.6 dB under
 that attempt, so the drawn fast loop's gain is kept.
+
+5. Model
+========
+
+5.1 Model builds that disagreed
+-------------------------------
+
+The first model gave different bitstreams in Icarus and in Verilator (46.7
+against 53.1 dB on one record). Three causes were found and fixed. A
+nonblocking assignment with an intra-assignment delay held up the whole
+stepping process in the Verilator build, so the bitstream output is now
+set in the step in which the DAC switches. A product with $realtime reads
+0 in the Verilator build, so the time is read into a variable first. And
+the record bench's clock edges and input updates shared time slots with
+the model's steps, so the order of the processes decided which value a
+step saw. The steps now lie half a step off the clock's grid (25 steps a
+clock, whole femtoseconds), the input changes on the grid and the bench
+samples three quarters of a clock after the edge. Both builds now give the
+same bits, and the model benches use Verilator, about 40 times faster.

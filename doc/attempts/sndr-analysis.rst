@@ -59,7 +59,7 @@ With a delay of one clock or more, the output y[n + 1] cannot depend on the
 quantization error e[n]. Every realizable NTF therefore has h1 = 0, that is
 NTF(z) = 1 + h2 z^-2 + ..., whatever the coefficients. The fast loop does not
 change this (Rotsa design review, finding R1). It only adds an NTF zero at
--kf, and its inner loop must be stable by itself, so |kf| stays below one
+-kf, and its inner loop must be stable by itself, so the magnitude of kf stays below one
 with margin. The model confirms h1 = 0 at every delay.
 
 A second-order 1-bit loop at OSR 32 with h1 = 0 peaks at about 52 dB at

@@ -1,0 +1,429 @@
+==========================================================
+Rotsa: continuous-time delta-sigma modulator, 128 MS/s
+==========================================================
+
+Rotsa is a hard macro for the receive path of a powerline modem. It is a
+second-order, 1-bit continuous-time delta-sigma modulator on SKY130 1.8 V
+devices that turns a differential input into a bitstream at 128 MS/s for a
+2 MHz band. The comparator and its retiming flip-flop get a whole clock,
+and fast-loop excess-loop-delay compensation holds the loop over 1.0 to 1.3
+clocks of quantizer delay.
+
+1. Features
+===========
+
+* Second-order CIFF loop with two active-RC integrators and a resonator
+  zero near 1.2 MHz
+* 1-bit quantizer at 128 MS/s: StrongARM comparator with SR latch and a
+  retiming flip-flop, a whole clock for both
+* Fast loop: a track-and-hold samples the summer's output on the
+  comparator's edge and a degenerated transconductor feeds it back into
+  the summer (kf about -0.28), and a capacitor that differentiates the
+  first integrator sets k0
+* Cascoded NRZ current-steering DAC whose unit current is vref across a
+  resistor matched to the input resistors, so the loop gain is a resistor
+  ratio
+* 1.62 V to 1.98 V, -40 C to 125 C, 6.6 mW at typical
+* Power-down to about 6 uA with the clock running, and a wake-up sequencer
+  that raises ready 0.88 us after pd falls
+
+2. Block diagram
+================
+
+The signal paths are shown below. Sign inversions are made by crossing the
+differential pairs.
+
+::
+
+  inp ─Rin─┐  ┌──────┐ x1  ┌──────┐ x2
+           ├─►│ int1 ├──┬─►│ int2 ├──┬──── a2 ────►┌──────────┐  v   ┌──────┐   ┌─────┐
+  inn ─Rin─┘  └──▲───┘  │  └──┬───┘  │             │  summer  ├──┬──►│ comp ├──►│ dff ├──┬─► bs
+    │            │ ▲    ├─ a1 ┼──────┼────────────►│ ota_sum  │  │   └──▲───┘   └──▲──┘  │
+    │            │ └ g1 ┼─────┼──────┘     k0 ────►│  + Rf    │  │      clk        clk   │
+    │            │      └─ Ck0 (d/dt) ─────┘  -kf ►│          │  │                       │
+    └──── a0 ────┼───────────────────────────────►└──────────┘  │                       │
+                 │                               gm ◄── th ◄── att ◄┘ (clk)              │
+                 └────── dac ◄── dac_ref (vref / Rref) ◄───────────────────── d, db ◄────┘
+
+The fast-loop core (att, th, gm, comp, dff and clkbuf) is one drawn cell.
+The other blocks are xschem schematics and hand-written SPICE upper levels,
+and the wake-up sequencer rotsa_seq is SystemVerilog, placed and routed by
+the kit's stock OpenROAD flow.
+
+3. Pins
+=======
+
+The macro's pins are listed in the table below.
+
+=========  =========  ================================================================
+Pin        Direction  Description
+=========  =========  ================================================================
+inp, inn   in         Differential input. Full scale (FS) is 1.0 V differential peak
+                      at vref = 0.5 V. Common mode vdd/2 +- 50 mV
+vref       in         Reference voltage, 0.5 V, high impedance
+clk        in         128 MHz CMOS clock, 50% +- 5% duty, running through power-down
+                      and wake-up
+pd         in         Power-down, active high, asynchronous to clk
+bs         out        Bitstream, retimed on the rising edge of clk (1 means the input
+                      is positive)
+ready      out        High while bs is valid
+vdd, vss   supply     1.62 V to 1.98 V
+=========  =========  ================================================================
+
+4. Operation
+============
+
+4.1 Conversion
+--------------
+
+The input drives the first integrator through Rin (20 kOhm a side), and the
+DAC steers 25 uA a side into its virtual grounds, so the bitstream's mean
+over a DC input u is u / FS. Both integrators feed the summer, together
+with the input (a0), the derivative of x1 (k0) and the held sample of the
+summer's own output (kf). The comparator samples the summer's output v on
+the rising edge of clk, the flip-flop retimes its decision on the next
+rising edge, and the DAC switches about 0.05 to 0.10 clocks later. The
+loop is designed for the worst of the integrator time constants at 0.75 to
+1.25 of nominal, since RC is not tuned. The coefficients are in
+``doc/coefficients.rst``.
+
+4.2 Power-down
+--------------
+
+With pd high every bias gate goes to its rail, the OTAs' output stages are
+turned off, the comparator's, track-and-hold's and flip-flop's clocks stop
+at the first gate, the sequencer's clock stops, and the flip-flop and the
+sequencer are held in reset. bs and ready are low. The clock may keep
+running and the driver may stay at its common mode.
+
+4.3 Wake-up
+-----------
+
+The sequencer counts clocks from the falling edge of pd. The release is
+synchronized in 2 clocks, int_rst holds both integrators in reset for 48
+clocks while the bias settles, and ready rises after 64 more clocks of
+loop settling, 112.5 to 114 clocks after pd falls depending on where pd
+falls in the clock. ready is therefore a fixed count of clocks, 0.88 us at
+128 MHz, and the bitstream tracks the input from then on.
+
+4.4 Power-up rule
+-----------------
+
+pd must be held high while vdd rises and until vdd is within its range.
+pd is the sequencer's only reset, so a sequencer powered up with pd low
+starts in an arbitrary state and ready can be high before the loop has
+been reset. Any interval with pd high after that clears it.
+
+5. Electrical characteristics
+=============================
+
+The table below gives every row of the specification with its minimum,
+typical (tt) and maximum over the corners tt (1.8 V, 25 C), ss_cold
+(1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C,
+resistors and capacitors low), beside its limit. Every figure comes from
+one ``signoff run signoff/rotsa.toml`` (``make test`` on a clean clone at
+commit 383e867), except the core's loop delay, which comes from ``signoff
+run signoff/core.toml`` in the same run. In the transistor benches the
+fast-loop core is its extracted layout and every other block is its
+schematic (source "extracted core"); the model's figures take their
+parameters from block simulations of the same kind at the same corner.
+The last column names the source and the bench of ``signoff/rotsa.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 7 7 7 13 6 20
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source, bench
+   * - DC tracking error, +-0.5 FS
+     - 512 clocks, every corner
+     - 0.26
+     - 0.26
+     - 0.83
+     - <= 2
+     - % FS
+     - extracted core, dc
+   * - DC tracking error, mismatch
+     - tt, 10 fixed-seed samples
+     - 0.26
+     - 
+     - 1.22
+     - <= 2
+     - % FS
+     - extracted core, dc
+   * - First integrator swing
+     - -6 dBFS 500 kHz, of linear swing
+     - 29.8
+     - 30.8
+     - 47.1
+     - <= 80
+     - %
+     - extracted core, conv
+   * - Second integrator swing
+     - -6 dBFS 500 kHz, of linear swing
+     - 14.7
+     - 14.7
+     - 41.7
+     - <= 80
+     - %
+     - extracted core, conv
+   * - Power
+     - converting, tt
+     - 
+     - 6.57
+     - 
+     - <= 16
+     - mW
+     - extracted core, conv
+   * - Power-down supply current
+     - ff_hot, clock running, with the sequencer's cells
+     - 
+     - 
+     - 6.01
+     - <= 25
+     - uA
+     - extracted core, pd
+   * - pd falling to ready
+     - every corner
+     - 0.880
+     - 0.880
+     - 0.880
+     - <= 2 (stretch 1)
+     - us
+     - extracted core and sequencer RTL, wake
+   * - Tracking after ready
+     - +0.5 FS, 512 clocks
+     - 0.19
+     - 0.26
+     - 0.56
+     - <= 2
+     - % FS
+     - extracted core, wake
+   * - Peak SNDR in 2 MHz
+     - RC at 0.75, 1.00, 1.25 of nominal, noise estimated
+     - 48.07
+     - 51.94
+     - 52.39
+     - >= 56 (stretch 60), not met
+     - dB
+     - model, model bench
+   * - Loop-delay cost, 1.0T to 1.3T
+     - corner's own RC
+     - -1.15
+     - 0.13
+     - 0.13
+     - <= 3
+     - dB
+     - model, eld
+   * - Model against transistors
+     - bitstream mean at +-0.5 FS
+     - 0.21
+     - 0.26
+     - 0.54
+     - <= 1
+     - % FS
+     - model and extracted core, agree
+   * - Phase margin, first integrator
+     - in place
+     - 88.5
+     - 92.5
+     - 98.7
+     - >= 45
+     - deg
+     - extracted core, stab
+   * - Phase margin, second integrator
+     - in place
+     - 89.0
+     - 90.0
+     - 90.0
+     - >= 45
+     - deg
+     - extracted core, stab
+   * - Phase margin, summer
+     - in place
+     - 53.3
+     - 56.9
+     - 58.8
+     - >= 45
+     - deg
+     - extracted core, stab
+   * - Phase margin, worst CMFB loop
+     - in place
+     - 58.8
+     - 63.0
+     - 66.4
+     - >= 45
+     - deg
+     - extracted core, stab
+   * - Phase margin, reference loop
+     - in place
+     - 53.2
+     - 53.2
+     - 55.9
+     - >= 45
+     - deg
+     - extracted core, stab
+   * - Bias start-up
+     - 0.35 us after pd falls, from all-zero
+     - 99.70
+     - 99.91
+     - 99.91
+     - >= 90
+     - %
+     - schematic, start
+   * - Core loop delay
+     - 1 mV at the comparator, 45% duty
+     - 1.050
+     - 1.063
+     - 1.098
+     - 1.0 to 1.3
+     - clocks
+     - extracted core, core (core.toml)
+   * - Sequencer bench failures
+     - around the model
+     - 
+     - 0
+     - 
+     - 0
+     - 
+     - RTL and model, logic
+   * - Sequencer unknown outputs
+     - reset test
+     - 
+     - 0
+     - 
+     - 0
+     - 
+     - RTL, logic
+   * - Sequencer route violations
+     - stock flow
+     - 
+     - 0
+     - 
+     - 0
+     - 
+     - routed, flow
+   * - Sequencer setup / hold slack
+     - slow / fast Liberty, 5% derate
+     - 
+     - 3.27 / 0.104
+     - 
+     - >= 0
+     - ns
+     - routed, flow
+
+The peak SNDR row is not met (section 7.1). The mismatch row is judged on
+the worst sample. The integrator swings are the peaks of one -6 dBFS
+transient over each OTA's linear swing at its corner, and x2 at ff_hot is
+the peak of a chaotic transient, close to the coefficient study's scaled
+figure at RC 0.80. The power-down current includes the routed sequencer's
+standard cells.
+
+6. Typical curves
+=================
+
+6.1 Bitstream spectrum
+----------------------
+
+The spectrum of a -6 dBFS 500 kHz input at tt and ss_cold is plotted below,
+from the transistors (``make main``, drawn core extracted, other blocks
+schematic, commit 6c812ee's circuit) and from the model with the block
+figures of that corner (``python3 -m rotsa.model spectrum``, same record).
+Both are 4096-point records after 64 settling clocks, so each SNDR is an
+estimate that moves by about 2 dB with the record. The model lies 0.7 dB
+under the transistors at tt, and 5.4 dB over them at ss_cold and 2.4 dB at
+ff_hot (47.7 / 46.4 / 52.3 dB against 48.4 / 41.0 / 49.9 dB). At ss_cold
+the transistors show a second harmonic near 1 MHz at about -50 dBFS and
+more noise between 1 and 2 MHz than the model (section 7.3). The plot is
+made by ``python3 -m rotsa.plots spectra``.
+
+.. image:: spectrum.png
+   :alt: Bitstream spectra of the transistors and the model at tt and ss_cold
+
+6.2 Peak SNDR against amplitude
+-------------------------------
+
+The model's SNDR in 2 MHz against the input amplitude is plotted below at
+tt with nominal RC and at the worst point of the ``sndr`` row, ff_hot with
+the integrator time constants at 1.25 of nominal. The runs are
+``python3 -m rotsa.model sndr`` with the block figures of ``signoff sim
+signoff/rotsa.toml blocks`` (model, commit c56683f), the same figures as
+the sign-off run. The plot is made by ``python3 -m rotsa.plots sndr``.
+
+.. image:: sndr_amplitude.png
+   :alt: Model SNDR against input amplitude
+
+6.3 DC tracking
+---------------
+
+The bitstream mean less the input over 512 clocks after 64 is plotted below
+against the DC input, from the model at tt (``python3 -m rotsa.plots
+dc``), with the transistors' two points at +-0.5 FS from the agree bench
+(``signoff sim signoff/rotsa.toml agree --corner tt``, drawn core
+extracted). The specification holds the error within 2% FS at +-0.5 FS.
+Above 0.8 FS the 1-bit loop nears overload.
+
+.. image:: dc_tracking.png
+   :alt: DC tracking error against input level
+
+6.4 Wake-up
+-----------
+
+The wake-up at tt with a +0.5 FS input is plotted below from the wake bench
+(``signoff sim signoff/rotsa.toml wake --corner tt``, drawn core extracted,
+other blocks schematic, sequencer RTL in Icarus). pd falls at 0.32 us,
+the integrators are released 50 clocks later and ready rises at 1.20 us.
+The supply current is averaged over one clock. The plot is made by
+``python3 -m rotsa.plots wake``.
+
+.. image:: wake_tt.png
+   :alt: Wake-up waveforms at tt
+
+6.5 Layout of the fast-loop core
+--------------------------------
+
+The drawn core measures 111.0 um by 183.9 um, and is described in
+``doc/core.rst``. The plot is made by ``layout/plot.py`` (``make
+core-png``).
+
+.. image:: core_layout.png
+   :alt: Layout of the fast-loop core
+
+7. Unmet and open items
+=======================
+
+7.1 Peak SNDR
+-------------
+
+The specification asks for at least 56 dB of peak SNDR in 2 MHz on the
+model at the worst corner, and the modulator does not meet it. The model
+gives 48.07 dB at its worst point (ff_hot, integrator time constants at
+1.25 of nominal) and 51.2 to 52.4 dB at nominal RC. With a loop delay of one clock or more every realizable NTF of
+this loop has h1 = 0, and a second-order 1-bit loop of that kind peaks at
+about 52 dB at OSR 32, before the RC spread. Three attempts on the model
+(track-and-hold without its coupling, a summer twice as fast, a loop delay
+of exactly one clock) reached 48.72 dB at best. The analysis and the
+attempts are in ``doc/attempts/sndr-analysis.rst`` and ``sndr-1`` to
+``sndr-3``. The row stays printed as unmet in ``signoff/pending``.
+
+7.2 Noise and the drawn track-and-hold
+--------------------------------------
+
+The DAC and its reference give 271 uV to 424 uV of input noise in band
+(an estimate from .noise, upper bound), over the 150 uV budget, and the
+drawn track-and-hold couples 19% to 28% of its next input onto its held
+output. Both are in the model and in its figures, and both stand open in
+``signoff/pending`` (``doc/design_notes.rst``, 2.4 and 3.9).
+
+7.3 Spectrum at ss_cold
+-----------------------
+
+The transistors at ss_cold give about 5 dB less SNDR than the model with
+that corner's block figures (section 6.1). The cause is not found yet and
+stands in ``signoff/pending`` (``doc/design_notes.rst``, 4.13).

@@ -86,12 +86,17 @@ with the release of the reset, and ready then rises one clock later.
 The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
-Every transistor figure comes from one `signoff run signoff/rotsa.toml`
-(the run of `make test`, on a clean clone at commit 8cbbebe), in which the
-fast-loop core is its extracted layout and every other block is its
-schematic; the table says "extracted core" for those. The core's own row
-comes from `signoff run signoff/core.toml` (SIGNOFF PASS: drc, lvs, pex,
-core_delay, the decision-time goal and the planted layout fault).
+Every figure comes from one `signoff run signoff/rotsa.toml` (the run of
+`make test`, on a clean clone at commit 383e867), in which the fast-loop
+core is its extracted layout and every other block is its schematic; the
+table says "extracted core" for those. The model's figures take their
+parameters from block simulations of the same kind at the same corner.
+The core's own row comes from `signoff run signoff/core.toml` in the same
+run (SIGNOFF PASS: drc, lvs, pex, core_delay, the decision-time goal and
+the planted layout fault). All three planted faults of
+`signoff/rotsa.toml` were caught (ck0_third by eld_cost at 3.01 to
+7.68 dB). `doc/datasheet.rst` gives the minimum, typical and maximum of
+each row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -108,60 +113,50 @@ core_delay, the decision-time goal and the planted layout fault).
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 58.8 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
 | Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
-| Peak SNDR in 2 MHz | at least 56 dB (stretch 60 dB) | not measured | | model not built yet |
-| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | not measured | | model not built yet |
-| Model against transistors | at most 1% FS | not measured | | model not built yet |
+| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 48.07 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
+| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.13 dB | tt | model, eld bench |
+| Model against transistors, +-0.5 FS | at most 1% FS | 0.54% FS | ss_cold | model and extracted core, agree bench |
 | Sequencer bench around the model | no failure | 0 failures | tt | sequencer RTL and model, logic bench |
 | Sequencer reset test | no unknown output | 0 outputs | tt | sequencer RTL, logic bench |
 | Sequencer routing, DRC and antenna violations | none | 0 | | stock OpenROAD flow, flow bench |
 | Sequencer setup slack, 5% derate | at least 0 ns | 3.27 ns | slow Liberty | flow bench |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.104 ns | fast Liberty | flow bench |
 
-The power-down row and the three flow rows come from `signoff sim`
-runs of the pd bench at ff_hot and of the flow bench, on this revision's
-circuit, and not from the clean-clone run. The pd bench simulates the routed
-sequencer as the kit's standard-cell transistors on clk_seq, so the 6.01 uA
-includes its leakage (5.92 uA without it in the clean-clone run). The flow
-bench runs the stock flow at the slow (ss, -40 C, 1.60 V) and fast (ff,
--40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5% derate on every
-delay, early and late, and reads the worst slack of both corners after
-routing.
+The flow bench runs the stock flow at the slow (ss, -40 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5%
+derate on every delay, early and late, and reads the worst slack of both
+corners after routing. The pd bench simulates the routed sequencer as the
+kit's standard-cell transistors on clk_seq.
 
-The peak SNDR row is expected to be out of reach. The coefficient study
-(`make coeffs`, model) gives 49.1 dB of SQNR at its worst RC and delay with
-the summer's pole measured with the drawn core extracted (50.1 dB with the
-schematic pole it was searched with), and `doc/attempts/sndr-analysis.rst`
-gives the analysis. kf on the drawn core is 0.25 to 0.37 against the 0.33
-of the study (`doc/core.rst`), and a search with the new pole is not yet
-consistent with its own pole (`doc/design_notes.rst`, 4.11), so it is to be
-run again on the model's own blocks.
+The peak SNDR row is out of reach, as the analysis expected: the
+real-number model of the drawn circuit gives 48.07 dB at its worst
+point against the 56 dB limit, and three recorded attempts on the model
+reached 48.72 dB at best (`doc/attempts/sndr-analysis.rst`). The
+datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical
+and maximum over the corners, the operation of the macro and its curves.
 
 The transistor modulator's spectrum with a -6 dBFS 500 kHz sine (`make
 main CORNER=...`, the `main` bench of `signoff/rotsa.toml` run with
 `signoff sim` at commit 6c812ee's circuit, drawn core extracted and every
 other block schematic, SNDR estimated in 2 MHz from a 4096-point record)
-is the cross-check for the model:
+is compared below with the model's on the same record
+(`python3 -m rotsa.model spectrum`, block figures of that corner, model of
+commit c56683f):
 
-| Corner | SNDR estimate | Bitstream mean (V) | Run |
+| Corner | Transistors | Model | Transistor run |
 |---|---|---|---|
-| tt | 48.4 dB | 0.905 | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
-| ss_cold | 41.0 dB | 0.816 | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
-| ff_hot | 49.9 dB | 0.997 | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
+| tt | 48.4 dB | 47.7 dB | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
+| ss_cold | 41.0 dB | 46.4 dB | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
+| ff_hot | 49.9 dB | 52.3 dB | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
 
-Each took about 75 CPU minutes. At ss_cold the noise between 1 and
-2 MHz stands about 10 dB above that at tt. The study's loop (model) with each
-corner's RC factor, loop delay, kf and summer pole gives 45 to 49 dB at
-ss_cold and 49 to 53 dB at the other two (`doc/design_notes.rst`, 4.12),
-so most of the fall at ss_cold belongs to the loop at that corner, and
-the transistor figure lies a further 4 to 8 dB below it there. That part
-is not explained yet and stands in `signoff/pending` (`spectrum-ss-cold`);
-the model is to take it apart. The first cut gave 53.9 dB at tt
-(schematic, other coefficients). Everything that is not met or not built
-yet stands in `signoff/pending` with its reason.
+Each transistor run took about 75 CPU minutes. The model follows the
+transistors within 0.7 dB at tt and 2.4 dB at ff_hot. At ss_cold the
+transistors lie 5.4 dB lower, with a second harmonic near 1 MHz that the
+model lacks, and that part stands in `signoff/pending`
+(`spectrum-ss-cold`, `doc/design_notes.rst`, 4.13). Everything that is
+not met or not built yet stands in `signoff/pending` with its reason.
 
-![Bitstream spectrum at tt, extracted core](doc/spectrum_tt.png)
-
-![Bitstream spectrum at ss_cold, extracted core](doc/spectrum_ss_cold.png)
+![Bitstream spectra, transistors and model](doc/spectrum.png)
 
 ## 5. Use
 
@@ -182,6 +177,19 @@ named:
     make main
     make main CORNER=ss_cold
 
+The real-number model (`model/rotsa_model.sv`, run in Verilator) takes
+its parameters from block simulations at the corner (`python3 -m
+rotsa.blocks`). `make model CORNER=...` runs its peak SNDR at the three
+rc_spread values, and with a saved blocks.json the model runs alone, for
+example
+
+    PYTHONPATH=python python3 -m rotsa.model sndr --blocks blocks.json --rc-spread 1.25 --out run
+    PYTHONPATH=python python3 -m rotsa.model spectrum --blocks blocks.json --out run --png spectrum.png
+
+where `--set NAME=VALUE` and `--times NAME=FACTOR` change one model
+parameter for a design study. `python3 -m rotsa.plots` makes the
+datasheet's curves.
+
 The tests (both sign-off runs, then the measurement and coefficient tests):
 
     make test
@@ -198,10 +206,11 @@ crossed corners of `crossed/crossed.toml`, outside CI.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | The datasheet: features, pins, operation, electrical characteristics over the corners and the main curves |
 | doc/coefficients.rst | Loop coefficients, NTF, swings, DC error and component values (generated by `make coeffs`) |
 | doc/core.rst | The drawn core, its loop delay and fast-loop gain at each corner |
 | doc/blocks.rst | Block figures for the real-number model at each corner (the blocks bench) |
 | doc/cpu_time.rst | Simulator settings against a reference run, and CPU time of each bench |
-| doc/attempts/ | Analysis of the peak SNDR row, and the attempts at the mismatch tracking row |
+| doc/attempts/ | Analysis of the peak SNDR row with its three attempts on the model, and the attempts at the mismatch tracking row |
 | doc/design_review.rst | Findings of the reviews and the run that covers each |
 | doc/design_notes.rst | Design failures met, with cause and fix |
