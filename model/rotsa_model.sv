@@ -45,7 +45,7 @@ module rotsa_model #(
     parameter real    HOLD_DELAY    = 0.094e-9,
 
     // comparator, retiming flip-flop and DAC
-    parameter real    COMP_OFFSET   = 0.0,
+    parameter real    COMP_OFFSET   = 0.0,           // input at which the decision flips
     parameter real    IDAC          = 50.0e-6,
     parameter real    LOOP_DELAY    = 8.98e-9,       // sampling edge to DAC current, s
 
@@ -130,7 +130,7 @@ module rotsa_model #(
   task automatic clock_edge();
     real v_edge;
     v_edge   = v_last + (v - v_last) * (edge_time - (now - DT_NS)) / DT_NS;
-    decision = (v_edge + COMP_OFFSET) > 0.0;
+    decision = v_edge > COMP_OFFSET;
 
     held_next = (1.0 - HOLD_MEMORY) * v_edge + HOLD_MEMORY * held_next;
     hold_time = edge_time + HOLD_DELAY * 1.0e9;
