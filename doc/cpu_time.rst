@@ -340,7 +340,10 @@ The clean-clone ``.ci/run`` of commit 383e867 (``HOME= CI=true bash
 logic and flow benches, the sequencer's cells in the pd bench and the two
 new planted faults, took 84.3 minutes of wall time and 552 CPU minutes
 (549.3 user, 3.0 system) with the machine to itself. The spec check of
-``signoff/rotsa.toml`` took 4580 s of wall time and its faults 231 s. That
-is 3.7 times the 150-minute budget; on a machine of two cores the run would
+``signoff/rotsa.toml`` took 4580 s of wall time and its faults 231 s. The
+same run of commit 9e507d0, which changes only the sign of the model's
+comparator offset, took 84.0 minutes and 534.5 CPU minutes (531.6 user,
+2.9 system), 4444 s for the spec check and 326 s for the faults. That is
+3.6 times the 150-minute budget; on a machine of two cores the run would
 take about four and a half hours, beyond the 120 minutes of CI
 (``signoff/pending``, ``ci-budget``).

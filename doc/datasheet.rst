@@ -122,7 +122,7 @@ typical (tt) and maximum over the corners tt (1.8 V, 25 C), ss_cold
 (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C,
 resistors and capacitors low), beside its limit. Every figure comes from
 one ``signoff run signoff/rotsa.toml`` (``make test`` on a clean clone at
-commit 383e867), except the core's loop delay, which comes from ``signoff
+commit 9e507d0), except the core's loop delay, which comes from ``signoff
 run signoff/core.toml`` in the same run. In the transistor benches the
 fast-loop core is its extracted layout and every other block is its
 schematic (source "extracted core"); the model's figures take their
@@ -207,25 +207,25 @@ The last column names the source and the bench of ``signoff/rotsa.toml``.
      - extracted core, wake
    * - Peak SNDR in 2 MHz
      - RC at 0.75, 1.00, 1.25 of nominal, noise estimated
-     - 48.07
-     - 51.94
-     - 52.39
+     - 47.33
+     - 52.44
+     - 52.75
      - >= 56 (stretch 60), not met
      - dB
      - model, model bench
    * - Loop-delay cost, 1.0T to 1.3T
      - corner's own RC
-     - -1.15
-     - 0.13
-     - 0.13
+     - -1.03
+     - 0.37
+     - 0.37
      - <= 3
      - dB
      - model, eld
    * - Model against transistors
      - bitstream mean at +-0.5 FS
-     - 0.21
      - 0.26
-     - 0.54
+     - 0.26
+     - 0.93
      - <= 1
      - % FS
      - model and extracted core, agree
@@ -336,9 +336,10 @@ from the transistors (``make main``, drawn core extracted, other blocks
 schematic, commit 6c812ee's circuit) and from the model with the block
 figures of that corner (``python3 -m rotsa.model spectrum``, same record).
 Both are 4096-point records after 64 settling clocks, so each SNDR is an
-estimate that moves by about 2 dB with the record. The model lies 0.7 dB
-under the transistors at tt, and 5.4 dB over them at ss_cold and 2.4 dB at
-ff_hot (47.7 / 46.4 / 52.3 dB against 48.4 / 41.0 / 49.9 dB). At ss_cold
+estimate that moves by about 1 dB with the record. The model lies 0.4 dB
+over the transistors at tt, 5.5 dB over them at ss_cold and 1.7 dB at
+ff_hot (48.8 / 46.5 / 51.6 dB against 48.4 / 41.0 / 49.9 dB, model of
+commit 9e507d0). At ss_cold
 the transistors show a second harmonic near 1 MHz at about -50 dBFS and
 more noise between 1 and 2 MHz than the model (section 7.3). The plot is
 made by ``python3 -m rotsa.plots spectra``.
@@ -353,7 +354,7 @@ The model's SNDR in 2 MHz against the input amplitude is plotted below at
 tt with nominal RC and at the worst point of the ``sndr`` row, ff_hot with
 the integrator time constants at 1.25 of nominal. The runs are
 ``python3 -m rotsa.model sndr`` with the block figures of ``signoff sim
-signoff/rotsa.toml blocks`` (model, commit c56683f), the same figures as
+signoff/rotsa.toml blocks`` (model, commit 9e507d0), the same figures as
 the sign-off run. The plot is made by ``python3 -m rotsa.plots sndr``.
 
 .. image:: sndr_amplitude.png
@@ -403,12 +404,13 @@ core-png``).
 
 The specification asks for at least 56 dB of peak SNDR in 2 MHz on the
 model at the worst corner, and the modulator does not meet it. The model
-gives 48.07 dB at its worst point (ff_hot, integrator time constants at
-1.25 of nominal) and 51.2 to 52.4 dB at nominal RC. With a loop delay of one clock or more every realizable NTF of
+gives 47.33 dB at its worst point (ff_hot, integrator time constants at
+1.25 of nominal) and 51.3 to 52.8 dB at nominal RC. With a loop delay of one clock or more every realizable NTF of
 this loop has h1 = 0, and a second-order 1-bit loop of that kind peaks at
 about 52 dB at OSR 32, before the RC spread. Three attempts on the model
 (track-and-hold without its coupling, a summer twice as fast, a loop delay
-of exactly one clock) reached 48.72 dB at best. The analysis and the
+of exactly one clock, run before a fix of the model's comparator offset)
+reached 48.72 dB at best. The analysis and the
 attempts are in ``doc/attempts/sndr-analysis.rst`` and ``sndr-1`` to
 ``sndr-3``. The row stays printed as unmet in ``signoff/pending``.
 

@@ -420,12 +420,12 @@ is not explained yet; the real-number model is to take it apart
 The model's spectrum run (``python3 -m rotsa.model spectrum``, the record
 of the main bench: -6 dBFS at 500 kHz, 4096 points after 64 settling
 clocks, each corner's own RC, block figures of ``signoff sim
-signoff/rotsa.toml blocks`` at commit 9a94aac, model of commit c56683f)
-estimates 47.7 / 46.4 / 52.3 dB SNDR at tt / ss_cold / ff_hot against the
+signoff/rotsa.toml blocks`` at commit 9a94aac, model of commit 9e507d0)
+estimates 48.8 / 46.5 / 51.6 dB SNDR at tt / ss_cold / ff_hot against the
 transistors' 48.4 / 41.0 / 49.9 dB (``make main``, commit 6c812ee). The
-model lies 0.7 dB under the transistors at tt and 2.4 dB and 5.4 dB over
-them at ff_hot and ss_cold. With 32768 points the model gives 50.2 / 45.4 /
-50.8 dB, so a 4096-point estimate moves by up to 2.5 dB. The model now
+model lies 0.4 dB, 5.5 dB and 1.7 dB over the transistors at tt, ss_cold
+and ff_hot. With 32768 points the model gives 49.6 / 45.3 / 51.0 dB, so a
+4096-point estimate moves by about 1 dB. The model now
 explains most of the fall at ss_cold (slow integrators, slow summer and a
 longer delay, as 4.12 found), and 5 dB of it remain. The transistor
 spectrum at ss_cold shows its second harmonic near 1 MHz at about
@@ -436,8 +436,8 @@ measure apart, is the first candidate (``signoff/pending``,
 ``spectrum-ss-cold``).
 
 A fast-loop gain of 0.6 times the measured one, in the direction of the
-coefficient study's optimum near kf = 0, was run on the model on top of
-``doc/attempts/sndr-1.rst`` (``--times`` on every term of the curve). Its
+coefficient study's optimum near kf = 0, was run on the model of commit
+c56683f on top of ``doc/attempts/sndr-1.rst`` (``--times`` on every term of the curve). Its
 worst of the nine is 46.16 dB at ff_hot and rc_spread 1.25, 2.6 dB under
 that attempt, so the drawn fast loop's gain is kept.
 
@@ -459,3 +459,15 @@ step saw. The steps now lie half a step off the clock's grid (25 steps a
 clock, whole femtoseconds), the input changes on the grid and the bench
 samples three quarters of a clock after the edge. Both builds now give the
 same bits, and the model benches use Verilator, about 40 times faster.
+
+5.2 Sign of the comparator's offset
+-----------------------------------
+
+The blocks bench gives the comparator's offset as the input at which its
+decision flips, and the model of commit c56683f decided on v plus that
+offset, so it flipped at minus the offset. The offset is about 0.1 mV, at
+the bench's resolution, but the loop is chaotic, and the fix (commit
+9e507d0) moved the model's peak SNDR by up to 0.8 dB at single points, as
+the limit cycles change (worst of the nine 47.33 dB against 48.07 dB).
+The attempts on the sndr row (``doc/attempts/``) were run before the fix,
+and their tables are kept as run.

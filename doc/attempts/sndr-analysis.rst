@@ -6,12 +6,13 @@ Peak SNDR row: analysis
 
 The specification asks for a peak SNDR of at least 56 dB in 2 MHz, on the
 model, at every corner, with the integrator time constants at 0.75, 1.00 and
-1.25 of nominal. The real-number model of the drawn circuit gives 48.07 dB
-at its worst point (ff_hot, rc_spread 1.25, -2 dBFS), 7.9 dB under the
-limit, and 51.2 to 52.4 dB at nominal RC. The coefficient study's
+1.25 of nominal. The real-number model of the drawn circuit gives 47.33 dB
+at its worst point (ff_hot, rc_spread 1.25, -2 dBFS), 8.7 dB under the
+limit, and 51.3 to 52.8 dB at nominal RC. The coefficient study's
 behavioural loop, with ideal blocks and the drawn core's summer pole, gives
 49.1 dB at its worst. Three recorded attempts on the model (sndr-1 to
-sndr-3) reached 48.72 dB at best, a change that is not built. The limit is
+sndr-3, run before a fix of the model that moved single points by up to
+0.8 dB) reached 48.72 dB at best, a change that is not built. The limit is
 not eased. The row stays printed as unmet with the drawn circuit's figure.
 
 2. Figures
@@ -26,12 +27,12 @@ settling clocks, and includes the circuit noise estimated from .noise.
 =======  ===========  ===========  ===========
 Corner   0.75         1.00         1.25
 =======  ===========  ===========  ===========
-tt       51.16 (-6)   51.94 (-3)   48.17 (-2)
-ss_cold  50.50 (-6)   51.23 (-3)   49.34 (-2)
-ff_hot   50.46 (-7)   52.39 (-3)   48.07 (-2)
+tt       51.18 (-7)   52.44 (-3)   47.95 (-2)
+ss_cold  50.66 (-6)   51.33 (-6)   49.76 (-2)
+ff_hot   50.76 (-7)   52.75 (-3)   47.33 (-2)
 =======  ===========  ===========  ===========
 
-The model is ``model/rotsa_model.sv`` at commit c56683f, run by
+The model is ``model/rotsa_model.sv`` at commit 9e507d0, run by
 ``PYTHONPATH=python python3 -m rotsa.model sndr --blocks BLOCKS
 --rc-spread S`` with the block figures of ``signoff sim signoff/rotsa.toml
 blocks --corner C`` (commit 9a94aac, drawn core extracted, other blocks
@@ -90,8 +91,11 @@ present architecture:
 ------------------------
 
 Three changes aimed at the worst corner and spread were tried on the model,
-each on top of the one before, and are recorded in sndr-1 to sndr-3. The
-table below gives the worst of the nine points after each.
+each on top of the one before, and are recorded in sndr-1 to sndr-3. They
+were run at commit c56683f, before the comparator's offset took its right
+sign (``doc/design_notes.rst``, 5.2), when the design as drawn gave 48.07 dB
+at its worst point. The table below gives the worst of the nine points
+after each, from those runs.
 
 =========================================  ==========  ================
 Change                                     Worst (dB)  Where
@@ -107,5 +111,6 @@ about 1 dB, as section 3 expects. A fast-loop gain cut to 0.6 of its value
 on top of attempt 1, the direction of the study's optimum near kf = 0, was
 run as well (``--times GM_G1=0.6`` and the other curve terms, same blocks):
 its worst of the nine is given in ``doc/design_notes.rst``, 4.13. The
-drawn circuit stands at 48.07 dB, and the best of the attempts is 48.72 dB.
+drawn circuit stands at 47.33 dB with the present model, and the best of
+the attempts is 48.72 dB.
 

@@ -87,15 +87,15 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every figure comes from one `signoff run signoff/rotsa.toml` (the run of
-`make test`, on a clean clone at commit 383e867), in which the fast-loop
+`make test`, on a clean clone at commit 9e507d0), in which the fast-loop
 core is its extracted layout and every other block is its schematic; the
 table says "extracted core" for those. The model's figures take their
 parameters from block simulations of the same kind at the same corner.
 The core's own row comes from `signoff run signoff/core.toml` in the same
 run (SIGNOFF PASS: drc, lvs, pex, core_delay, the decision-time goal and
 the planted layout fault). All three planted faults of
-`signoff/rotsa.toml` were caught (ck0_third by eld_cost at 3.01 to
-7.68 dB). `doc/datasheet.rst` gives the minimum, typical and maximum of
+`signoff/rotsa.toml` were caught (ck0_third by eld_cost at 3.39 to
+7.52 dB). `doc/datasheet.rst` gives the minimum, typical and maximum of
 each row.
 
 | Row | Limit | Worst | Where | Source |
@@ -113,9 +113,9 @@ each row.
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 58.8 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
 | Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
-| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 48.07 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
-| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.13 dB | tt | model, eld bench |
-| Model against transistors, +-0.5 FS | at most 1% FS | 0.54% FS | ss_cold | model and extracted core, agree bench |
+| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 47.33 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
+| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.37 dB | tt | model, eld bench |
+| Model against transistors, +-0.5 FS | at most 1% FS | 0.93% FS | ss_cold | model and extracted core, agree bench |
 | Sequencer bench around the model | no failure | 0 failures | tt | sequencer RTL and model, logic bench |
 | Sequencer reset test | no unknown output | 0 outputs | tt | sequencer RTL, logic bench |
 | Sequencer routing, DRC and antenna violations | none | 0 | | stock OpenROAD flow, flow bench |
@@ -129,7 +129,7 @@ corners after routing. The pd bench simulates the routed sequencer as the
 kit's standard-cell transistors on clk_seq.
 
 The peak SNDR row is out of reach, as the analysis expected: the
-real-number model of the drawn circuit gives 48.07 dB at its worst
+real-number model of the drawn circuit gives 47.33 dB at its worst
 point against the 56 dB limit, and three recorded attempts on the model
 reached 48.72 dB at best (`doc/attempts/sndr-analysis.rst`). The
 datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical
@@ -141,17 +141,17 @@ main CORNER=...`, the `main` bench of `signoff/rotsa.toml` run with
 other block schematic, SNDR estimated in 2 MHz from a 4096-point record)
 is compared below with the model's on the same record
 (`python3 -m rotsa.model spectrum`, block figures of that corner, model of
-commit c56683f):
+commit 9e507d0):
 
 | Corner | Transistors | Model | Transistor run |
 |---|---|---|---|
-| tt | 48.4 dB | 47.7 dB | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
-| ss_cold | 41.0 dB | 46.4 dB | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
-| ff_hot | 49.9 dB | 52.3 dB | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
+| tt | 48.4 dB | 48.8 dB | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
+| ss_cold | 41.0 dB | 46.5 dB | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
+| ff_hot | 49.9 dB | 51.6 dB | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
 
 Each transistor run took about 75 CPU minutes. The model follows the
-transistors within 0.7 dB at tt and 2.4 dB at ff_hot. At ss_cold the
-transistors lie 5.4 dB lower, with a second harmonic near 1 MHz that the
+transistors within 0.4 dB at tt and 1.7 dB at ff_hot. At ss_cold the
+transistors lie 5.5 dB lower, with a second harmonic near 1 MHz that the
 model lacks, and that part stands in `signoff/pending`
 (`spectrum-ss-cold`, `doc/design_notes.rst`, 4.13). Everything that is
 not met or not built yet stands in `signoff/pending` with its reason.
