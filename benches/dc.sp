@@ -4,7 +4,9 @@
 * Timing
 * ============================================================================
 * int_rst is released at clock 16; each sign gets 64 clocks to settle and
-* 512 clocks of measurement, from mid-period to mid-period.
+* 512 clocks of measurement, from mid-period to mid-period. The bits of the
+* windows are read at mid-period from bs.txt by python/rotsa/tracking.py, the
+* bench's post script, which takes the windows from the lines printed here.
 
 .include rig.inc
 
@@ -24,38 +26,55 @@ VINN vinn0 0 pwl(0 {vcmi - vdiff/2} {tm} {vcmi - vdiff/2} {tm + 100p} {vcmi + vd
 VPD  pd0 0 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
-.tran 250p {te + 10n}
-
 * ============================================================================
-* Bitstream mean against the input, in % of full scale
+* Figures
 * ============================================================================
-
-.meas tran bs_pos avg v(bs) from={tp} to={tm}
-.meas tran bs_neg avg v(bs) from={tn} to={te}
-.meas tran mean_pos param='2*bs_pos/vdd - 1'
-.meas tran mean_neg param='2*bs_neg/vdd - 1'
-.meas tran err_pos_pct_fs param='100*abs(mean_pos - vdiff/(2*vrefv))'
-.meas tran err_neg_pct_fs param='100*abs(mean_neg + vdiff/(2*vrefv))'
-.meas tran err_pct_fs param='max(err_pos_pct_fs, err_neg_pct_fs)'
-
-* ============================================================================
-* Summer operating point over the first window
-* ============================================================================
-* The transconductor's common-mode current lands on the summer's virtual
-* grounds, so their common mode and the summer's tail are printed for every
-* corner and sample.
-
-.meas tran vg_cm_v avg par('(v(xdut.g3p) + v(xdut.g3n))/2') from={tp} to={tm}
-.meas tran vcm_v avg v(xdut.vcm) from={tp} to={tm}
-.meas tran vg_cm_err_mv param='1000*(vg_cm_v - vcm_v)'
-.meas tran vtail_sum_v avg v(xdut.xamp3.tail) from={tp} to={tm}
-.meas tran vdsat_tail_sum avg @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat] from={tp} to={tm}
-.meas tran tail_margin_sum_v param='vtail_sum_v - vdsat_tail_sum'
+* The windows repeat the .param lines above in the control section's own
+* numbers. The bitstream means are read by the post script from bs.txt and
+* the lines printed here; the level is vdiff/(2 vrefv) with vdiff = vrefv.
+* The waveform's own mean over each window is printed for comparison only:
+* the flip-flop's output falls later after the clock than it rises, which
+* raises this mean above that of the bits (doc/design_notes.rst, 4.14).
+*
+* The summer's operating point over the first window: the transconductor's
+* common-mode current lands on the summer's virtual grounds, so their common
+* mode and the summer's tail are printed for every corner and sample.
 
 .control
 set num_threads=1
-save v(bs) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xamp3.tail)
+set wr_singlescale
+save v(bs) v(vdd) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xamp3.tail)
 save @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+* te + 10 ns; a .tran line would run a second time in batch mode
+tran 250p 9.13890625u
+wrdata bs.txt v(bs)
+
+let tper = 7.8125e-9
+let tp = 80.5*tper
+let tm = 592.5*tper
+let tn = 656.5*tper
+let te = 1168.5*tper
+
+let dc_window_pos_s = tp - 0.5*tper
+let dc_window_neg_s = tn - 0.5*tper
+let dc_period_s = tper
+let dc_vdd_v = v(vdd)[0]
+let dc_level = 0.5
+meas tran bs_pos avg v(bs) from=$&tp to=$&tm
+meas tran bs_neg avg v(bs) from=$&tn to=$&te
+let wave_mean_pos = 2*bs_pos/dc_vdd_v - 1
+let wave_mean_neg = 2*bs_neg/dc_vdd_v - 1
+
+let vg_cm = (v(xdut.g3p) + v(xdut.g3n))/2
+meas tran vg_cm_v avg vg_cm from=$&tp to=$&tm
+meas tran vcm_v avg v(xdut.vcm) from=$&tp to=$&tm
+let vg_cm_err_mv = 1000*(vg_cm_v - vcm_v)
+meas tran vtail_sum_v avg v(xdut.xamp3.tail) from=$&tp to=$&tm
+let vdsat_tail = @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran vdsat_tail_sum avg vdsat_tail from=$&tp to=$&tm
+let tail_margin_sum_v = vtail_sum_v - vdsat_tail_sum
+print dc_window_pos_s dc_window_neg_s dc_period_s dc_vdd_v dc_level
+print wave_mean_pos wave_mean_neg vg_cm_err_mv tail_margin_sum_v
 .endc
 
 .end

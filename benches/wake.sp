@@ -31,9 +31,12 @@ CRDY ready 0 10f
 * ============================================================================
 * Figures
 * ============================================================================
-* Tracking is judged over the 512 clocks after the measured rise of ready.
-* The run goes 16 clocks past the expected window, so a ready later than
-* that leaves the window unmeasured and the run fails.
+* Tracking is judged over the 512 clocks after the measured rise of ready,
+* on the bits read at mid-period from wake.txt by python/rotsa/tracking.py,
+* the bench's post script, which takes t_ready, the period, the supply and
+* the level from the lines printed here. The run goes 16 clocks past the
+* expected window, so a ready later than that leaves the window unmeasured
+* and the post fails.
 
 .control
 set num_threads=1
@@ -42,7 +45,7 @@ save v(bs) v(ready) i(v1) v(vdd) v(pd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdu
 * (154 + 512.5 + 16 clocks, plus 10 ns) is written out here
 tran 250p 5342.03n
 
-* waveforms for the datasheet's wake-up plot
+* waveforms for the tracking post and the datasheet's wake-up plot
 set wr_singlescale
 wrdata wake.txt v(pd) v(ready) v(bs) v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) i(v1)
 
@@ -54,13 +57,11 @@ let vdiff = 0.5
 meas tran t_ready when v(ready)=$&vh rise=1
 let ready_us = 1e6*(t_ready - tpd)
 
-let ta = t_ready + 0.5*tper
-let tb = t_ready + 512.5*tper
-meas tran bs_track avg v(bs) from=$&ta to=$&tb
-let track_err_pct_fs = 100*abs(2*bs_track/v(vdd)[0] - 1 - vdiff/(2*0.5))
+let wake_period_s = tper
+let wake_vdd_v = v(vdd)[0]
+let wake_level = vdiff/(2*0.5)
 
-* diagnostics: supply current at integrator release and at the end, and the
-* error over the first 128 clocks after ready
+* diagnostics: supply current at integrator release and at the end
 let ta = trel - tper
 meas tran idd_release avg i(v1) from=$&ta to=$&trel
 let ta = t_ready + 384*tper
@@ -68,11 +69,7 @@ let tb = t_ready + 512*tper
 meas tran idd_end avg i(v1) from=$&ta to=$&tb
 let idd_release_ma = -1e3*idd_release
 let idd_end_ma = -1e3*idd_end
-let ta = t_ready + 0.5*tper
-let tb = t_ready + 128.5*tper
-meas tran bs_first avg v(bs) from=$&ta to=$&tb
-let first_err_pct_fs = 100*abs(2*bs_first/v(vdd)[0] - 1 - vdiff/(2*0.5))
-print ready_us track_err_pct_fs idd_release_ma idd_end_ma first_err_pct_fs
+print ready_us wake_period_s wake_vdd_v wake_level idd_release_ma idd_end_ma
 .endc
 
 .end

@@ -441,6 +441,42 @@ c56683f on top of ``doc/attempts/sndr-1.rst`` (``--times`` on every term of the 
 worst of the nine is 46.16 dB at ff_hot and rc_spread 1.25, 2.6 dB under
 that attempt, so the drawn fast loop's gain is kept.
 
+4.14 Bitstream mean read from the waveform
+------------------------------------------
+
+The dc bench took the bitstream mean as the average of the v(bs) waveform
+over each window, and the agree bench compared that with the model's bits.
+The retiming flip-flop's output rises 412 ps and falls 496 ps after the
+clock at tt, 597 ps and 764 ps at ss_cold, so every high run of the
+bitstream lasts 84 ps or 167 ps longer than its bits, and with 0.125
+rising transitions a clock at +-0.5 FS the waveform's mean stood 0.26%
+and 0.53% FS above the bits' at both signs. Reading the bits of the same
+runs at mid-period gave exactly +0.5 and -0.5 at tt and at ss_cold, at
+any phase from a quarter to 0.95 of the period, while the waveform gave
+0.50259 / -0.49741 and 0.50535 / -0.49465, the figures that the sign-off
+printed (dc bench of benches/dc.sp as in commit 64e0cfd, run again here
+with v(bs) written out; drawn core extracted). The model agreement row had
+0.93% FS of its 1% at ss_cold mostly from this. The dc and wake benches now
+write v(bs) and read their bits in a post script
+(``python/rotsa/tracking.py``), the agree bench reads its transistor run's
+bits the same way, and the waveform means are still printed as
+wave_mean_pos and wave_mean_neg for comparison. The dc deck's transient
+and measures moved into its control section, as in the wake bench, so that
+wrdata can follow the run; a first version that kept its .meas lines beside
+a control-section tran measured twice, and the second pass printed "failed"
+for every param measure. The edges stay as drawn:
+no figure of the specification depends on the output's edge timing, and
+a decimation filter reads the bits.
+
+The DAC's own edges are nearly equal. In the blocks bench's fast-loop
+deck (clean-clone run of commit 9e507d0, edges 1 to 5), the midpoint of
+the DAC current's step comes 457 ps after the clock for a +1 decision and
+443 ps for a -1 at tt, 681 ps and 669 ps at ss_cold, and 383 ps and 358 ps
+at ff_hot, because d and db switch with opposite asymmetries. A 12 ps
+difference at ss_cold, smaller than at ff_hot, does not single out
+ss_cold, so the second harmonic of the ss_cold spectrum
+(``spectrum-ss-cold``) needs another cause.
+
 5. Model
 ========
 
@@ -471,3 +507,21 @@ the bench's resolution, but the loop is chaotic, and the fix (commit
 the limit cycles change (worst of the nine 47.33 dB against 48.07 dB).
 The attempts on the sndr row (``doc/attempts/``) were run before the fix,
 and their tables are kept as run.
+
+5.3 A bench run near its time-out
+---------------------------------
+
+The project's CI ran ``.ci/run`` on commit 64e0cfd for 6322 s and ended
+with ``SIGNOFF FAIL`` for ``signoff/rotsa.toml``, its spec check failed,
+while the same clean-clone run here, on commit 9e507d0 with the same code,
+ended ``SIGNOFF OPEN`` in 5040 s. The part of CI's output that was kept
+does not name the failed item. The figures do not move between the two
+machines: the core's comp_decision, a transistor figure, printed the same
+seven digits in both runs. What does change with the machine is the time a
+run takes, and the pd run, which simulates the routed sequencer's standard
+cells, took 1595 s of wall time here against the 30 minutes that a deck
+run gets when its bench sets none; with CI's run about 25% longer in all,
+it would pass 30 minutes. Every other run had at least twice its time in
+hand (dc 1491 s of 60 minutes at most). The pd bench now gets 60 minutes.
+A check that times out fails, so this is the cause that the evidence
+points to, not one that was seen.

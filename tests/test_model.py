@@ -165,13 +165,27 @@ def test_agreement_takes_the_worse_sign_in_either_order():
         model.agreement_pct((0.5,), (0.5, -0.5))
 
 
-def test_measures_parse_ngspice_lines():
+def test_transistor_means_parse_ngspice_lines():
+    from rotsa import blocks
     text = "mean_pos            =  4.960938e-01\nmean_neg = -4.98e-01 from= 1e-9\n"
-    assert model.measures(text, ("mean_pos", "mean_neg")) == {"mean_pos": 0.4960938, "mean_neg": -0.498}
-    with pytest.raises(model.ModelError):
-        model.measures("mean_pos = 0.5\n", ("mean_pos", "mean_neg"))
-    with pytest.raises(model.ModelError):
-        model.measures("mean_pos = failed\nmean_neg = 1\n", ("mean_pos", "mean_neg"))
+    assert blocks.parse_figures(text, ["mean_pos", "mean_neg"]) == {"mean_pos": 0.4960938, "mean_neg": -0.498}
+    with pytest.raises(blocks.BlocksError):
+        blocks.parse_figures("mean_pos = 0.5\n", ["mean_pos", "mean_neg"])
+    with pytest.raises(blocks.BlocksError):
+        blocks.parse_figures("mean_pos = failed\nmean_neg = 1\n", ["mean_pos", "mean_neg"])
+
+
+def test_transistor_run_needs_signoffs_start_up_file(tmp_path, monkeypatch):
+    from rotsa import blocks
+    corner = blocks.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 25.0)
+    corner.header.write_text("* header\n")
+    corner.netlist.write_text(".subckt core a b\n.ends\n")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(model.ModelError, match="start-up file"):
+        model.transistor_dc(tmp_path / "run", corner)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
+    with pytest.raises(model.ModelError, match="start-up file"):
+        model.transistor_dc(tmp_path / "run", corner)
 
 
 def test_flatten_inlines_includes_and_drops_cells(tmp_path):

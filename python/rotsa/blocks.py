@@ -8,6 +8,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -502,16 +503,28 @@ def run_deck(name, run_dir, corner, cells, params=None):
     lines.append(".end")
     wrapper = Path(run_dir) / f"blocks_{name}.sp"
     wrapper.write_text("\n".join(lines) + "\n")
+    return run_ngspice(wrapper, cells)
 
-    log_path = wrapper.with_suffix(".log")
+
+def run_ngspice(deck, cells):
+    """Runs one deck in its own folder under the start-up file that signoff
+    names in SPICE_USERINIT_DIR, writes DECK.log and returns it once
+    check_log has passed it."""
+    deck = Path(deck)
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not os.environ.get("SPICE_USERINIT_DIR") or not init.is_file():
+        raise BlocksError("SPICE_USERINIT_DIR names no .spiceinit: signoff's start-up file is missing")
+    if shutil.which("ngspice") is None:
+        raise BlocksError("ngspice is not installed")
+    log_path = deck.with_suffix(".log")
     start = cpu_seconds()
     with log_path.open("w") as log:
-        result = subprocess.run(["ngspice", "-b", wrapper.name], cwd=run_dir, stdout=log,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    print(f"blocks: {name} deck took {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+    print(f"blocks: {deck.stem} took {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
-        raise BlocksError(f"ngspice exited with {result.returncode} on {wrapper} (log {log_path})")
+        raise BlocksError(f"ngspice exited with {result.returncode} on {deck} (log {log_path})")
     try:
         check_log(text, cells)
     except BlocksError as error:

@@ -246,18 +246,7 @@ def dc_record(binary, out):
 # Transistor DC record of the agree bench
 # ----------------------------------------------------------------------------
 
-DC_DECK    = ROOT / "benches" / "dc.sp"
-SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-              "set ngbehavior=hsa")
-
-
-def subckt_names(path):
-    names = set()
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            names.add(fields[1].lower())
-    return names
+DC_DECK = ROOT / "benches" / "dc.sp"
 
 
 def flatten(path, drop, seen=None):
@@ -289,42 +278,25 @@ def flatten(path, drop, seen=None):
     return "\n".join(lines)
 
 
-def measures(text, names):
-    """Values of ngspice's 'name = value' lines; every name must be there."""
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=" and fields[0].lower() in names:
-            try:
-                values[fields[0].lower()] = float(fields[2])
-            except ValueError:
-                raise ModelError(f"unparsed measure line: {line.strip()}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(f"measures missing from the transistor run: {', '.join(missing)}")
-    return values
+def transistor_dc(run_dir, corner):
+    """Bitstream means of benches/dc.sp on the corner's transistors, from the
+    bits that it writes, as the dc bench's post script reads them.
 
-
-def transistor_dc(run_dir, header, netlist):
-    """Bitstream means of benches/dc.sp on the corner's transistors."""
+    The deck is inlined with the cells that signoff supplies left out, as
+    signoff's own dc bench has it, and run and checked as the block decks."""
+    from . import blocks, tracking
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    body = flatten(DC_DECK, subckt_names(netlist))
+    cells = blocks.defined_cells(corner.netlist.read_text())
+    body = flatten(DC_DECK, {cell.lower() for cell in cells})
     title, _, rest = body.partition("\n")
     deck = run_dir / "dc_transistors.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n")
-    (run_dir / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    if shutil.which("ngspice") is None:
-        raise ModelError("ngspice is not installed")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run_dir / "dc_transistors.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise ModelError(f"transistor DC run failed, see {run_dir / 'dc_transistors.log'}")
-    values = measures(log, ("mean_pos", "mean_neg"))
+    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{rest}\n")
+    try:
+        blocks.run_ngspice(deck, cells)
+        values = tracking.measure_dc(run_dir, waveform="bs.txt", log=deck.with_suffix(".log").name)
+    except (blocks.BlocksError, tracking.TrackingError) as error:
+        raise ModelError(f"transistor DC run: {error}") from None
     return values["mean_pos"], values["mean_neg"]
 
 
@@ -428,16 +400,17 @@ def eld_bench(arguments):
 
 
 def agree_bench(arguments):
+    from . import blocks
     run_dir = Path(arguments.out)
-    blocks = _blocks(arguments, run_dir)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
-    model = _override(parameters(blocks), arguments.set, arguments.times)
+    try:
+        corner = blocks.corner_from_environment()
+    except blocks.BlocksError as error:
+        raise ModelError(str(error)) from None
+    figures = _blocks(arguments, run_dir)
+    model = _override(parameters(figures), arguments.set, arguments.times)
     _print_parameters(model)
     model_means = dc_record(build(run_dir, model), run_dir / "dc.txt")
-    transistor_means = transistor_dc(run_dir / "transistors", header, netlist)
+    transistor_means = transistor_dc(run_dir / "transistors", corner)
     print(f"model_mean_pos = {model_means[0]:.5f}")
     print(f"model_mean_neg = {model_means[1]:.5f}")
     print(f"transistor_mean_pos = {transistor_means[0]:.5f}")
