@@ -105,6 +105,10 @@ corner and sample, err_pct_fs, err_pos_pct_fs and err_neg_pct_fs stay within
 one bit of their 512-clock window of the reference (0.39% FS), and bs_pos,
 bs_neg, mean_pos and mean_neg within 1%.
 
+The tracking figures of this section are the means of the v(bs) waveform
+that the dc bench printed at the time; the bench now reads the bits
+(``doc/design_notes.rst``, 4.14), and the study was not run again on them.
+
 The reference is converged: with KLU in place of Sparse it gave the same
 figures at tt to the printed digits (reference, KLU), while a change of
 solver at the default tolerances moved the bitstream of the short runs
@@ -212,7 +216,6 @@ core (drc, lvs, extraction, core bench)  3                              not buil
 agree (its own transistor runs)          3                              not built          15
 model, eld                               3 x 3 rc_spread, 3 x 2 delays  not built          15
 faults still to come                     3                              not built          10
-=======================================  =============================  =================  ======
 Sum                                                                     168                150
 =======================================  =============================  =================  ======
 
@@ -347,3 +350,27 @@ comparator offset, took 84.0 minutes and 534.5 CPU minutes (531.6 user,
 3.6 times the 150-minute budget; on a machine of two cores the run would
 take about four and a half hours, beyond the 120 minutes of CI
 (``signoff/pending``, ``ci-budget``).
+
+12. Run times against their time-outs
+=====================================
+
+A bench run that passes its time-out fails. In the clean-clone run of
+commit 9e507d0 the pd run took 1595 s of wall time against the 30 minutes
+that a deck run gets by default, and the project's CI, whose whole run of
+the same code took 6322 s against 5040 s here, failed the spec check of
+``signoff/rotsa.toml`` without the kept part of its output naming the item
+(``doc/design_notes.rst``, 5.3). The pd bench now has ``minutes = 60``.
+The other runs of that clean-clone run stood at less than half of their
+time-outs: each dc run at most 1491 s of 60 minutes, each agree run about
+18 minutes of 90.
+
+The clean-clone ``.ci/run`` of commit 8c75c8b (``HOME= CI=true bash
+.ci/run`` under ``/usr/bin/time``, the machine to itself), which reads the
+dc, wake and agree benches' means from the bits and gives the pd bench 60
+minutes, took 74.1 minutes of wall time and 492.1 CPU minutes (489.1 user,
+3.0 system): 3989 s for the spec check of ``signoff/rotsa.toml``, whose pd
+run took 1520 s, and 231 s for its faults. That is 3.3 times the
+150-minute budget (``signoff/pending``, ``ci-budget``). The difference from
+the 534.5 CPU minutes of 9e507d0 was not traced; the benches and their
+windows are the same, and the dc deck now runs its transient from its
+control section.

@@ -87,6 +87,14 @@ loop is designed for the worst of the integrator time constants at 0.75 to
 1.25 of nominal, since RC is not tuned. The coefficients are in
 ``doc/coefficients.rst``.
 
+bs changes 0.41 ns (rising) and 0.50 ns (falling) after the rising edge of
+clk at tt, and 0.60 ns and 0.76 ns at ss_cold (dc bench at commit 64e0cfd
+run again with v(bs) written out, drawn core extracted). Read bs in the
+second half of the clock period, or on the next rising edge. The unequal
+edges put the average of the bs waveform 0.26% to 0.53% FS above the mean
+of its bits at +-0.5 FS, so the bits, not the waveform, carry the
+conversion (``doc/design_notes.rst``, 4.14).
+
 4.2 Power-down
 --------------
 
@@ -122,12 +130,15 @@ typical (tt) and maximum over the corners tt (1.8 V, 25 C), ss_cold
 (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C,
 resistors and capacitors low), beside its limit. Every figure comes from
 one ``signoff run signoff/rotsa.toml`` (``make test`` on a clean clone at
-commit 9e507d0), except the core's loop delay, which comes from ``signoff
+commit 8c75c8b), except the core's loop delay, which comes from ``signoff
 run signoff/core.toml`` in the same run. In the transistor benches the
 fast-loop core is its extracted layout and every other block is its
 schematic (source "extracted core"); the model's figures take their
 parameters from block simulations of the same kind at the same corner.
 The last column names the source and the bench of ``signoff/rotsa.toml``.
+The tracking and agreement figures are means of the bits, read at
+mid-period, so they move in steps of one bit of the 512-clock window,
+0.39% FS.
 
 .. list-table::
    :header-rows: 1
@@ -143,17 +154,17 @@ The last column names the source and the bench of ``signoff/rotsa.toml``.
      - Source, bench
    * - DC tracking error, +-0.5 FS
      - 512 clocks, every corner
-     - 0.26
-     - 0.26
-     - 0.83
+     - 0
+     - 0.39
+     - 0.78
      - <= 2
      - % FS
      - extracted core, dc
    * - DC tracking error, mismatch
      - tt, 10 fixed-seed samples
-     - 0.26
+     - 0
      - 
-     - 1.22
+     - 1.17
      - <= 2
      - % FS
      - extracted core, dc
@@ -199,9 +210,9 @@ The last column names the source and the bench of ``signoff/rotsa.toml``.
      - extracted core and sequencer RTL, wake
    * - Tracking after ready
      - +0.5 FS, 512 clocks
-     - 0.19
-     - 0.26
-     - 0.56
+     - 0
+     - 0
+     - 0.39
      - <= 2
      - % FS
      - extracted core, wake
@@ -223,9 +234,9 @@ The last column names the source and the bench of ``signoff/rotsa.toml``.
      - model, eld
    * - Model against transistors
      - bitstream mean at +-0.5 FS
-     - 0.26
-     - 0.26
-     - 0.93
+     - 0.39
+     - 0.39
+     - 0.78
      - <= 1
      - % FS
      - model and extracted core, agree
@@ -365,9 +376,8 @@ the sign-off run. The plot is made by ``python3 -m rotsa.plots sndr``.
 
 The bitstream mean less the input over 512 clocks after 64 is plotted below
 against the DC input, from the model at tt (``python3 -m rotsa.plots
-dc``), with the transistors' two points at +-0.5 FS from the agree bench
-(``signoff sim signoff/rotsa.toml agree --corner tt``, drawn core
-extracted). The specification holds the error within 2% FS at +-0.5 FS.
+dc``), with the transistors' two points at +-0.5 FS from the dc bench at
+tt in the sign-off run of section 5 (drawn core extracted). The specification holds the error within 2% FS at +-0.5 FS.
 Above 0.8 FS the 1-bit loop nears overload.
 
 .. image:: dc_tracking.png
@@ -428,4 +438,6 @@ output. Both are in the model and in its figures, and both stand open in
 
 The transistors at ss_cold give about 5 dB less SNDR than the model with
 that corner's block figures (section 6.1). The cause is not found yet and
-stands in ``signoff/pending`` (``doc/design_notes.rst``, 4.13).
+stands in ``signoff/pending`` (``doc/design_notes.rst``, 4.13). The DAC's
+rising and falling edges differ by 12 ps there, less than the 25 ps at
+ff_hot, so they do not explain it (4.14).

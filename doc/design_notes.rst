@@ -464,7 +464,19 @@ wave_mean_pos and wave_mean_neg for comparison. The dc deck's transient
 and measures moved into its control section, as in the wake bench, so that
 wrdata can follow the run; a first version that kept its .meas lines beside
 a control-section tran measured twice, and the second pass printed "failed"
-for every param measure. The edges stay as drawn:
+for every param measure.
+
+The transient run from the control section does not follow the old one
+exactly: at tt the waveform mean of the first window moved in its sixth
+digit (0.502586 against 0.502584) and that of the second from -0.49742 to
+-0.49519, and one bit of the second window changed. The loop is chaotic,
+so a run that differs in its last digits is a second trajectory of equal
+worth (``doc/cpu_time.rst``, 4). In the clean-clone run of commit 8c75c8b
+the bits give 0.39% / 0% / 0.78% FS of DC tracking at tt / ss_cold /
+ff_hot, 0% to 1.17% FS over the ten mismatch samples (sample 4, three bits),
+0% / 0% / 0.39% FS of tracking after ready, and 0.39% / 0.39% / 0.78% FS of
+model agreement, against 0.26 / 0.54 / 0.83, 0.26 to 1.22, 0.26 / 0.56 /
+0.19 and 0.26 / 0.93 / 0.83 from the waveform in the run of 9e507d0. The edges stay as drawn:
 no figure of the specification depends on the output's edge timing, and
 a decimation filter reads the bits.
 

@@ -87,7 +87,7 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every figure comes from one `signoff run signoff/rotsa.toml` (the run of
-`make test`, on a clean clone at commit 9e507d0), in which the fast-loop
+`make test`, on a clean clone at commit 8c75c8b), in which the fast-loop
 core is its extracted layout and every other block is its schematic; the
 table says "extracted core" for those. The model's figures take their
 parameters from block simulations of the same kind at the same corner.
@@ -96,26 +96,28 @@ run (SIGNOFF PASS: drc, lvs, pex, core_delay, the decision-time goal and
 the planted layout fault). All three planted faults of
 `signoff/rotsa.toml` were caught (ck0_third by eld_cost at 3.39 to
 7.52 dB). `doc/datasheet.rst` gives the minimum, typical and maximum of
-each row.
+each row. The tracking and agreement rows take the mean of the bits read
+at mid-period, so they move in steps of one bit of 512, 0.39% FS
+(`doc/design_notes.rst`, 4.14).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC tracking at +-0.5 FS, typical | at most 2% FS | 0.26% FS | tt | extracted core, dc bench |
-| DC tracking at +-0.5 FS, every corner | at most 2% FS | 0.83% FS | ff_hot | extracted core, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 1.22% FS | tt sample 8 | extracted core, dc bench |
+| DC tracking at +-0.5 FS, typical | at most 2% FS | 0.39% FS | tt | extracted core, dc bench |
+| DC tracking at +-0.5 FS, every corner | at most 2% FS | 0.78% FS | ff_hot | extracted core, dc bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 1.17% FS | tt sample 4 | extracted core, dc bench |
 | First integrator swing, -6 dBFS 500 kHz | at most 80% | 47.1% | ff_hot | extracted core, conv bench |
 | Second integrator swing | at most 80% | 41.7% | ff_hot | extracted core, conv bench |
 | Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
 | Power-down supply current | at most 25 uA | 6.01 uA | ff_hot | extracted core and the routed sequencer's standard cells, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | 0.56% FS | ss_cold | extracted core, wake bench |
+| Tracking after ready | at most 2% FS | 0.39% FS | ff_hot | extracted core, wake bench |
 | Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 53.3 deg | ff_hot | extracted core, stab bench |
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 58.8 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
 | Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
 | Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 47.33 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
 | Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.37 dB | tt | model, eld bench |
-| Model against transistors, +-0.5 FS | at most 1% FS | 0.93% FS | ss_cold | model and extracted core, agree bench |
+| Model against transistors, +-0.5 FS | at most 1% FS | 0.78% FS | ff_hot | model and extracted core, agree bench |
 | Sequencer bench around the model | no failure | 0 failures | tt | sequencer RTL and model, logic bench |
 | Sequencer reset test | no unknown output | 0 outputs | tt | sequencer RTL, logic bench |
 | Sequencer routing, DRC and antenna violations | none | 0 | | stock OpenROAD flow, flow bench |
