@@ -164,3 +164,18 @@ def test_measure_dc_damaged_run_fails(tmp_path, damage):
     with pytest.raises(tracking.TrackingError):
         tracking.measure_dc(tmp_path)
     assert tracking.main(["dc", str(tmp_path)]) == 1
+
+
+def test_measure_wake_reads_bs_from_its_column(tmp_path):
+    # wake.txt holds pd, ready, bs, x1, x2 and the supply current after time;
+    # every column but bs reads as a stream of ones, so a wrong column fails
+    ready = 154 * T + 80e-12
+    time, bs = waveform([-1] * 154 + pattern(3, 520), 0.0)
+    high = np.full_like(time, VDD)
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, high, high, bs, high, high, high]))
+    (tmp_path / "run.log").write_text(f"t_ready = {ready:.9e}\nwake_period_s = {T:.9e}\n"
+                                      f"wake_vdd_v = {VDD}\nwake_level = 0.5\n")
+    assert tracking.measure_wake(tmp_path)["track_err_pct_fs"] == pytest.approx(0.0)
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, high, high, bs, high, high]))
+    with pytest.raises(tracking.TrackingError, match="columns"):
+        tracking.measure_wake(tmp_path)
