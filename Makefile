@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic
+.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic merged
 
-all: netlists layout build/seq/rotsa_seq.vvp build/seq/rotsa_seq.spice
+all: netlists layout merged build/seq/rotsa_seq.vvp build/seq/rotsa_seq.spice
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists from the schematics
@@ -54,6 +54,16 @@ build/lvs/core.spice: netlist/core.spice $(CORE_CELLS:%=build/netlist/%.spice)
 	    sed -n -e 's/^\*\*\.subckt /.subckt /p' -e 's/^\*\*\.ends/.ends/p' -e '/^[X+]/p' build/netlist/$$cell.spice; \
 	  done; \
 	  cat netlist/core.spice ) > $@
+
+# The benches simulate this one: Magic's extraction with parallel fingers
+# merged and shorted dummies dropped, every capacitor kept. Magic's own
+# netlist is extracted with the core's extracted key emptied, since the
+# merged file it names does not exist yet.
+merged: build/merged/core.spice
+
+build/merged/core.spice: build/layout/core.gds build/lvs/core.spice python/rotsa/fingers.py
+	signoff extract signoff/core.toml core -D core_extracted=
+	PYTHONPATH=python $(PYTHON) -m rotsa.fingers build/extracted/core.spice -o $@
 
 core-png: doc/core_layout.png
 

@@ -43,7 +43,7 @@ VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 .control
 set num_threads=1
 set wr_singlescale
-save v(bs) v(vdd) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xamp3.tail)
+save v(bs) v(vdd) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xamp3.tail) v(xdut.x1p) v(xdut.x1n)
 save @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 * te + 10 ns; a .tran line would run a second time in batch mode
 tran 250p 9.13890625u
@@ -73,8 +73,17 @@ meas tran vtail_sum_v avg v(xdut.xamp3.tail) from=$&tp to=$&tm
 let vdsat_tail = @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran vdsat_tail_sum avg vdsat_tail from=$&tp to=$&tm
 let tail_margin_sum_v = vtail_sum_v - vdsat_tail_sum
+
+* first integrator's state at the window edges, for the continuous DC
+* figure that judges simulator settings
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+meas tran x1_tp_v find x1 at=$&tp
+meas tran x1_tm_v find x1 at=$&tm
+meas tran x1_tn_v find x1 at=$&tn
+meas tran x1_te_v find x1 at=$&te
 print dc_window_pos_s dc_window_neg_s dc_period_s dc_vdd_v dc_level
 print wave_mean_pos wave_mean_neg vg_cm_err_mv tail_margin_sum_v
+print x1_tp_v x1_tm_v x1_tn_v x1_te_v
 .endc
 
 .end
