@@ -22,19 +22,23 @@ for tool in make yosys openroad; do
   fi
 done
 
-# Every folder of the run stays in the run folder, and so do the home and
-# temporary files of the tools (Yosys keeps a Liberty cache in TMPDIR).
+# Every folder of the run stays in the run folder, and so does the tools'
+# home. Their temporary files go to a short folder of their own: with TERM
+# unset or dumb, Yosys's abc hangs on a TMPDIR as long as signoff's run
+# folders give (over 45 characters).
 case "$work/" in
   "$FLOW_HOME"/*) echo "error: run folder $work is inside FLOW_HOME" >&2; exit 1 ;;
 esac
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/home" "$work/tmp"
-mkdir -p "$work/home" "$work/tmp"
+mkdir -p "$work/home"
+temporary=$(mktemp -d /tmp/rotsa.XXXXXX)
+trap 'rm -rf "$temporary"' EXIT
 
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
 
-if ! (cd "$work" && HOME="$work/home" TMPDIR="$work/tmp" make -f "$FLOW_HOME/Makefile" \
+if ! (cd "$work" && HOME="$work/home" TMPDIR="$temporary" make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
         > "$work/flow.log" 2>&1); then
   echo "error: the flow failed, see $work/flow.log" >&2

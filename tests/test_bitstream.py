@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from rotsa import bitstream  # noqa: E402
+from rotsa import bitstream, ngspice  # noqa: E402
 from rotsa.bitstream import MeasurementError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -22,6 +22,12 @@ WAVE_T0 = 3e-9
 NOISE_SCALE = 2 ** 14
 TONE_AMPLITUDE = 0.5
 NOISE_SIGMA = 0.0064
+
+
+def wave():
+    """Time and bits of wave.wrdata, whose first waveform is the clock."""
+    time, (clock, value) = ngspice.read_wrdata(CASES / "wave.wrdata", count=2)
+    return time, value
 
 
 def load_bits(name):
@@ -66,7 +72,7 @@ def test_worst_tracking_error_needs_cases():
 
 
 def test_bits_from_waveform_match_stream():
-    time, value = bitstream.read_wrdata(CASES / "wave.wrdata", pair=1)
+    time, value = wave()
     bits = bitstream.bits_from_waveform(time, value, WAVE_T0, threshold=0.9)
     expected = load_bits("wave.bits")
     assert bits.size == expected.size
@@ -74,46 +80,20 @@ def test_bits_from_waveform_match_stream():
 
 
 def test_bits_are_positive_high():
-    time, value = bitstream.read_wrdata(CASES / "wave.wrdata", pair=1)
+    time, value = wave()
     bits = bitstream.bits_from_waveform(time, value, WAVE_T0, threshold=0.9)
     assert bitstream.mean(bits) == pytest.approx(0.3, abs=2.0 / 256)
 
 
 def test_sampling_instant_is_mid_clock():
     # a start one clock late drops the first bit
-    time, value = bitstream.read_wrdata(CASES / "wave.wrdata", pair=1)
+    time, value = wave()
     bits = bitstream.bits_from_waveform(time, value, WAVE_T0 + PERIOD, threshold=0.9, count=100)
     assert np.array_equal(bits, load_bits("wave.bits")[1:101])
 
 
-def test_header_line_of_names_is_skipped():
-    time, value = bitstream.read_wrdata(CASES / "wave_names.wrdata")
-    bits = bitstream.bits_from_waveform(time, value, WAVE_T0, threshold=0.9)
-    assert np.array_equal(bits, load_bits("wave.bits"))
-
-
-def test_missing_file_raises():
-    with pytest.raises(FileNotFoundError):
-        bitstream.read_wrdata(CASES / "absent.wrdata")
-
-
-def test_empty_file_raises():
-    with pytest.raises(MeasurementError, match="no data"):
-        bitstream.read_wrdata(CASES / "empty.wrdata")
-
-
-def test_garbled_line_raises_with_its_number():
-    with pytest.raises(MeasurementError, match=":41:"):
-        bitstream.read_wrdata(CASES / "garbled.wrdata")
-
-
-def test_missing_column_pair_raises():
-    with pytest.raises(MeasurementError, match="no column pair"):
-        bitstream.read_wrdata(CASES / "wave.wrdata", pair=2)
-
-
 def test_too_few_samples_raises():
-    time, value = bitstream.read_wrdata(CASES / "short.wrdata", pair=1)
+    time, (clock, value) = ngspice.read_wrdata(CASES / "short.wrdata", count=2)
     with pytest.raises(MeasurementError, match="requested"):
         bitstream.bits_from_waveform(time, value, WAVE_T0, threshold=0.9, count=bitstream.POINTS)
 

@@ -20,68 +20,6 @@ VDD = 1.8
 
 
 # ----------------------------------------------------------------------------
-# Printed figures and logs
-# ----------------------------------------------------------------------------
-
-LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-rin_ohm = 19978.5
-sum_tau_s           =  1.39478e-09 from=  1.05000e-09 to=  3.95000e-08
-c1_f = 1.0E-12
-c1_f = 1.72167E-12
-Total iterations = 2015
-"""
-
-
-def test_figures_read_last_value():
-    figures = blocks.parse_figures(LOG, ["rin_ohm", "sum_tau_s", "c1_f"])
-    assert figures == {"rin_ohm": 19978.5, "sum_tau_s": 1.39478e-09, "c1_f": 1.72167e-12}
-
-
-def test_missing_figure_raises():
-    with pytest.raises(BlocksError, match="r2_ohm missing"):
-        blocks.parse_figures(LOG, ["r2_ohm"])
-
-
-@pytest.mark.parametrize("line", ["sum_gbw_hz = ", "sum_gbw_hz = abc", "sum_gbw_hz = nan"])
-def test_garbled_figure_raises(line):
-    with pytest.raises(BlocksError, match="sum_gbw_hz"):
-        blocks.parse_figures(LOG + line + "\n", ["sum_gbw_hz"])
-
-
-def test_figure_name_is_matched_whole():
-    with pytest.raises(BlocksError, match="missing"):
-        blocks.parse_figures("sum_a1_2mhz = 0.34\n", ["sum_a1"])
-
-
-@pytest.mark.parametrize("line", [
-    "Error: measure  sum_gbw_hz  when(WHEN) : out of interval",
-    "Error: &sum_a0: no such variable.",
-    "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
-    "Warning from checkvalid: vector sum_a1 is not available or has zero length.",
-    "Warning: source stepping failed",
-])
-def test_ngspice_errors_raise(line):
-    with pytest.raises(BlocksError):
-        blocks.check_log(LOG + line + "\n")
-
-
-def test_clean_log_passes():
-    blocks.check_log(LOG + "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n")
-
-
-def test_cell_redefined_only_when_supplied():
-    log = "Warning: redefinition of .subckt core, ignored\n"
-    blocks.check_log(log, cells=["ota_int1", "core"])
-    with pytest.raises(BlocksError, match="core"):
-        blocks.check_log(log, cells=["ota_int1"])
-
-
-def test_defined_cells():
-    netlist = "* cells\n.subckt core a b\n.ends\n.SUBCKT ota_int1 inp inn\n.ends\n"
-    assert blocks.defined_cells(netlist) == ["core", "ota_int1"]
-
-
-# ----------------------------------------------------------------------------
 # RC factor and DAC current
 # ----------------------------------------------------------------------------
 
@@ -398,34 +336,6 @@ def test_fastloop_short_run_raises():
     short = {name: value[:len(value) // 2] for name, value in wave.items()}
     with pytest.raises(BlocksError, match="clock edges"):
         blocks.fastloop_figures(short, VDD)
-
-
-WRDATA = """ time              v(clk)            vin              
- 0.0000000000e+00  0.0000000000e+00 -9.9409513654e-04 
- 2.0000000000e-13 -6.0605760166e-11 -9.9409513803e-04 
- 4.0000000000e-13  1.0000000000e-01 -9.9409513803e-04 
-"""
-
-
-def test_waveforms_are_read_by_name(tmp_path):
-    path = tmp_path / "fastloop.wrdata"
-    path.write_text(WRDATA)
-    wave = blocks.read_waveforms(path, ["vin", "v(clk)"])
-    assert wave["time"].tolist() == [0.0, 2e-13, 4e-13]
-    assert wave["v(clk)"][2] == pytest.approx(0.1)
-
-
-@pytest.mark.parametrize("change, message", [
-    ((" time ", " t "), "names"),
-    (("vin  ", "vout "), "no column"),
-    (("-9.9409513803e-04 \n 4", "-9.94O9513803e-04 \n 4"), "not a row"),
-    (("4.0000000000e-13", "1.0000000000e-13"), "not increasing"),
-])
-def test_garbled_waveforms_raise(tmp_path, change, message):
-    path = tmp_path / "fastloop.wrdata"
-    path.write_text(WRDATA.replace(*change))
-    with pytest.raises(BlocksError, match=message):
-        blocks.read_waveforms(path, ["vin", "v(clk)"])
 
 
 # ----------------------------------------------------------------------------

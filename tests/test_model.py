@@ -166,13 +166,13 @@ def test_agreement_takes_the_worse_sign_in_either_order():
 
 
 def test_transistor_means_parse_ngspice_lines():
-    from rotsa import blocks
+    from rotsa import ngspice
     text = "mean_pos            =  4.960938e-01\nmean_neg = -4.98e-01 from= 1e-9\n"
-    assert blocks.parse_figures(text, ["mean_pos", "mean_neg"]) == {"mean_pos": 0.4960938, "mean_neg": -0.498}
-    with pytest.raises(blocks.BlocksError):
-        blocks.parse_figures("mean_pos = 0.5\n", ["mean_pos", "mean_neg"])
-    with pytest.raises(blocks.BlocksError):
-        blocks.parse_figures("mean_pos = failed\nmean_neg = 1\n", ["mean_pos", "mean_neg"])
+    assert ngspice.parse_figures(text, ["mean_pos", "mean_neg"]) == {"mean_pos": 0.4960938, "mean_neg": -0.498}
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.parse_figures("mean_pos = 0.5\n", ["mean_pos", "mean_neg"])
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.parse_figures("mean_pos = failed\nmean_neg = 1\n", ["mean_pos", "mean_neg"])
 
 
 def test_transistor_run_needs_signoffs_start_up_file(tmp_path, monkeypatch):

@@ -2,8 +2,6 @@
 # bitstream.py  Bitstream mean, SNDR and DC tracking
 # ============================================================================
 
-from pathlib import Path
-
 import numpy as np
 from scipy.signal import windows
 
@@ -22,49 +20,8 @@ class MeasurementError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Waveform input
+# Bits from a waveform
 # ----------------------------------------------------------------------------
-
-
-def read_wrdata(path, pair=0):
-    """Time and value of column pair `pair` of an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such waveform file")
-
-    rows = []
-    with path.open() as stream:
-        for number, line in enumerate(stream, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                # wr_vecnames puts one line of names first
-                if number == 1 and not rows and not any(_is_number(field) for field in fields):
-                    continue
-                raise MeasurementError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}")
-            if len(rows[-1]) != len(rows[0]):
-                raise MeasurementError(f"{path}:{number}: {len(rows[-1])} columns, expected {len(rows[0])}")
-
-    if not rows:
-        raise MeasurementError(f"{path}: no data")
-    data = np.array(rows)
-    if data.shape[1] < 2 * pair + 2:
-        raise MeasurementError(f"{path}: no column pair {pair} in {data.shape[1]} columns")
-    time, value = data[:, 2 * pair], data[:, 2 * pair + 1]
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time is not monotonic in column {2 * pair}")
-    return time, value
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def bits_from_waveform(time, value, t0, threshold, period=PERIOD_S, count=None):

@@ -7,14 +7,13 @@ import json
 import math
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from .ngspice import SpiceError, cpu_seconds, defined_cells, parse_figures, read_wrdata, run
 
 ROOT    = Path(__file__).resolve().parents[2]
 DECKS   = ROOT / "benches" / "blocks"
@@ -23,7 +22,7 @@ COEFFS  = ROOT / "netlist" / "coeffs.spice"
 CLOCK_S = 7.8125e-9
 
 
-class BlocksError(RuntimeError):
+class BlocksError(SpiceError):
     pass
 
 
@@ -83,50 +82,6 @@ def rc_factor(rin, c1, nominal):
     if rin <= 0 or c1 <= 0:
         raise BlocksError(f"Rin {rin:g} ohm and C1 {c1:g} F must be positive")
     return rin * c1 / (nominal["rin"] * nominal["c1"])
-
-
-# ----------------------------------------------------------------------------
-# ngspice logs
-# ----------------------------------------------------------------------------
-
-# gmin stepping that fails hands over to source stepping, the last resort
-FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted"
-                      r"|no such vector|no such variable|is not available|^(?!.*gmin stepping failed).*\bfailed",
-                      re.IGNORECASE | re.MULTILINE)
-REDEFINED = re.compile(r"redefinition of \.subckt (\S+?),? ignored", re.IGNORECASE)
-
-
-def check_log(text, cells=()):
-    """Raise on any ngspice error; a cell may be defined twice only if signoff supplies it."""
-    failure = FAILURES.search(text)
-    if failure:
-        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0]
-        raise BlocksError(f"ngspice: {line.strip()}")
-    for match in REDEFINED.finditer(text):
-        if match.group(1).lower() not in {cell.lower() for cell in cells}:
-            raise BlocksError(f"subcircuit {match.group(1)} defined twice and not supplied by signoff")
-
-
-def parse_figures(text, names):
-    """The last value printed as 'name = value' for each name."""
-    figures = {}
-    for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", text, re.MULTILINE)
-        if not matches:
-            raise BlocksError(f"figure {name} missing")
-        value = matches[-1].strip()
-        try:
-            figures[name] = float(value.split()[0])
-        except (ValueError, IndexError):
-            raise BlocksError(f"figure {name} unparsed: {value!r}")
-        if not math.isfinite(figures[name]):
-            raise BlocksError(f"figure {name} is {value}")
-    return figures
-
-
-def defined_cells(netlist_text):
-    return [match.group(1) for match in re.finditer(r"^\s*\.subckt\s+(\S+)", netlist_text,
-                                                     re.IGNORECASE | re.MULTILINE)]
 
 
 # ----------------------------------------------------------------------------
@@ -247,39 +202,6 @@ def generator_noise(raw, pattern, generator, low, high):
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
-
-
-def read_waveforms(path, names):
-    """Columns of an ngspice wrdata file written with one scale and a line of names."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlocksError(f"{path}: no such waveform file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise BlocksError(f"{path}: empty")
-    header = lines[0].split()
-    if header[:1] != ["time"]:
-        raise BlocksError(f"{path}: first line is not a line of names")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BlocksError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise BlocksError(f"{path}:{number}: not a row of numbers")
-        if len(row) != len(header):
-            raise BlocksError(f"{path}:{number}: {len(row)} columns, expected {len(header)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BlocksError(f"{path}: no data")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BlocksError(f"{path}: time is not increasing")
-    return {name: data[:, header.index(name)] for name in ["time"] + list(names)}
 
 
 def crossings(time, value, level, rising=None):
@@ -483,11 +405,6 @@ NOISE_GROUPS = {
 WAVES = ["v(clk)", "v(d)", "v(db)", "vin", "vth", "igm", "igm_cm", "idac"]
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_deck(name, run_dir, corner, cells, params=None):
     """Runs benches/blocks/NAME.sp at the corner; returns its log."""
     deck = DECKS / f"{name}.sp"
@@ -503,33 +420,7 @@ def run_deck(name, run_dir, corner, cells, params=None):
     lines.append(".end")
     wrapper = Path(run_dir) / f"blocks_{name}.sp"
     wrapper.write_text("\n".join(lines) + "\n")
-    return run_ngspice(wrapper, cells)
-
-
-def run_ngspice(deck, cells):
-    """Runs one deck in its own folder under the start-up file that signoff
-    names in SPICE_USERINIT_DIR, writes DECK.log and returns it once
-    check_log has passed it."""
-    deck = Path(deck)
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    if not os.environ.get("SPICE_USERINIT_DIR") or not init.is_file():
-        raise BlocksError("SPICE_USERINIT_DIR names no .spiceinit: signoff's start-up file is missing")
-    if shutil.which("ngspice") is None:
-        raise BlocksError("ngspice is not installed")
-    log_path = deck.with_suffix(".log")
-    start = cpu_seconds()
-    with log_path.open("w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    print(f"blocks: {deck.stem} took {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BlocksError(f"ngspice exited with {result.returncode} on {deck} (log {log_path})")
-    try:
-        check_log(text, cells)
-    except BlocksError as error:
-        raise BlocksError(f"{error} (log {log_path})")
-    return text
+    return run(wrapper, cells, "blocks")
 
 
 def characterize(run_dir, corner):
@@ -583,7 +474,7 @@ def characterize(run_dir, corner):
 
     # fast loop, comparator and DAC timing through the core
     run_deck("fastloop", run_dir, corner, cells, {"vg3cm": figures["sum_g3_cm_v"]})
-    figures.update(fastloop_figures(read_waveforms(run_dir / "fastloop.wrdata", WAVES),
+    figures.update(fastloop_figures(read_wrdata(run_dir / "fastloop.wrdata", names=WAVES),
                                     corner.vdd))
 
     # linear swing
@@ -632,7 +523,7 @@ def main(argv=None):
         start = cpu_seconds()
         figures = characterize(arguments.out, corner)
         print(f"blocks: {cpu_seconds() - start:.1f} s of CPU in ngspice at {corner.name}", file=sys.stderr)
-    except (BlocksError, OSError) as error:
+    except (SpiceError, OSError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream
+from . import bitstream, ngspice
 
 ROOT         = Path(__file__).resolve().parents[2]
 SOURCES      = [ROOT / "model" / "rotsa_model.sv", ROOT / "model" / "rotsa_record.sv"]
@@ -284,18 +284,18 @@ def transistor_dc(run_dir, corner):
 
     The deck is inlined with the cells that signoff supplies left out, as
     signoff's own dc bench has it, and run and checked as the block decks."""
-    from . import blocks, tracking
+    from . import tracking
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cells = blocks.defined_cells(corner.netlist.read_text())
+    cells = ngspice.defined_cells(corner.netlist.read_text())
     body = flatten(DC_DECK, {cell.lower() for cell in cells})
     title, _, rest = body.partition("\n")
     deck = run_dir / "dc_transistors.sp"
     deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{rest}\n")
     try:
-        blocks.run_ngspice(deck, cells)
+        ngspice.run(deck, cells, "agree")
         values = tracking.measure_dc(run_dir, waveform="bs.txt", log=deck.with_suffix(".log").name)
-    except (blocks.BlocksError, tracking.TrackingError) as error:
+    except (ngspice.SpiceError, tracking.TrackingError) as error:
         raise ModelError(f"transistor DC run: {error}") from None
     return values["mean_pos"], values["mean_neg"]
 
@@ -325,7 +325,7 @@ def _blocks(arguments, run_dir):
     from . import blocks
     try:
         figures = blocks.characterize(run_dir / "blocks", None)
-    except blocks.BlocksError as error:
+    except ngspice.SpiceError as error:
         raise ModelError(f"block figures: {error}") from None
     (run_dir / "blocks.json").write_text(json.dumps({"figures": figures}, indent=2) + "\n")
     print("block figures")
@@ -404,7 +404,7 @@ def agree_bench(arguments):
     run_dir = Path(arguments.out)
     try:
         corner = blocks.corner_from_environment()
-    except blocks.BlocksError as error:
+    except ngspice.SpiceError as error:
         raise ModelError(str(error)) from None
     figures = _blocks(arguments, run_dir)
     model = _override(parameters(figures), arguments.set, arguments.times)

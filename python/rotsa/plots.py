@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, model
+from . import bitstream, model, ngspice
 
 
 def _axes(title, xlabel, ylabel):
@@ -86,12 +86,11 @@ def dc_curve(levels, errors, transistor_points, path):
 
 
 def wake_curve(wrdata, path, stop_us=2.0):
-    columns = np.loadtxt(wrdata)
-    if columns.ndim != 2 or columns.shape[1] < 7:
-        raise model.ModelError(f"{wrdata}: expected time and six waveforms")
-    kept = columns[:, 0] <= stop_us * 1e-6
-    time = columns[kept, 0]
-    pd, ready, bs, x1, x2, current = (columns[kept, index] for index in range(1, 7))
+    # wake.txt: pd, ready, bs, x1, x2, supply current
+    time, columns = ngspice.read_wrdata(wrdata, count=6)
+    kept = time <= stop_us * 1e-6
+    time = time[kept]
+    pd, ready, bs, x1, x2, current = (column[kept] for column in columns)
 
     # supply current averaged over one clock, on a uniform grid
     grid = np.arange(time[0], time[-1], model.PERIOD_S / 20)
@@ -140,7 +139,7 @@ def spectra_curve(corners, path):
     figure, axes = plt.subplots(len(corners), 1, figsize=(6, 2.6 * len(corners)), sharex=True)
     axes = np.atleast_1d(axes)
     for axis, (name, wrdata, record) in zip(axes, corners):
-        time, value = bitstream.read_wrdata(wrdata)
+        time, (value,) = ngspice.read_wrdata(wrdata, count=1)
         transistor = bitstream.bits_from_waveform(time, value, TRANSISTOR_T0, TRANSISTOR_THRESHOLD,
                                                   count=SPECTRUM_POINTS)
         modelled = model.read_records(record)[0]["bits"]

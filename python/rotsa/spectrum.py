@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import bitstream
+from . import bitstream, ngspice
 
 
 def plot(bits, sndr, path, clock_hz=bitstream.CLOCK_HZ):
@@ -36,8 +36,8 @@ def plot(bits, sndr, path, clock_hz=bitstream.CLOCK_HZ):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rotsa.spectrum",
                                      description="SNDR and spectrum of a bitstream waveform (ngspice wrdata)")
-    parser.add_argument("wrdata", help="wrdata file, time and value column pairs")
-    parser.add_argument("--pair", type=int, default=0, help="column pair of the bitstream")
+    parser.add_argument("wrdata", help="wrdata file written with one scale")
+    parser.add_argument("--column", type=int, default=0, help="waveform of the bitstream, counted after the time")
     parser.add_argument("--t0", type=float, required=True, help="clock edge of the first bit, s")
     parser.add_argument("--threshold", type=float, required=True, help="logic threshold, V")
     parser.add_argument("--points", type=int, default=bitstream.POINTS)
@@ -46,11 +46,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        time, value = bitstream.read_wrdata(arguments.wrdata, arguments.pair)
+        time, waveforms = ngspice.read_wrdata(arguments.wrdata)
+        if not 0 <= arguments.column < len(waveforms):
+            raise bitstream.MeasurementError(f"{arguments.wrdata}: no waveform {arguments.column}")
+        value = waveforms[arguments.column]
         bits = bitstream.bits_from_waveform(time, value, arguments.t0, arguments.threshold,
                                             count=arguments.points)
         sndr = bitstream.sndr_db(bits, tone_hz=arguments.tone)
-    except (OSError, bitstream.MeasurementError) as error:
+    except (OSError, bitstream.MeasurementError, ngspice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -12,9 +12,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import bitstream, blocks
+from . import bitstream, ngspice
 
 CLOCKS       = 512               # bits in each window, as the specification names
 FIRST_CLOCKS = 128               # wake bench: the first part of its window, a diagnostic
@@ -34,8 +32,8 @@ class TrackingError(ValueError):
 def deck_values(text, names):
     """The last value that the deck's log prints as 'name = value' for each name."""
     try:
-        return blocks.parse_figures(text, list(names))
-    except blocks.BlocksError as error:
+        return ngspice.parse_figures(text, list(names))
+    except ngspice.SpiceError as error:
         raise TrackingError(f"deck's log: {error}") from None
 
 
@@ -44,24 +42,14 @@ def _checked(values, period, vdd, level):
         raise TrackingError("the deck's period and supply must be positive")
     if not 0 < values[level] <= 1:
         raise TrackingError(f"input level {values[level]} is not within (0, 1] of full scale")
-    return values
 
 
 def read_columns(path, count):
     """Time and count waveforms of a wrdata file written with one scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise TrackingError(f"{path}: no such waveform file")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TrackingError(f"{path}: not rows of numbers ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != count + 1:
-        raise TrackingError(f"{path}: {data.shape[1]} columns in {data.shape[0]} rows, "
-                            f"expected time and {count} waveforms")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise TrackingError(f"{path}: time is not monotonic")
-    return data[:, 0], [data[:, index] for index in range(1, count + 1)]
+        return ngspice.read_wrdata(path, count=count)
+    except ngspice.SpiceError as error:
+        raise TrackingError(str(error)) from None
 
 
 def _bits(time, value, start, deck, period, vdd, count, what):

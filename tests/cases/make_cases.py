@@ -70,11 +70,12 @@ def waveform(bits):
 
 
 def write_wrdata(path, time, columns, names=None):
+    """As ngspice writes with wr_singlescale, and with wr_vecnames where names are given."""
     lines = []
     if names:
         lines.append(" " + "".join(f"{name:<16s}" for name in names))
     for index, moment in enumerate(time):
-        lines.append(" " + "".join(f"{moment: .8e} {column[index]: .8e} " for column in columns))
+        lines.append(f" {moment: .8e} " + "".join(f"{column[index]: .8e} " for column in columns))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -83,7 +84,7 @@ def main():
     for name, level in DC_LEVELS.items():
         write_bits(HERE / f"{name}.bits", first_order(level, DC_BITS))
 
-    # bit waveform, clock as pair 0 and bits as pair 1
+    # bit waveform, clock first and bits second
     bits = first_order(WAVE_LEVEL, WAVE_BITS)
     time, value = waveform(bits)
     clock = np.where(((time - WAVE_T0) / PERIOD) % 1.0 < 0.5, VDD, 0.0)
@@ -94,7 +95,7 @@ def main():
     # malformed waveforms
     (HERE / "empty.wrdata").write_text("")
     text = (HERE / "wave.wrdata").read_text().splitlines()
-    text[40] = " 1.2e-08 1.8 1.2e-08 nan?"
+    text[40] = " 1.2e-08 1.8 nan?"
     (HERE / "garbled.wrdata").write_text("\n".join(text[:80]) + "\n")
     short = (HERE / "wave.wrdata").read_text().splitlines()[:12]
     (HERE / "short.wrdata").write_text("\n".join(short) + "\n")

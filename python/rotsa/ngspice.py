@@ -1,0 +1,159 @@
+# ============================================================================
+# ngspice.py  ngspice runs, logs and waveform files
+# ============================================================================
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Logs
+# ----------------------------------------------------------------------------
+
+# gmin stepping that fails hands over to source stepping, the last resort
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted"
+                      r"|no such vector|no such variable|is not available|^(?!.*gmin stepping failed).*\bfailed",
+                      re.IGNORECASE | re.MULTILINE)
+REDEFINED = re.compile(r"redefinition of \.subckt (\S+?),? ignored", re.IGNORECASE)
+
+
+def check_log(text, cells=()):
+    """Raise on any ngspice error; a cell may be defined twice only if signoff supplies it."""
+    failure = FAILURES.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0]
+        raise SpiceError(f"ngspice: {line.strip()}")
+    for match in REDEFINED.finditer(text):
+        if match.group(1).lower() not in {cell.lower() for cell in cells}:
+            raise SpiceError(f"subcircuit {match.group(1)} defined twice and not supplied by signoff")
+
+
+def parse_figures(text, names):
+    """The last value printed as 'name = value' for each name."""
+    figures = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", text, re.MULTILINE)
+        if not matches:
+            raise SpiceError(f"figure {name} missing")
+        value = matches[-1].strip()
+        try:
+            figures[name] = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise SpiceError(f"figure {name} unparsed: {value!r}")
+        if not math.isfinite(figures[name]):
+            raise SpiceError(f"figure {name} is {value}")
+    return figures
+
+
+def defined_cells(netlist_text):
+    return [match.group(1) for match in re.finditer(r"^\s*\.subckt\s+(\S+)", netlist_text,
+                                                     re.IGNORECASE | re.MULTILINE)]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(deck, cells, label="ngspice"):
+    """Runs one deck in its own folder under the start-up file that signoff
+    names in SPICE_USERINIT_DIR, writes DECK.log and returns it once
+    check_log has passed it."""
+    deck = Path(deck)
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not os.environ.get("SPICE_USERINIT_DIR") or not init.is_file():
+        raise SpiceError("SPICE_USERINIT_DIR names no .spiceinit: signoff's start-up file is missing")
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not installed")
+    log_path = deck.with_suffix(".log")
+    start = cpu_seconds()
+    with log_path.open("w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    print(f"{label}: {deck.stem} took {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck} (log {log_path})")
+    try:
+        check_log(text, cells)
+    except SpiceError as error:
+        raise SpiceError(f"{error} (log {log_path})")
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, count=None, names=None):
+    """Waveforms of a wrdata file written with one scale (wr_singlescale),
+    after an optional first line of names (wr_vecnames).
+
+    With names, a dict of the time and those waveforms, which the line of
+    names must hold; otherwise (time, [waveforms]) in file order, exactly
+    count of them where count is given."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such waveform file")
+    header, rows = None, []
+    with path.open() as stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if number == 1 and not any(_is_number(field) for field in fields):
+                header = fields
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise SpiceError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+            width = len(header) if header else len(rows[0])
+            if len(rows[-1]) != width:
+                raise SpiceError(f"{path}:{number}: {len(rows[-1])} columns, expected {width}")
+    if len(rows) < 2:
+        raise SpiceError(f"{path}: no data")
+    data = np.array(rows)
+    if data.shape[1] < 2:
+        raise SpiceError(f"{path}: no waveform beside the time")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SpiceError(f"{path}: time is not increasing")
+
+    if names is not None:
+        if header is None or header[0] != "time":
+            raise SpiceError(f"{path}: first line is not a line of names")
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise SpiceError(f"{path}: no column {', '.join(missing)}")
+        return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+    waveforms = [data[:, index] for index in range(1, data.shape[1])]
+    if count is not None and len(waveforms) != count:
+        raise SpiceError(f"{path}: {data.shape[1]} columns, expected time and {count} waveforms")
+    return data[:, 0], waveforms
