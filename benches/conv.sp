@@ -128,6 +128,9 @@ end
 let int1_swing_pct = 100*x1_peak_v/swing_int1_v
 let int2_swing_pct = 100*x2_peak_v/swing_int2_v
 print swing_int1_v swing_int2_v x1_peak_v x2_peak_v v_peak_v int1_swing_pct int2_swing_pct power_mw
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

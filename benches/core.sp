@@ -152,5 +152,8 @@ let rf_kohm = 1e-3/abs(irf)
 let kf = 1e-6*fast_gm_us*1e3*rf_kohm
 
 print loop_delay_clk comp_decision_ns dac_switch_ns skew_ps fast_gm_us rf_kohm kf
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

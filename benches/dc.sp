@@ -84,6 +84,9 @@ meas tran x1_te_v find x1 at=$&te
 print dc_window_pos_s dc_window_neg_s dc_period_s dc_vdd_v dc_level
 print wave_mean_pos wave_mean_neg vg_cm_err_mv tail_margin_sum_v
 print x1_tp_v x1_tm_v x1_tn_v x1_te_v
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

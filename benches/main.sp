@@ -27,6 +27,9 @@ save v(bs)
 * tw1; a .tran line would run a second time in batch mode
 tran 250p 32.633u
 wrdata bitstream.txt v(bs)
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

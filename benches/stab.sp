@@ -457,6 +457,9 @@ if area > 0
 else
   echo "stab: summer step response has no area"
 end
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

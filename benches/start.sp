@@ -122,6 +122,9 @@ end
 if t90_us >= 0
   echo "bias_t90_us = $&t90_us"
 end
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

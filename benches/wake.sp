@@ -70,6 +70,9 @@ meas tran idd_end avg i(v1) from=$&ta to=$&tb
 let idd_release_ma = -1e3*idd_release
 let idd_end_ma = -1e3*idd_end
 print ready_us wake_period_s wake_vdd_v wake_level idd_release_ma idd_end_ma
+
+* CPU time of this run, for the per-bench table of doc/cpu_time.rst
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

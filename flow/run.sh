@@ -51,3 +51,10 @@ fi
 # ----------------------------------------------------------------------------
 
 PYTHONPATH="$root/python" python3 -m rotsa.flow_figures "$work"
+
+# CPU time of the flow's processes, for the per-bench table (times runs in
+# this shell, since a pipe or a substitution would fork and report zero)
+times > "$temporary/times"
+awk 'NR == 2 { split($1, user, "m"); split($2, kernel, "m");
+               printf "cpu: %.1f s\n", user[1]*60 + user[2] + kernel[1]*60 + kernel[2] }' \
+  "$temporary/times" >&2

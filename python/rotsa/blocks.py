@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cputime
 from .ngspice import SpiceError, cpu_seconds, defined_cells, parse_figures, read_wrdata, run
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -530,6 +531,7 @@ def main(argv=None):
     document = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "figures": figures}
     (Path(arguments.out) / "blocks.json").write_text(json.dumps(document, indent=2) + "\n")
     print("\n".join(printed(figures)))
+    cputime.report()
     return 0
 
 

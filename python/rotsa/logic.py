@@ -4,10 +4,12 @@
 
 import argparse
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from . import cputime
+from .cputime import process_seconds
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -38,11 +40,6 @@ def read_count(text, name):
     if len(counts) > 1:
         raise BenchError(f"{len(counts)} '{name} = N' lines")
     return counts[0]
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_bench(name, figure, sources, folder, root=ROOT):
@@ -84,17 +81,18 @@ def main(argv=None):
 
     counts = []
     for name, figure, sources in BENCHES:
-        start = cpu_seconds()
+        start = process_seconds()
         try:
             count = run_bench(name, figure, sources, arguments.folder)
         except (OSError, BenchError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        print(f"{name}: {cpu_seconds() - start:.2f} s CPU")
+        print(f"{name}: {process_seconds() - start:.2f} s CPU")
         counts.append((figure, count))
 
     for figure, count in counts:
         print(f"{figure} = {count}")
+    cputime.report()
     return 0
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, ngspice
+from . import bitstream, cputime, ngspice
 
 ROOT         = Path(__file__).resolve().parents[2]
 SOURCES      = [ROOT / "model" / "rotsa_model.sv", ROOT / "model" / "rotsa_record.sv"]
@@ -455,6 +455,7 @@ def main(argv=None):
     except (ModelError, bitstream.MeasurementError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    cputime.report()
     return 0
 
 
