@@ -85,6 +85,7 @@ module rotsa_model #(
   real held, held_next;       // fast-loop sample in the gm and the one due
   real hold_time;             // when held_next reaches the gm output
   real dac, noise;
+  real loop_delay;            // LOOP_DELAY, or +loop_delay_s of the run
   real dac_time [0:3];        // decisions on their way to the DAC
   real dac_value [0:3];
   integer dac_head, dac_tail;
@@ -135,7 +136,7 @@ module rotsa_model #(
     held_next = (1.0 - HOLD_MEMORY) * v_edge + HOLD_MEMORY * held_next;
     hold_time = edge_time + HOLD_DELAY * 1.0e9;
 
-    dac_time[dac_tail]  = edge_time + LOOP_DELAY * 1.0e9;
+    dac_time[dac_tail]  = edge_time + loop_delay * 1.0e9;
     dac_value[dac_tail] = decision ? 1.0 : -1.0;
     dac_tail            = (dac_tail + 1) % 4;
 
@@ -152,6 +153,7 @@ module rotsa_model #(
   // ==========================================================================
 
   initial begin
+    if (!$value$plusargs("loop_delay_s=%f", loop_delay)) loop_delay = LOOP_DELAY;
     seed      = SEED;
     x1_cap    = 0.0;  x2_cap = 0.0;  x1 = 0.0;  x2 = 0.0;  x1_last = 0.0;
     v         = 0.0;  v_last = 0.0;  v_sum = 0.0;

@@ -202,9 +202,9 @@ def read_records(path):
     return records
 
 
-def sine_records(binary, out):
+def sine_records(binary, out, extra=()):
     arguments = [f"+clocks={bitstream.POINTS}", f"+settle={SETTLE}", f"+tone_hz={TONE_HZ}",
-                 f"+first_dbfs={FIRST_DBFS}", "+step_db=1", f"+levels={LEVELS}"]
+                 f"+first_dbfs={FIRST_DBFS}", "+step_db=1", f"+levels={LEVELS}", *extra]
     records = run(binary, out, arguments)
     if len(records) != LEVELS or any(record["bits"].size != bitstream.POINTS for record in records):
         raise ModelError(f"{out}: expected {LEVELS} records of {bitstream.POINTS} bits")
@@ -384,14 +384,18 @@ def sndr_bench(arguments):
 def eld_bench(arguments):
     run_dir = Path(arguments.out)
     blocks = _blocks(arguments, run_dir)
+    # one build; each run sets its own loop delay
+    model = _override(parameters(blocks, scale=1.0), arguments.set, arguments.times)
+    binary = build(run_dir, model)
     peaks = []
     for delay in ELD_DELAYS:
-        model = _override(parameters(blocks, scale=1.0, loop_delay_s=delay * PERIOD_S), arguments.set, arguments.times)
-        folder = run_dir / f"delay_{delay:.1f}"
-        peak, dbfs, _ = peak_sndr(sine_records(build(folder, model), folder / "sine.txt"))
+        delay_s = parameters(blocks, loop_delay_s=delay * PERIOD_S)["LOOP_DELAY"]
+        records = sine_records(binary, run_dir / f"sine_{delay:.1f}.txt", [f"+loop_delay_s={delay_s:.9g}"])
+        peak, dbfs, _ = peak_sndr(records)
         print(f"  loop delay {delay:.1f} T: {peak:.2f} dB at {dbfs:.0f} dBFS")
         peaks.append(peak)
     _print_parameters(model)
+    print("LOOP_DELAY above is the measured one; the two runs replace it with 1.0 T and 1.3 T")
     print("the integrator time constants are the corner's own (rc_spread 1 at this corner)")
     print(f"rc_factor = {_number(blocks, 'rc_factor'):.4f}")
     print(f"sndr_1p0_db = {peaks[0]:.2f}")
