@@ -96,3 +96,68 @@ over the corners, because the track-and-hold's gain moves with the corner
 while gm and Rf only track each other. The model takes these figures,
 measured again through the core's ports at each corner, and the spread is
 to be checked against the eld and sndr rows there.
+
+3. Netlist the benches simulate
+===============================
+
+Magic's extraction splits every wide device into its fingers and keeps the
+shorted dummies: 196 MOSFETs against the schematic's 125, each a BSIM4
+instance with five internal nodes. ``make merged`` takes that netlist
+(``signoff extract signoff/core.toml core``), merges the parallel fingers
+into one instance with ``m`` and ``mult`` (same model, gate, bulk, width and
+length, and drain and source on the same two nets, the diffusion figures
+averaged with a reversed finger's drain and source exchanged), drops the six
+devices whose drain and source share a net, and keeps every capacitor,
+resistor and MIM capacitor as extracted (``python/rotsa/fingers.py``). The
+result, ``build/merged/core.spice``, has the schematic's 125 MOSFETs and all
+685 wiring capacitors, and the core's cell names it with ``extracted``, so
+every bench simulates it. ``signoff run signoff/core.toml`` passes with it
+(drc, lvs, pex, ``core_delay``, the decision-time goal and the planted
+layout fault). The kit's mismatch scales as 1/sqrt(l w mult), so a merged
+device keeps its statistics, but the fixed seeds of a mismatch run now draw
+other samples than they drew on the split netlist.
+
+The core bench at the three corners gave the same figures on both netlists,
+to every printed digit, as the table below shows (``signoff sim
+signoff/core.toml core --corner tt,ss_cold,ff_hot``, once with the split
+and once with the merged netlist, commit b589510). The bias points were
+compared by adding an operating point ahead of the bench's transient in a
+copy of the deck: the 88 analog nodes of the core and its load (the
+track-and-hold, transconductor and attenuator nodes, the DAC switches'
+sources and the virtual grounds) agree within 1.5 uV at every corner. The
+comparator's and flip-flop's latches settle in either state at an operating
+point with no clock edge, and did so differently on the two netlists, which
+the bench's first clock edges clear. The three runs took 112.6 s of CPU on
+the split netlist and 75.5 s on the merged one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Loop delay, clocks
+     - 1.0634
+     - 1.0984
+     - 1.0503
+   * - Comparator decision at 1 mV, ns
+     - 0.71968
+     - 1.4979
+     - 0.53487
+   * - DAC switch delay, ns
+     - 0.05514
+     - 0.09899
+     - 0.05884
+   * - Fast-loop transconductance, uS
+     - 3.728
+     - 4.2745
+     - 3.3414
+   * - kf
+     - 0.30309
+     - 0.37238
+     - 0.25441
+   * - Largest bias-point difference, uV
+     - 0.8
+     - 0.0002
+     - 1.5

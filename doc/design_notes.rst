@@ -537,3 +537,30 @@ it would pass 30 minutes. Every other run had at least twice its time in
 hand (dc 1491 s of 60 minutes at most). The pd bench now gets 60 minutes.
 A check that times out fails, so this is the cause that the evidence
 points to, not one that was seen.
+
+6. Sign-off run time
+====================
+
+6.1 The flow hung with TERM unset
+---------------------------------
+
+A clean-clone ``.ci/run`` started without TERM stopped for 21 minutes at
+Yosys's abc step in the flow bench, until it was ended. ``flow/run.sh``
+gave the tools a temporary folder inside the run folder, and under
+signoff's run folders that path is over 45 characters long, which abc does
+not survive when TERM is unset or dumb. The script now makes a short
+temporary folder under /tmp for each run and removes it on exit. The flow
+bench ran to its end with TERM unset in 101 s of user time (``env -u TERM
+signoff sim signoff/rotsa.toml flow --corner tt``, commit 1f44544) with
+the same figures as before.
+
+6.2 Magic's netlist doubled every loop transient
+------------------------------------------------
+
+The extracted core has every wide device as its fingers and keeps its
+shorted dummies, 71 BSIM4 instances more than the schematic, and each loop
+transient took about twice the schematic core's time at the same time
+points and iterations. The benches now simulate the core's extraction with
+parallel fingers merged and dummies dropped (``doc/core.rst``, section 3),
+which gives the same core figures to every printed digit and the same bias
+points within 1.5 uV.
