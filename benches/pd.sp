@@ -11,46 +11,54 @@
 
 .include rig.inc
 
-.param trel = {(8 + 0.37)*tper}
-.param tpd  = {(164 + 0.373)*tper}
+.param trel  = {(8 + 0.37)*tper}
+.param tpd   = {(164 + 0.373)*tper}
+.param tstop = {tpd + 5.01u}
+
+.csparam pd_period_s = {tper}
+.csparam pd_release_s = {trel}
+.csparam pd_rise_s = {tpd}
+.csparam pd_stop_s = {tstop}
 
 VINP vinp0 0 {vcmi + 0.125}
 VINN vinn0 0 {vcmi - 0.125}
 VPD  pd0 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0 {tpd} 0 {tpd + 100p} {vdd})
 
 * ============================================================================
-* Sequencer, routed, as the kit's standard cells
+* Sequencer, in Icarus through d_cosim
 * ============================================================================
-* Generated from the flow's netlist by make. Its int_rst reaches the macro's
-* through the 50 Ohm of rig.inc, and it draws from the same supply.
+* The macro sees the RTL's int_rst. The routed cells run in benches/pd_seq.sp
+* on the clk_seq and pd recorded here, and python/rotsa/powerdown.py adds
+* their supply current and checks that their outputs follow the RTL's.
 
-.include ../build/seq/rotsa_seq.spice
-
-XSEQ clk_seq pd rst0 ready vdd 0 rotsa_seq
+ATOD [pd clk_seq] [pd_d clk_d] seq_in
+.model seq_in adc_bridge in_low='vdd/2' in_high='vdd/2' rise_delay=1p fall_delay=1p
+ASEQ [pd_d clk_d] [ready_d rst_d] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/rotsa_seq.vvp"] delay=1p
+ATOA [ready_d rst_d] [ready rst0] seq_out
+.model seq_out dac_bridge out_low=0 out_high='vdd' t_rise=100p t_fall=100p
 CRDY ready 0 10f
 
-.tran 250p {tpd + 5.01u}
-
 * ============================================================================
-* Supply current
+* Records
 * ============================================================================
-* Conversion current is averaged over the 42 clocks before pd rises, from
-* about 65 clocks after int_rst is released. rst_clocks and ready_clocks
-* count from pd falling, and a failed measure of either voids the run.
-
-.meas tran t_rst when v(int_rst)='vdd/2' fall=1
-.meas tran t_ready when v(ready)='vdd/2' rise=1
-.meas tran rst_clocks param='(t_rst - trel)/tper'
-.meas tran ready_clocks param='(t_ready - trel)/tper'
-
-.meas tran idd_conv avg i(v1) from={trel + 114*tper} to={tpd}
-.meas tran idd_pd avg i(v1) from={tpd + 1u} to={tpd + 5u}
-.meas tran idd_ua param='-1e6*idd_pd'
-.meas tran idd_conv_ma param='-1e3*idd_conv'
+* pd_loop.txt holds the delivered clk_seq and pd, the RTL's outputs and the
+* supply current.
 
 .control
 set num_threads=1
-save v(bs) v(int_rst) v(ready) i(v1)
+save v(clk_seq) v(pd) v(int_rst) v(ready) i(v1)
+tran 250p $&pd_stop_s
+
+set wr_singlescale
+set wr_vecnames
+wrdata pd_loop.txt v(clk_seq) v(pd) v(int_rst) v(ready) i(v1)
+
+let pd_period_s = const.pd_period_s
+let pd_release_s = const.pd_release_s
+let pd_rise_s = const.pd_rise_s
+let pd_stop_s = const.pd_stop_s
+print pd_period_s pd_release_s pd_rise_s pd_stop_s
 .endc
 
 .end

@@ -1,0 +1,3 @@
+* broken.sp  Deck assembly case whose include is missing
+.include absent.inc
+.end
