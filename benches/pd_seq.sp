@@ -4,7 +4,7 @@
 * Replayed drive
 * ============================================================================
 * python/rotsa/powerdown.py appends VCLK and VPD, PWL sources that replay
-* within 1 mV the clk_seq at the macro's pin and the pd after its 50 Ohm that
+* within 20 mV the clk_seq at the macro's pin and the pd after its 50 Ohm that
 * benches/pd.sp recorded, and sets tstop to that run's stop time. The cells
 * draw from their own supply so that their current stands apart.
 
