@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks
+from . import blocks, cputime, ngspice
 from .model import ModelError, flatten
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -191,25 +191,25 @@ def write_deck(source, path, corner, cells, params=None, extra=()):
 
 def waveforms(path, names):
     try:
-        return blocks.read_waveforms(path, names)
-    except blocks.BlocksError as error:
+        return ngspice.read_wrdata(path, names=names)
+    except ngspice.SpiceError as error:
         raise PowerDownError(str(error)) from None
 
 
 def run(run_dir, corner):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cells = blocks.defined_cells(corner.netlist.read_text())
+    cells = ngspice.defined_cells(corner.netlist.read_text())
     try:
-        log = blocks.run_ngspice(write_deck(LOOP_DECK, run_dir / "pd_loop.sp", corner, cells), cells)
-        timing = blocks.parse_figures(log, TIMING)
+        log = ngspice.run(write_deck(LOOP_DECK, run_dir / "pd_loop.sp", corner, cells), cells, "pd")
+        timing = ngspice.parse_figures(log, TIMING)
         nodes = ["v(clk_seq)", "v(pd)", "v(int_rst)", "v(ready)"]
         loop = waveforms(run_dir / "pd_loop.txt", nodes + ["i(v1)"])
         drive = (pwl_source("VCLK", "clk_seq", loop["time"], loop["v(clk_seq)"])
                  + pwl_source("VPD", "pd", loop["time"], loop["v(pd)"]))
-        blocks.run_ngspice(write_deck(SEQ_DECK, run_dir / "pd_seq.sp", corner, cells,
-                                      {"tstop": timing["pd_stop_s"]}, drive), cells)
-    except blocks.BlocksError as error:
+        ngspice.run(write_deck(SEQ_DECK, run_dir / "pd_seq.sp", corner, cells,
+                               {"tstop": timing["pd_stop_s"]}, drive), cells, "pd")
+    except ngspice.SpiceError as error:
         raise PowerDownError(str(error)) from None
     seq = waveforms(run_dir / "pd_seq.txt", nodes + ["i(vseq)"])
     return figures(loop, seq, timing, corner.vdd)
@@ -223,10 +223,11 @@ def main(argv=None):
     try:
         corner = blocks.corner_from_environment()
         values = run(arguments.out, corner)
-    except (PowerDownError, blocks.BlocksError, OSError) as error:
+    except (PowerDownError, ngspice.SpiceError, OSError) as error:
         print(f"powerdown: {error}", file=sys.stderr)
         return 1
     print("\n".join(blocks.printed(values)))
+    cputime.report()
     return 0
 
 
