@@ -564,3 +564,17 @@ points and iterations. The benches now simulate the core's extraction with
 parallel fingers merged and dummies dropped (``doc/core.rst``, section 3),
 which gives the same core figures to every printed digit and the same bias
 points within 1.5 uV.
+
+6.3 The sequencer's cells on a replayed clock
+---------------------------------------------
+
+The pd bench runs the loop with the sequencer in Icarus, then the routed
+sequencer's standard cells alone on the clk_seq and pd that the macro
+delivered (``python/rotsa/powerdown.py``). The first replay, a smooth source
+with a 2 ns step limit, stepped over the clock edges: the cells' flip-flops
+never saw them, int_rst stayed high and ready never rose, and the bench's
+check that the cells follow the sequencer within half a clock failed. The
+replay is now a PWL source whose corners are breakpoints. Its corners are
+kept within 20 mV of the recorded waveform; at 1 mV every ripple of the
+recorded clock became a breakpoint and the cells' run took 379 s of CPU at
+ff_hot against 125 s.
