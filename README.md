@@ -36,7 +36,9 @@ generates. The loop is wired once in `netlist/loop.spice` (`loop_net`), which
 `rotsa_analog` and the stab bench both place around the three amplifiers.
 The fast-loop core (`core`: att, th, gm, comp, dff and clkbuf) is drawn by the
 Magic script `layout/core.tcl` (`make layout`), and every loop bench
-simulates its extracted netlist. The table below lists the cells.
+simulates its extraction with the parallel fingers merged and the shorted
+dummies dropped (`make merged`, `doc/core.rst`). The table below lists the
+cells.
 
 | Cell | Function |
 |---|---|
@@ -200,9 +202,15 @@ The tests (both sign-off runs, then the measurement and coefficient tests):
 in Icarus (the `logic` bench of `signoff/rotsa.toml`). `make all` also runs
 the sequencer's flow once into `build/flow` and turns its routed netlist
 into `build/seq/rotsa_seq.spice` for the pd bench. `make layout` draws the
-core, `make core-png` plots it, `make coeffs` reruns the coefficient
+core, `make merged` writes the netlist of it that the benches simulate,
+`make core-png` plots it, `make coeffs` reruns the coefficient
 study, and `make -j5 crossed` runs the block benches at the
-crossed corners of `crossed/crossed.toml`, outside CI.
+crossed corners of `crossed/crossed.toml`, outside CI. Every run prints
+its CPU time last, and
+
+    PYTHONPATH=python python3 -m rotsa.cputime build/signoff/rotsa
+
+adds them up by bench after a sign-off run.
 
 ## 6. Documents
 
