@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic merged
+.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic merged settings
 
 all: netlists layout merged build/seq/rotsa_seq.vvp build/seq/rotsa_seq.spice
 
@@ -99,6 +99,46 @@ build/seq/rotsa_seq.spice: build/flow/figures.txt python/rotsa/routed_netlist.py
 	PYTHONPATH=python $(PYTHON) -m rotsa.routed_netlist $(SEQ_RESULTS)/6_final.v \
 	  --def $(SEQ_RESULTS)/6_final.def --spice $(SC_HD)/spice/sky130_fd_sc_hd.spice \
 	  --lef $(SC_HD)/lef/sky130_fd_sc_hd.lef --name rotsa_seq --ports "clk pd int_rst ready" --out $@
+
+# ----------------------------------------------------------------------------
+# Simulator settings of the loop benches, judged outside CI (doc/cpu_time.rst)
+# ----------------------------------------------------------------------------
+# make settings SETTINGS_CANDIDATES="step_1n klu" SETTINGS_DC=step_1n
+# The replay stage runs settings/settings.toml's replay bench at each corner
+# for the named settings (all when empty). The dc stage runs the sign-off
+# dc bench at tt with its 10 samples, ss_cold and ff_hot, keeps each run
+# folder, and runs them again with SETTINGS_DC. signoff starts as many runs
+# as it has cores, so it is held to SETTINGS_JOBS cores.
+
+SETTINGS_STAGES     ?= replay dc
+SETTINGS_CORNERS    ?= tt ss_cold ff_hot
+SETTINGS_CANDIDATES ?=
+SETTINGS_DC         ?=
+SETTINGS_JOBS       ?= 4
+SETTINGS_OUT        := build/settings
+SETTINGS_CPUS        = 0-$$(( $(SETTINGS_JOBS) - 1 ))
+
+settings: all
+	@set -e; \
+	if echo "$(SETTINGS_STAGES)" | grep -qw replay; then \
+	  for corner in $(SETTINGS_CORNERS); do \
+	    SETTINGS_CANDIDATES="$(SETTINGS_CANDIDATES)" SETTINGS_JOBS=$(SETTINGS_JOBS) \
+	      signoff sim settings/settings.toml replay --corner $$corner; \
+	    rm -rf $(SETTINGS_OUT)/replay/$$corner; mkdir -p $(SETTINGS_OUT)/replay; \
+	    cp -r build/signoff/settings.sim.replay/spec/replay/$$corner $(SETTINGS_OUT)/replay/; \
+	  done; \
+	fi; \
+	if echo "$(SETTINGS_STAGES)" | grep -qw dc; then \
+	  test -n "$(SETTINGS_DC)" || { echo "settings: SETTINGS_DC names no setting for the dc runs"; exit 1; }; \
+	  rm -rf $(SETTINGS_OUT)/dc/reference; mkdir -p $(SETTINGS_OUT)/dc/reference/spice; \
+	  for corner in "tt --samples 10" ss_cold ff_hot; do \
+	    taskset -c $(SETTINGS_CPUS) signoff sim signoff/rotsa.toml dc --corner $$corner; \
+	    cp -r build/signoff/rotsa.sim.dc/spec/dc/. $(SETTINGS_OUT)/dc/reference/; \
+	  done; \
+	  cp build/signoff/rotsa.sim.dc/spice/.spiceinit $(SETTINGS_OUT)/dc/reference/spice/; \
+	  PYTHONPATH=python $(PYTHON) -m rotsa.settings dc --reference $(SETTINGS_OUT)/dc/reference \
+	    --setting $(SETTINGS_DC) --out $(SETTINGS_OUT)/dc/$(SETTINGS_DC) --jobs $(SETTINGS_JOBS); \
+	fi
 
 # ----------------------------------------------------------------------------
 # Coefficient study, sign-off, main job and tests
