@@ -131,7 +131,7 @@ settings: all
 	if echo "$(SETTINGS_STAGES)" | grep -qw dc; then \
 	  test -n "$(SETTINGS_DC)" || { echo "settings: SETTINGS_DC names no setting for the dc runs"; exit 1; }; \
 	  rm -rf $(SETTINGS_OUT)/dc/reference; mkdir -p $(SETTINGS_OUT)/dc/reference/spice; \
-	  for corner in "tt --samples 10" ss_cold ff_hot; do \
+	  for corner in "tt --samples 10" "ss_cold --samples 0" "ff_hot --samples 0"; do \
 	    taskset -c $(SETTINGS_CPUS) signoff sim signoff/rotsa.toml dc --corner $$corner; \
 	    cp -r build/signoff/rotsa.sim.dc/spec/dc/. $(SETTINGS_OUT)/dc/reference/; \
 	  done; \

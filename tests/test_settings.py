@@ -160,7 +160,7 @@ def test_smooth_clock_crosses_where_the_pulse_clock_does():
 
 def test_candidates_file_is_checked():
     fixed, candidates = settings.read_candidates()
-    assert fixed["reference"].step == "125p" and fixed["signoff"].step == ""
+    assert fixed["reference"].step == "62.5p" and fixed["signoff"].step == ""
     assert len({item.name for item in candidates}) == len(candidates)
     with pytest.raises(settings.SettingsError):
         settings.read_candidates(CASES / "bad_clock.toml")
