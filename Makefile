@@ -123,9 +123,9 @@ settings: all
 	if echo "$(SETTINGS_STAGES)" | grep -qw replay; then \
 	  for corner in $(SETTINGS_CORNERS); do \
 	    SETTINGS_CANDIDATES="$(SETTINGS_CANDIDATES)" SETTINGS_JOBS=$(SETTINGS_JOBS) \
-	      signoff sim settings/settings.toml replay --corner $$corner; \
+	      signoff sim settings/settings.toml replay --corner $$corner -D corner=$$corner; \
 	    rm -rf $(SETTINGS_OUT)/replay/$$corner; mkdir -p $(SETTINGS_OUT)/replay; \
-	    cp -r build/signoff/settings.sim.replay/spec/replay/$$corner $(SETTINGS_OUT)/replay/; \
+	    cp -r build/signoff/settings-$$corner.sim.replay/spec/replay/$$corner $(SETTINGS_OUT)/replay/; \
 	  done; \
 	fi; \
 	if echo "$(SETTINGS_STAGES)" | grep -qw dc; then \
@@ -138,7 +138,8 @@ settings: all
 	  cp build/signoff/rotsa.sim.dc/spice/.spiceinit $(SETTINGS_OUT)/dc/reference/spice/; \
 	  PYTHONPATH=python $(PYTHON) -m rotsa.settings dc --reference $(SETTINGS_OUT)/dc/reference \
 	    --setting $(SETTINGS_DC) --out $(SETTINGS_OUT)/dc/$(SETTINGS_DC) --jobs $(SETTINGS_JOBS); \
-	fi
+	fi; \
+	PYTHONPATH=python $(PYTHON) -m rotsa.settings verdict $(SETTINGS_OUT)
 
 # ----------------------------------------------------------------------------
 # Coefficient study, sign-off, main job and tests

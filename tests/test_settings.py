@@ -113,7 +113,8 @@ def record(shift_s=0.0, offset=0.0):
 def test_compare_passes_inside_and_fails_outside_the_tolerances():
     base = record()
     figures, passed = settings.compare(base, record(shift_s=2e-12, offset=0.00005), VDD, 16 * T, 39 * T)
-    assert passed
+    assert passed is True
+    settings.json.dumps(figures)
     assert figures["bs_shift_ps"] == pytest.approx(2.0, abs=0.01)
     assert figures["x2_dev_pct"] == pytest.approx(0.025, rel=1e-3)
     assert figures["loop_delay_clk"] == pytest.approx(figures["loop_delay_ref_clk"] + 2e-12 / T, abs=1e-6)
@@ -302,3 +303,20 @@ def test_judge_dc_fails_a_bias_of_either_sign():
     assert settings.judge_dc(runs([0.05, 0.1, -0.02], [0.0, 0.01, -0.01]), setting)["summary"]["passed"]
     assert not settings.judge_dc(runs([0.15, 0.12, 0.1], [0.0, 0.01, -0.01]), setting)["summary"]["passed"]
     assert not settings.judge_dc(runs([0.0, 0.01, -0.01], [-0.15, -0.12, -0.1]), setting)["summary"]["passed"]
+
+
+def test_verdict_keeps_only_settings_that_pass_at_every_corner(tmp_path):
+    def replay(corner, results):
+        folder = tmp_path / "replay" / corner
+        folder.mkdir(parents=True)
+        entries = {name: {"cpu_s": 10.0, "x1_dev_pct": 0.01, "passed": passed} for name, passed in results.items()}
+        document = {"corner": corner, "reference": {"options": "reltol=1e-5", "step": "62.5p", "cpu_s": 300.0},
+                    "settings": entries}
+        (folder / "replay.json").write_text(settings.json.dumps(document))
+    replay("tt", {"a": True, "b": True, "tighter": True})
+    replay("ff_hot", {"a": False, "b": True, "tighter": True})
+    lines, passed = settings.verdict(tmp_path)
+    assert passed == ["b"]
+    assert any(line.rstrip().endswith("a fail") for line in lines)
+    with pytest.raises(settings.SettingsError):
+        settings.verdict(tmp_path / "empty")

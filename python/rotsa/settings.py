@@ -313,11 +313,11 @@ def compare(reference, candidate, vdd, start, stop):
     figures["loop_delay_shift_ps"] = 1e12 * shift
     figures["unmatched_edges"] = unmatched
 
-    passed = (unmatched == 0
+    passed = bool(unmatched == 0
               and all(figures[f"{name}_dev_pct"] <= 100 * WAVE_TOLERANCE for name, _, _ in WAVES)
               and all(figures[f"{name}_shift_ps"] <= 1e12 * EDGE_TOLERANCE for name in EDGES)
               and figures["loop_delay_shift_ps"] <= 1e12 * EDGE_TOLERANCE)
-    return figures, passed
+    return {key: float(value) for key, value in figures.items()}, passed
 
 
 # ----------------------------------------------------------------------------
@@ -678,6 +678,50 @@ def judge_dc(runs, setting):
 
 
 # ----------------------------------------------------------------------------
+# Verdict
+# ----------------------------------------------------------------------------
+
+COLUMNS = (("cpu_s", "CPU s", "{:.0f}"), ("x1_dev_pct", "x1 %", "{:.3f}"), ("x2_dev_pct", "x2 %", "{:.3f}"),
+           ("v_dev_pct", "v %", "{:.3f}"), ("comp_shift_ps", "comp ps", "{:.1f}"),
+           ("bs_shift_ps", "q ps", "{:.1f}"), ("qb_shift_ps", "qb ps", "{:.1f}"), ("d_shift_ps", "d ps", "{:.1f}"),
+           ("db_shift_ps", "db ps", "{:.1f}"), ("loop_delay_shift_ps", "delay ps", "{:.1f}"))
+
+
+def verdict(folder):
+    """Table lines of every replay and dc judgement under folder, and the
+    names of the settings that passed the replay at every corner judged."""
+    folder = Path(folder)
+    replays = sorted((folder / "replay").glob("*/replay.json"))
+    if not replays:
+        raise SettingsError(f"{folder}/replay: no replay.json")
+    lines, passed = [], None
+    for path in replays:
+        document = json.loads(path.read_text())
+        reference = document["reference"]
+        lines.append(f"replay at {document['corner']}: reference {reference['options']}, "
+                     f"step {reference['step'] or '250p'}, {reference['cpu_s']:.0f} s of CPU")
+        lines.append("  " + " ".join(f"{title:>9s}" for _, title, _ in COLUMNS) + "  setting")
+        corner_passed = set()
+        for name, entry in document["settings"].items():
+            if "error" in entry:
+                lines.append(f"  failed to run: {name}: {entry['error']}")
+                continue
+            cells = [form.format(entry[key]) if key in entry else "-" for key, _, form in COLUMNS]
+            mark = "pass" if entry["passed"] else "fail"
+            lines.append("  " + " ".join(f"{cell:>9s}" for cell in cells) + f"  {name} {mark}")
+            if entry["passed"]:
+                corner_passed.add(name)
+        passed = corner_passed if passed is None else passed & corner_passed
+    for path in sorted((folder / "dc").glob("*/dc.json")):
+        summary = json.loads(path.read_text())["summary"]
+        lines.append(f"dc runs of {path.parent.name}: bias {summary['bias_pos_pct']:+.3f} / "
+                     f"{summary['bias_neg_pct']:+.3f} % FS, spread {summary['spread_pos_pct']:.3f} / "
+                     f"{summary['spread_neg_pct']:.3f} % FS, {summary['cpu_s']:.0f} s of CPU, "
+                     + ("pass" if summary["passed"] else "fail"))
+    return lines, sorted(passed - {"tighter"})
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -696,6 +740,8 @@ def main(argv=None):
     dc_parser.add_argument("--setting", required=True, help="name from settings/candidates.toml")
     dc_parser.add_argument("--out", required=True)
     dc_parser.add_argument("--jobs", type=int, default=4)
+    verdict_parser = commands.add_parser("verdict", help="tables of the judgements under a folder")
+    verdict_parser.add_argument("folder")
     arguments = parser.parse_args(argv)
 
     try:
@@ -703,6 +749,11 @@ def main(argv=None):
             names = [name for name in arguments.settings.replace(" ", ",").split(",") if name]
             document = replay(arguments.out, names, arguments.jobs)
             print("\n".join(replay_lines(document)))
+            return 0
+        if arguments.command == "verdict":
+            lines, passed = verdict(arguments.folder)
+            print("\n".join(lines))
+            print(f"settings passing the replay at every corner judged: {', '.join(passed) or 'none'}")
             return 0
         fixed, candidates = read_candidates()
         setting = choose(fixed, candidates, [arguments.setting])
