@@ -310,7 +310,7 @@ def test_verdict_keeps_only_settings_that_pass_at_every_corner(tmp_path):
         folder = tmp_path / "replay" / corner
         folder.mkdir(parents=True)
         entries = {name: {"cpu_s": 10.0, "x1_dev_pct": 0.01, "passed": passed} for name, passed in results.items()}
-        document = {"corner": corner, "reference": {"options": "reltol=1e-5", "step": "62.5p", "cpu_s": 300.0},
+        document = {"corner": corner, "vdd": VDD, "reference": {"options": "reltol=1e-5", "step": "62.5p", "cpu_s": 300.0},
                     "settings": entries}
         (folder / "replay.json").write_text(settings.json.dumps(document))
     replay("tt", {"a": True, "b": True, "tighter": True})

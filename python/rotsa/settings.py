@@ -549,7 +549,7 @@ def replay(out, names, jobs):
                                       edges(base[0], base[1][replay_name], corner.vdd / 2))
         fidelity.update({f"{replay_name}_shift_ps": 1e12 * shift, f"{replay_name}_unmatched": unmatched})
 
-    document = {"corner": corner.name, "closed_cpu_s": closed_cpu,
+    document = {"corner": corner.name, "vdd": corner.vdd, "closed_cpu_s": closed_cpu,
                 "reference": {"step": reference.step, "options": reference.options, "clock": reference.clock,
                               "cpu_s": results[reference.name]["cpu_s"]},
                 "fidelity": fidelity, "settings": {setting.name: results[setting.name] for setting in settings},
@@ -687,6 +687,28 @@ COLUMNS = (("cpu_s", "CPU s", "{:.0f}"), ("x1_dev_pct", "x1 %", "{:.3f}"), ("x2_
            ("db_shift_ps", "db ps", "{:.1f}"), ("loop_delay_shift_ps", "delay ps", "{:.1f}"))
 
 
+def against_signoff(folder, document):
+    """The same comparison with the sign-off settings' replay as the base, for
+    the record: how far each setting moves from what the benches run now."""
+    base_path = Path(folder) / "signoff" / "replay.txt"
+    if not base_path.is_file():
+        return []
+    base = read_record(base_path, REPLAY_COLUMNS)
+    start, stop = RELEASE, base[0][-1] - PERIOD
+    if "vdd" not in document:
+        raise SettingsError(f"{folder}/replay.json holds no supply")
+    vdd = document["vdd"]
+    lines = [f"  against the sign-off settings' replay at {document['corner']}:"]
+    for name, entry in document["settings"].items():
+        record_path = Path(folder) / name / "replay.txt"
+        if name == "signoff" or "error" in entry or not record_path.is_file():
+            continue
+        figures, _ = compare(base, read_record(record_path, REPLAY_COLUMNS), vdd, start, stop)
+        cells = [form.format(figures[key]) if key in figures else "-" for key, _, form in COLUMNS[1:]]
+        lines.append("  " + " ".join(f"{cell:>9s}" for cell in [""] + cells) + f"  {name}")
+    return lines
+
+
 def verdict(folder):
     """Table lines of every replay and dc judgement under folder, and the
     names of the settings that passed the replay at every corner judged."""
@@ -712,6 +734,7 @@ def verdict(folder):
             if entry["passed"]:
                 corner_passed.add(name)
         passed = corner_passed if passed is None else passed & corner_passed
+        lines += against_signoff(path.parent, document)
     for path in sorted((folder / "dc").glob("*/dc.json")):
         summary = json.loads(path.read_text())["summary"]
         lines.append(f"dc runs of {path.parent.name}: bias {summary['bias_pos_pct']:+.3f} / "
