@@ -5,186 +5,346 @@ Rotsa simulator settings and CPU time
 1. Settings
 ===========
 
-Every transient bench keeps ngspice's default settings: a step limit equal
-to the 250 ps print step of its ``tran`` line, reltol 1e-3 and the Sparse
-solver. Two faster settings were measured against a tight reference run of
-the dc bench at every corner and mismatch sample, and each moved a tracking
-figure by more than one bit of its window at some run, so neither was
-applied. The default settings fail the same test at sample 9, where the
-reference reads err_pct_fs 2.764% FS against 2.213% FS, and the reference
-also puts sample 6 over the 2% limit of tracking_mismatch (2.089% FS against
-1.915% FS). The 150-minute budget of ``make test`` does not close by
-simulator settings (section 6).
+The loop benches (dc, conv, wake, main and pd) keep ngspice's default
+settings: a step limit equal to the 250 ps print step of their ``tran``
+line, reltol 1e-3, the Sparse solver and the PULSE clock of
+``benches/sources.inc``. These are the sign-off settings below. Ten other
+settings, nine of them cheaper, were judged against a converged reference
+by an open-loop replay at tt, ss_cold and ff_hot, with tolerances fixed in
+``python/rotsa/settings.py`` before any of them was run. None met the
+tolerances, and neither do the sign-off settings themselves, so nothing
+was applied and no bench changed its settings.
 
-The settings were chosen on the decks of commit b740ed1 (the first cut), so
-every figure below belongs to that circuit. Later commits change the
-transconductor, the summer and the coefficients, which changes the
-bitstream but not the numerical method.
+KLU is the one setting that leaves the simulation as it is. At tt its
+replay is the sign-off replay to the last digit, eight of its 13 dc runs
+gave the sign-off figures to the third decimal, and its dc bias is
+0.018% FS (section 4). It fails the replay only because the sign-off
+settings do, and it saves 6% to 22% of a dc run. Every other setting moves
+the loop's waveforms and edges by about as much as the sign-off settings
+differ from the reference, or more. The 1 ns step limit shows no dc bias
+either (0.003% FS), so the continuous DC figure alone would not have
+caught it.
 
-2. Machine and method
-=====================
+``make settings`` repeats the whole judgement (section 2). It is run after
+each change of the circuit, outside CI, for example as
+``make settings SETTINGS_DC=klu``; SETTINGS_CORNERS and SETTINGS_CANDIDATES
+choose the replay's corners and settings, SETTINGS_STAGES its stages
+(replay, dc) and SETTINGS_JOBS the ngspice runs at once. The figures below
+come from ``make settings SETTINGS_STAGES=replay`` at each corner, the three
+corners at once, and from ``python3 -m rotsa.settings dc`` with klu and
+step_1n on the sign-off dc runs that the dc stage makes.
 
-Every run was made on one machine of the CI class: an 8-core Intel Xeon
-Processor at 2.00 GHz (one thread per core), with ngspice-45 built with KLU.
-Each ngspice run had one thread, at most three runs of this study ran at
-once, and other jobs shared the remaining cores. CPU time is the user plus
-system time of the whole ngspice process (parsing included) from
-``/usr/bin/time``, because wall time and ngspice's own "Total analysis time"
-grow with the load of the machine.
+2. Judgement
+============
 
-The decks are the run folders of ``signoff sim signoff/rotsa.toml BENCH``
-at b740ed1 (``run.sp`` and ``cells.spice``), run with ``ngspice -b run.sp``
-in the same start-up file that signoff writes (``set ngbehavior=hsa``,
-``set numdgt=10`` and the rest). Only the step limit of the ``tran`` line and
-one added ``.options`` line differ between the settings of a study. A run
-without that start-up file evaluates the kit's parameters differently and
-gives a different operating point, so runs without it are not compared
-with the sign-off's figures.
+**Replay.** The loop is chaotic, so a setting is not judged on one
+closed-loop trajectory or on bit counts. At each corner a closed-loop run at
+the reference settings (``settings/closed.sp``: +0.5 FS, int_rst released
+at clock 16, 272 clocks, everything around the macro as in
+``benches/rig.inc``) records the bitstream. ``settings/replay.sp`` then
+opens the loop at the DAC (loop_net's q, qb apart from d, db) and drives the
+recorded edges into d and db through two inverters of kit devices, the
+second sized as the retiming flip-flop's output stage. The drive levels come
+from behavioural sources, which set no breakpoints, so a setting gets no
+breakpoint at a DAC edge that the closed loop would not give it. q and qb
+carry copies of the DAC's switches and the wires that they drive in the
+closed loop. Each setting runs the same replay deck, and its waveforms and
+edges are compared with those of the reference settings.
 
-The settings that were compared are listed below. The step limit is the
-fourth argument of ``tran``. Without it ngspice takes the 250 ps print step
-as its limit.
+The tolerances are listed below. The swing of each waveform is the
+reference's peak-to-peak over the compared span, from int_rst's release to
+one clock before the end, and both runs are interpolated onto a common
+5 ps grid. An edge of the candidate must lie within a quarter clock of a
+reference edge of the same direction, or it is counted as unmatched, which
+fails the setting.
 
-=================  ==========  ========================
-Name               Step limit  Options
-=================  ==========  ========================
-default            250 ps      none (reltol 1e-3, Sparse)
-reference          125 ps      reltol=1e-4
-reference, KLU     125 ps      reltol=1e-4 klu
-A                  1 ns        klu
-B                  1 ns        reltol=3e-3 klu
-=================  ==========  ========================
+==================================================  ===========================
+Quantity                                            Tolerance
+==================================================  ===========================
+x1, x2 and v, differential                          0.1% of the reference swing
+Comparator decisions (comp's q), every edge         5 ps
+Core outputs (q, qb) and DAC inputs (d, db)         5 ps
+Loop delay, clock port to core output, every edge   5 ps
+Unmatched edges                                     none
+DC bias over the 13 dc runs, each sign              0.1% FS
+==================================================  ===========================
 
-3. Ranking on a short run
-=========================
+The loop delay is that of ``benches/core.sp`` (loop_delay_clk), measured
+edge by edge in the replay. Only the fast-loop mode exists. The half-clock
+mode's loop delay is to be added to the replay when that mode exists.
 
-The dc deck at tt was cut to its first 1.5 us (192 clocks, int_rst released
-at clock 16) and run once for each single change and for one combination.
-These runs were made before the sign-off start-up file was in place, so
-they rank the settings by CPU time and say nothing about the figures. The
-last column gives the mean of v(bs) from 0.5 us to 1.5 us, which shows
-whether the bitstream still matches that of the default settings (one bit
-in those 128 clocks moves it by 14 mV).
+**Continuous DC figure.** The dc bench's error moves in steps of one bit of
+512 (0.39% FS). The figure judged here adds back the first integrator's
+change of state over each 512-clock window, so it has no step:
 
-The short runs gave the following CPU times.
+    dc = mean(y) + C1 Rref dx1 / (2 vref N T) - level,
 
-======================================  ==========  =======  ======  ==============
-Setting                                 Step limit  CPU (s)  Points  Mean v(bs) (V)
-======================================  ==========  =======  ======  ==============
-default                                 250 ps      63.6     11762   1.3377
-reltol 1e-4                             125 ps      141.8    25134   1.3512
-step limit                              500 ps      48.6     9579    1.3377
-step limit                              1 ns        53.9     8824    1.3377
-step limit                              2 ns        51.9     8609    1.3377
-reltol 3e-3                             250 ps      57.0     10060   1.3508
-reltol 1e-2                             250 ps      56.9     9195    1.3378
-abstol 1e-10, vntol 1e-5, chgtol 1e-13  250 ps      54.6     9599    1.3514
-KLU                                     250 ps      65.6     11773   1.3512
-method gear                             250 ps      77.5     13550   1.3378
-trtol 20                                250 ps      62.8     10203   1.3508
-reltol 3e-3 and KLU                     1 ns        47.0     7304    1.3508
-======================================  ==========  =======  ======  ==============
+with y = +-1, N = 512 and T the clock period. It follows from
+C1 dx1/dt = u/Rin - 2 y vref/Rref for the differential x1 (int1 inverts,
+and d high pulls x1 negative). Rin = Rref = 19998 Ohm and C1 = 1.7217 pF
+are read from ``netlist/coeffs.spice``, ``netlist/int1.spice`` and
+``netlist/loop.spice``, vref = 0.5 V from ``benches/sources.inc``, and
+Rref C1 is scaled by the corner's RC factor from the passives deck
+(1.000 at tt, 1.232 at ss_cold, 0.806 at ff_hot). The dc bench prints x1
+at the windows' edges, which lie at mid-period, so the bits' mean is
+corrected for the part of the first bit's DAC period before the window and
+the part of the next bit's inside it, at the DAC's switching point taken
+from the bitstream's edges. A candidate is judged by the mean of its
+differences from the reference over the 13 runs, for each sign; the spread
+is printed beside it.
 
-CPU times of runs this short scatter by about 10% on a loaded machine (the
-500 ps limit took less CPU than the 1 ns limit with more points), so the
-count of accepted time points is the better guide here. The step limit
-gives the largest single saving, and no limit past 1 ns adds much. Loose
-tolerances save less, and gear costs more. KLU saves nothing on 192 clocks
-but does on the whole deck (section 4).
+**References.** The replay's reference is reltol 1e-5 with a 62.5 ps step
+limit and the PULSE clock. It was chosen after reltol 1e-4 with 125 ps
+failed its own convergence check at tt: against reltol 1e-6 with 31.25 ps it
+moved x1, x2 and v by 0.114%, 0.158% and 0.200% of swing and the
+comparator's edges by 6.4 ps. The reference of the dc runs is the sign-off
+settings, because the tracking rows were signed with them.
 
-4. DC bench against the reference
-=================================
+The reference's convergence check (reltol 1e-6, 31.25 ps) is listed first
+in each table of section 3. It stays within a quarter of the waveform
+tolerance at tt and ff_hot and for x1 and x2 at ss_cold, and within 0.2 ps
+on every core-output, DAC and loop-delay edge. The comparator's decision edges are not converged
+everywhere: at ss_cold two decisions that took 1.9 ns and 2.0 ns from the
+clock moved by 138 ps and 165 ps, and v moved by 0.244% of its swing
+beside the later one (the latch's kickback), and at ff_hot one decision
+moved by 4.2 ps. A slow decision amplifies any
+difference of v at the sampling instant, so those edges cannot judge a
+setting at 5 ps. This does not decide the verdict, since every candidate
+fails elsewhere, but the next judgement should fix in advance which
+decisions the comparator tolerance covers (for example those within the
+1.5 ns of the comparator's specification).
 
-The dc bench was run at tt, ss_cold and ff_hot and over the 10 fixed-seed
-mismatch samples at tt (seeds 1 to 10), once with the reference settings and
-once with each candidate. The default settings' tt and sample runs are those
-of the sign-off run of b740ed1 (``signoff sim signoff/rotsa.toml dc --corner
-tt``), whose decks are the same. The loop is chaotic, so figures are
-compared and waveforms are not. A setting is kept only where, at every
-corner and sample, err_pct_fs, err_pos_pct_fs and err_neg_pct_fs stay within
-one bit of their 512-clock window of the reference (0.39% FS), and bs_pos,
-bs_neg, mean_pos and mean_neg within 1%.
+**Machine and method.** The runs were made on an 8-core AMD EPYC machine
+shared with other jobs, with ngspice-45 built with KLU, one thread for each
+run and at most four runs of this study at once. CPU time is the user plus
+system time of each ngspice process (``os.wait4``, as ``/usr/bin/time``
+reports it). The decks are written by ``python/rotsa/settings.py`` from the
+corner's header and netlist that signoff supplies to the replay bench of
+``settings/settings.toml``, and run under signoff's start-up file. A
+setting changes only the step limit of the ``tran`` line, one
+``.options`` line, or the clock source. The circuit is the drawn core's
+merged extraction (parallel fingers merged, shorted dummies dropped) with
+the other cells from their schematics, at commit d2f74a8 for the replay
+and b589510 for the sign-off dc runs.
 
-The tracking figures of this section are the means of the v(bs) waveform
-that the dc bench printed at the time; the bench now reads the bits
-(``doc/design_notes.rst``, 4.14), and the study was not run again on them.
+The settings judged are listed below.
 
-The reference is converged: with KLU in place of Sparse it gave the same
-figures at tt to the printed digits (reference, KLU), while a change of
-solver at the default tolerances moved the bitstream of the short runs
-(section 3). A deviation from the
-reference is therefore numerical error of the candidate and not a second
-chaotic trajectory of equal worth.
+==============  ==========  ==================  ======
+Name            Step limit  Options             Clock
+==============  ==========  ==================  ======
+reference       62.5 ps     reltol=1e-5         PULSE
+tighter         31.25 ps    reltol=1e-6         PULSE
+sign-off        250 ps      none                PULSE
+step_500p       500 ps      none                PULSE
+step_1n         1 ns        none                PULSE
+step_2n         2 ns        none                PULSE
+klu             250 ps      klu                 PULSE
+smooth_clock    250 ps      none                smooth
+bypass          250 ps      bypass=1            PULSE
+reltol_3m       250 ps      reltol=3e-3         PULSE
+trtol_20        250 ps      trtol=20            PULSE
+reltol_1e-4     125 ps      reltol=1e-4         PULSE
+combined        1 ns        klu bypass=1        smooth
+==============  ==========  ==================  ======
 
-The reference runs gave the figures below, in % FS.
+The smooth clock is ``vdd/2 (1 + tanh(a sin(2 pi (t - 50 ps)/T)))``, which
+crosses mid-supply exactly where the PULSE clock does and has the same
+80 ps from 10% to 90%, through the same 50 Ohm. ``bypass`` is ngspice's
+device bypass option (``.options bypass=1``, off by default).
 
-=========  =======  =======  =====  =======
-Run        err_pos  err_neg  err    CPU (s)
-=========  =======  =======  =====  =======
-tt         0.523    0.432    0.523  917
-ss_cold    1.047    0.343    1.047  926
-ff_hot     0.113    0.118    0.118  887
-sample 1   0.145    0.247    0.247  852
-sample 2   0.643    0.647    0.647  852
-sample 3   0.350    0.135    0.350  949
-sample 4   0.244    0.635    0.635  950
-sample 5   1.875    0.748    1.875  911
-sample 6   2.089    1.709    2.089  968
-sample 7   0.085    0.647    0.647  1110
-sample 8   1.224    1.448    1.448  1143
-sample 9   2.764    2.214    2.764  1157
-sample 10  1.695    0.081    1.695  1279
-=========  =======  =======  =====  =======
+3. Replay at each corner
+========================
 
-The deviations of each setting from the reference are listed below, in %
-FS, with the CPU time of each candidate run. The columns pos and neg hold
-err_pos_pct_fs and err_neg_pct_fs, and an empty cell was not run.
+The tables list each setting's CPU time and its largest deviations from the
+reference: x1, x2 and v in % of swing, and in ps the comparator's
+decisions (comp), the core's outputs (q, qb), the DAC's inputs (d, db) and
+the loop delay. An unmatched edge has no counterpart of the same direction
+within a quarter clock. The CPU times scatter by about 15% with the load of
+the machine (KLU took 66 s and 84 s against the sign-off settings' 71 s and
+81 s).
 
-=========  ===========  ===========  ======  ======  =========  ======  ======  =========
-Run        default pos  default neg  A pos   A neg   A CPU (s)  B pos   B neg   B CPU (s)
-=========  ===========  ===========  ======  ======  =========  ======  ======  =========
-tt         -0.002       -0.172       -0.005  -0.351  344        -0.440  -0.343  222
-ss_cold    -0.004       +0.006       -0.005  +0.010  278        -0.011  -0.307  202
-ff_hot     +0.001       +0.390       +0.002  +0.000  311        -0.000  +0.393  217
-sample 1   -0.007       +0.216       +0.596  -0.207  296        +0.165  -0.141  224
-sample 2   +0.006       +0.003       +0.006  +0.004  297        -0.338  +0.040  241
-sample 3   -0.006       -0.006                                  +0.517  +0.161  231
-sample 4   +0.004       -0.384
-sample 5   -0.007       -0.006
-sample 6   -0.182       +0.206
-sample 7   +0.003       +0.009
-sample 8   +0.006       +0.004
-sample 9   -0.559       -0.001
-sample 10  -0.006       -0.000
-=========  ===========  ===========  ======  ======  =========  ======  ======  =========
+The replay at tt gave the figures below. The reference took 323 s of CPU
+and the closed-loop record 303 s.
 
-The reference took 852 s to 1279 s a run, about twice the default, and KLU
-cut that to 761 s at tt. Setting B took 202 s to 241 s a run, less than
-half the default's time, but moved err_pos by 0.44% FS at tt, err_neg by
-0.393% FS at ff_hot and err_pos by 0.52% FS at sample 3, and bs_neg by 1.05%
-at tt. Setting A took 278 s to 344 s a run and moved err_pos by 0.60% FS at
-sample 1, with mean_pos off by 1.19%. Neither is kept, and the samples of A
-and B left empty above were not run once each had failed.
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+Setting       CPU s  x1 %    x2 %     v %      comp ps  q ps   qb ps  d ps   db ps  delay  Verdict
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+tighter       666    0.024   0.021    0.041    1.6      0.1    0.1    0.1    0.0    0.1    pass
+sign-off      71     0.427   2.909    1.192    55.1     2.8    6.1    11.0   5.8    2.9    fail
+step_500p     88     0.613   4.047    1.709    79.6     4.7    7.3    10.8   5.5    4.7    fail
+step_1n       82     0.613   4.133    1.812    71.9     3.6    6.1    11.2   5.5    3.6    fail
+step_2n       73     0.690   4.860    2.044    232.2    2.5    6.4    11.1   5.5    2.5    fail
+klu           66     0.427   2.909    1.192    55.1     2.8    6.1    11.0   5.8    2.9    fail
+smooth_clock  54     3.036   20.385   7.719    152.2    116.5  116.7  149.2  148.5  126.4  fail (96 unmatched)
+bypass        64     9.230   93.685   39.358   111.3    2.2    5.6    11.9   5.6    2.9    fail (192 unmatched)
+reltol_3m     73     0.746   8.184    2.571    74.5     17.8   16.9   33.0   17.7   17.8   fail (12 unmatched)
+trtol_20      73     0.799   8.647    2.764    75.4     15.4   16.0   33.1   17.1   15.4   fail (18 unmatched)
+reltol_1e-4   180    0.102   0.141    0.144    5.2      0.8    0.9    1.0    0.3    0.8    fail
+combined      33     14.612  140.072  49.573   1283.0   610.2  668.8  462.7  367.9  482.8  fail (254 unmatched)
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
 
-The default settings stayed within one bit at every run but sample 9, where
-err_pos_pct_fs moved by 0.56% FS and mean_pos by 1.18%. Their worst
-deviations elsewhere were 0.38% FS (err_neg at sample 4) and 0.22% FS (err_neg
-at sample 1), so the numerical error of the default settings is already
-about one bit of the window. A faster setting adds to that error, and
-meeting the one-bit test at every run needs settings tighter than the
-default, not looser. At ss_cold and ff_hot the default runs
-moved err_neg by 0.006% FS and 0.390% FS, the latter 0.001% FS inside the
-bit.
+The replay at ss_cold gave the figures below. The reference took 328 s and
+the closed-loop record 312 s.
+
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+Setting       CPU s  x1 %    x2 %     v %      comp ps  q ps   qb ps  d ps   db ps  delay  Verdict
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+tighter       743    0.021   0.065    0.244    164.9    0.2    0.2    0.2    0.1    0.2    fail
+sign-off      82     0.613   4.870    1.309    291.5    8.0    9.6    14.4   31.1   8.1    fail (12 unmatched)
+step_500p     90     0.587   4.728    1.585    924.5    5.3    2.7    8.7    27.2   5.3    fail (6 unmatched)
+step_1n       89     0.582   3.310    1.233    171.8    5.3    9.1    9.3    27.5   5.4    fail (18 unmatched)
+step_2n       82     0.679   4.926    1.649    274.0    7.3    3.9    14.4   27.2   7.2    fail (12 unmatched)
+klu           66     0.613   4.832    1.236    480.3    8.0    9.6    14.4   31.1   8.1    fail (12 unmatched)
+smooth_clock  52     1.581   8.700    3.008    770.9    138.4  127.3  80.8   165.8  126.8  fail (19 unmatched)
+bypass        56     63.366  579.943  217.360  976.8    4.1    3.1    12.4   27.3   9.6    fail (198 unmatched)
+reltol_3m     66     1.856   29.780   8.352    1160.0   38.5   17.4   46.3   56.5   38.4   fail (78 unmatched)
+trtol_20      67     1.521   14.885   3.827    373.4    33.6   16.2   42.4   50.3   33.6   fail (36 unmatched)
+reltol_1e-4   201    0.087   0.280    0.232    33.0     1.8    2.0    1.3    1.1    1.7    fail (12 unmatched)
+combined      25     59.224  579.997  195.089  890.0    240.8  184.0  545.3  509.7  263.9  fail (199 unmatched)
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+
+The replay at ff_hot gave the figures below. The reference took 302 s and
+the closed-loop record 281 s.
+
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+Setting       CPU s  x1 %    x2 %     v %      comp ps  q ps   qb ps  d ps   db ps  delay  Verdict
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+tighter       691    0.022   0.017    0.042    4.2      0.1    0.1    0.0    0.0    0.1    pass
+sign-off      81     0.482   1.261    0.667    56.6     4.9    4.9    9.1    4.2    4.9    fail
+step_500p     69     0.553   2.257    1.069    56.1     5.0    5.9    9.0    4.6    5.0    fail
+step_1n       63     0.459   1.113    0.865    58.2     5.5    6.5    9.0    3.4    5.5    fail
+step_2n       79     0.488   1.520    0.973    62.4     4.3    4.9    9.1    2.9    4.3    fail
+klu           84     0.511   1.470    0.764    56.6     4.9    5.3    9.1    4.2    4.9    fail
+smooth_clock  76     2.072   19.685   8.233    222.9    123.5  131.6  141.9  143.0  95.7   fail (126 unmatched)
+bypass        65     4.043   46.961   15.465   62.8     4.9    4.9    9.1    4.2    6.3    fail (125 unmatched)
+reltol_3m     59     1.172   16.817   5.919    102.2    16.9   12.4   11.4   16.8   16.9   fail
+trtol_20      56     1.165   16.568   5.833    104.8    16.2   12.0   8.1    18.7   16.2   fail
+reltol_1e-4   176    0.081   0.137    0.199    20.7     0.3    0.4    0.4    0.1    0.3    fail
+combined      41     5.136   43.909   18.787   1855.6   541.1  578.2  334.2  386.8  350.4  fail (292 unmatched)
+============  =====  ======  =======  =======  =======  =====  =====  =====  =====  =====  =======
+
+The sign-off settings miss every waveform tolerance at every corner, by
+a factor of 4 to 50 (x2 by 1.3% to 4.9% of its swing), and move the
+comparator's decisions by 55 ps to 290 ps and the DAC inputs by 4 ps to
+31 ps. The looser settings miss by more. Longer step limits and KLU are
+about as far from the reference as the sign-off settings. reltol 3e-3 and
+trtol 20 move x2 three to thirteen times further and change comparator
+decisions (unmatched edges at tt and ss_cold). reltol 1e-4 with a
+125 ps limit comes closest (x2 0.14% to 0.28%) at 2.2 to 2.5 times the
+sign-off settings' CPU time.
+
+Device bypass breaks the loop filter: x2 moves by 47% to 580% of its
+swing. A bypassed device is not evaluated again while its terminal voltages
+change by less than reltol, and the integrators' virtual grounds and the
+OTAs' internal nodes move by less than that from one step to the next.
+
+The smooth clock took 6% to 37% less CPU time (at tt ngspice took 39%
+fewer time points), but it is stepped over: with no breakpoint at its
+edges, every step across a clock edge at tt was the full 250 ps limit
+(11 ps for the reference, 40 ps for the sign-off settings' PULSE clock), so
+the clock edges at the macro's port landed up to 72 ps off and the core's
+outputs and the DAC's inputs moved by 80 ps to 170 ps. A clock without breakpoints needs its edges made
+by devices whose own step control resolves them, for example a sine source
+into kit inverters, and then the inverters' delay, which differs by corner,
+must be taken out of the edge times before the 5 ps tolerance can apply.
+That clock was not tried.
+
+Against the sign-off settings' own replay, KLU is identical at tt and
+differs at ss_cold and ff_hot by 0.05% to 0.67% of swing, with comparator
+decisions moved by 7 ps (ff_hot) and 365 ps (ss_cold). The step limits of
+500 ps to 2 ns move x2 by 1.0% to 5.6% of swing from the sign-off replay.
+
+**Replay against the closed loop.** The reference's replay follows the
+closed loop that it replays within 0.38% to 1.04% of x1's swing, 3.8% to
+8.5% of x2's and 1.5% to 2.5% of v's. Its DAC edges land 6 ps to 46 ps
+from the recorded ones (the drive leads each recorded edge by a fixed
+100 ps, which suits the inverters' delay at tt), and the open loop keeps
+the charge that this moves. This fidelity is not judged, since every
+setting replays the same deck.
+
+4. DC runs
+==========
+
+The reference dc runs are those of ``signoff sim signoff/rotsa.toml dc``
+at commit b589510 with the sign-off settings: tt with its 10 fixed-seed
+mismatch samples (``--samples 10``, seeds 1 to 10, in folders tt_sample_1
+to tt_sample_10), and ss_cold and ff_hot alone (``--samples 0``). They
+simulate the circuit that CI simulates. The 11 tt runs took 3971 s of CPU,
+three at a time, and the ss_cold and ff_hot runs 316 s and 330 s.
+
+Their figures are listed below in % FS: err is the bits' mean less the
+level (one bit is 0.39% FS), as the dc bench reads it, and dc is the
+continuous figure of section 2.
+
+============  =======  =======  =======  =======
+Run           err +    err -    dc +     dc -
+============  =======  =======  =======  =======
+tt            +0.000   +0.000   +0.035   +0.006
+ss_cold       +0.000   +0.000   +0.115   -0.206
+ff_hot        +0.000   +0.781   -0.002   +0.549
+sample 1      -0.391   +0.000   -0.045   -0.032
+sample 2      +0.000   +0.781   -0.027   +0.794
+sample 3      +0.000   +0.391   -0.218   +0.124
+sample 4      +0.000   +0.781   +0.448   +0.814
+sample 5      +0.000   +0.000   -0.541   +0.425
+sample 6      +0.391   +0.781   +0.418   +0.608
+sample 7      -0.781   +0.781   -0.565   +0.546
+sample 8      -0.781   +0.000   -0.190   +0.477
+sample 9      -0.391   +0.391   -0.194   +0.598
+sample 10     +0.000   +0.000   +0.246   -0.442
+============  =======  =======  =======  =======
+
+A setting's dc runs are the reference folders' ``run.sp`` and
+``cells.spice`` with only its settings changed, run under the same
+start-up file. Two settings were run: KLU, the one setting that the replay
+could not tell from the sign-off settings at tt, and the 1 ns step limit,
+which the replay fails by about as much as the sign-off settings, to show
+how the continuous figure takes such a setting. The table lists
+the mean of the differences from the reference over the 13 runs (the
+bias), their sample standard deviation (the spread) and the largest one,
+for each sign.
+
+=========  ======  ========  =======  ======  ========  =======  =====  =======
+Setting    bias +  spread +  worst +  bias -  spread -  worst -  CPU s  Verdict
+=========  ======  ========  =======  ======  ========  =======  =====  =======
+klu        +0.018  0.055     0.199    -0.000  0.019     0.038    3407   pass
+step_1n    -0.003  0.043     0.141    +0.002  0.043     0.114    3297   pass
+=========  ======  ========  =======  ======  ========  =======  =====  =======
+
+Both settings pass the dc judgement, far inside its limit of 0.1% FS.
+KLU's bias is +0.018% FS for the positive sign and 0.000% FS for the
+negative. Eight of its 13 runs gave the reference's continuous figures to
+the third decimal, and five diverged from roundoff onwards, as the chaotic
+loop does with any change, by up to 0.199% FS (sample 9, positive sign).
+The 1 ns step limit's bias is -0.003% FS and +0.002% FS, with a spread of
+0.043% FS for each sign and a largest difference of 0.141% FS. The
+continuous figure therefore shows no bias from either setting, while the
+replay shows the 1 ns limit moving the loop's waveforms and edges by about
+as much as the sign-off settings' own error. The replay decides.
+
+KLU's runs took 3407 s of CPU and the 1 ns limit's 3297 s, two runs at a
+time. Run for run under the same load, the sign-off settings took 317 s at
+tt and 313 s at ss_cold (the same bits as the reference runs), against
+246 s and 296 s with KLU and 255 s and 258 s with the 1 ns limit, so KLU
+saves 6% to 22% of a dc run and the 1 ns limit 18% to 20%.
+
+Neither setting passes the replay, so neither was applied. KLU is the one
+setting that could be adopted without moving any figure beyond roundoff;
+the sign-off settings themselves do not meet the replay's tolerances, and
+adopting it is a decision outside this judgement.
 
 5. Other transient benches
 ==========================
 
-conv, wake and pd keep their settings too. No candidate was checked on them
-against a reference, because none was kept on dc. For scale, setting B took
-220 s of CPU for conv and 264 s for wake at tt (int1_swing_pct 38.7,
-int2_swing_pct 17.2, power_mw 6.62, ready_us 0.888, track_err_pct_fs
-0.138), which judges nothing without a reference run beside it.
+conv, wake and main keep their settings, since no setting was applied.
+``benches/rig.inc`` now takes its sources from ``benches/sources.inc``,
+which the replay shares, and the flattened dc deck is unchanged by that.
 
+pd keeps its settings too. If KLU is adopted for the loop benches, pd may
+take it as well, because pd runs no .noise and its clock and sequencer
+edges are simulated by the same solver with the same time points; a
+changed clock source would reach pd through ``benches/sources.inc`` and
+must then be checked against the sequencer's clock edges that pd prints.
 6. CPU time per bench
 =====================
 
