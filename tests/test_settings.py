@@ -320,3 +320,11 @@ def test_verdict_keeps_only_settings_that_pass_at_every_corner(tmp_path):
     assert any(line.rstrip().endswith("a fail") for line in lines)
     with pytest.raises(settings.SettingsError):
         settings.verdict(tmp_path / "empty")
+
+
+def test_choose_keeps_the_order_and_never_returns_the_reference():
+    fixed, candidates = settings.read_candidates()
+    assert [item.name for item in settings.choose(fixed, candidates, ["klu", "signoff", "reference"])] == ["klu", "signoff"]
+    assert settings.choose(fixed, candidates, [])[0].name == "tighter"
+    with pytest.raises(settings.SettingsError):
+        settings.choose(fixed, candidates, ["nonesuch"])

@@ -31,7 +31,7 @@ PASSIVES   = ROOT / "benches" / "blocks" / "passives.sp"
 # ----------------------------------------------------------------------------
 # Tolerances
 # ----------------------------------------------------------------------------
-# Fixed before any candidate was tried; see doc/cpu_time.rst, section 1.
+# Fixed before any candidate was tried; see doc/cpu_time.rst, section 2.
 
 WAVE_TOLERANCE = 1e-3       # of each waveform's swing, x1, x2 and v
 EDGE_TOLERANCE = 5e-12      # s, every comparator, core-output and DAC edge
