@@ -72,10 +72,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck, cells, label="ngspice"):
+def run_timed(deck, cells, label="ngspice"):
     """Runs one deck in its own folder under the start-up file that signoff
-    names in SPICE_USERINIT_DIR, writes DECK.log and returns it once
-    check_log has passed it."""
+    names in SPICE_USERINIT_DIR and writes DECK.log. Returns the log, once
+    check_log has passed it, and the run's own CPU seconds."""
     deck = Path(deck)
     init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
     if not os.environ.get("SPICE_USERINIT_DIR") or not init.is_file():
@@ -83,19 +83,27 @@ def run(deck, cells, label="ngspice"):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not installed")
     log_path = deck.with_suffix(".log")
-    start = cpu_seconds()
     with log_path.open("w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    print(f"{label}: {deck.stem} took {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 gives this run's own time, also while other runs go on in threads
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"{label}: {deck.parent.name}/{deck.name} took {cpu:.1f} s of CPU", file=sys.stderr)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} on {deck} (log {log_path})")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode} on {deck} (log {log_path})")
     try:
         check_log(text, cells)
     except SpiceError as error:
         raise SpiceError(f"{error} (log {log_path})")
-    return text
+    return text, cpu
+
+
+def run(deck, cells, label="ngspice"):
+    """run_timed's log alone."""
+    return run_timed(deck, cells, label)[0]
 
 
 # ----------------------------------------------------------------------------

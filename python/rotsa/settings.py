@@ -8,7 +8,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, blocks, model, tracking
+from . import bitstream, blocks, model, ngspice, tracking
 
 ROOT       = Path(__file__).resolve().parents[2]
 FOLDER     = ROOT / "settings"
@@ -174,32 +173,14 @@ def write_deck(folder, name, deck, header, netlist, cells, setting, extra=""):
 
 def run_one(deck, cells):
     """Runs one deck in its folder; returns its CPU seconds (user + system)."""
-    deck = Path(deck)
-    log_path = deck.with_suffix(".log")
-    with log_path.open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise SettingsError(f"ngspice exited with {process.returncode} on {deck} (log {log_path})")
     try:
-        blocks.check_log(text, cells)
-    except blocks.BlocksError as error:
-        raise SettingsError(f"{error} (log {log_path})") from None
-    print(f"settings: {deck.parent.name}/{deck.name} took {cpu:.1f} s of CPU", file=sys.stderr)
-    return cpu
+        return ngspice.run_timed(deck, cells, "settings")[1]
+    except ngspice.SpiceError as error:
+        raise SettingsError(str(error)) from None
 
 
 def run_all(decks, cells, jobs):
     """CPU seconds of each deck, at most jobs ngspice runs at once."""
-    if shutil.which("ngspice") is None:
-        raise SettingsError("ngspice is not installed")
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    if not os.environ.get("SPICE_USERINIT_DIR") or not init.is_file():
-        raise SettingsError("SPICE_USERINIT_DIR names no .spiceinit: signoff's start-up file is missing")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(run_one, deck, cells) for deck in decks]
         return [future.result() for future in futures]
@@ -443,8 +424,8 @@ def dc_run_figures(folder, rc_factor, loop, log="run.log", waveform="bs.txt"):
         raise SettingsError(f"{log_path}: no such log")
     names = tracking.DC_NAMES + ("x1_tp_v", "x1_tm_v", "x1_tn_v", "x1_te_v")
     try:
-        deck = blocks.parse_figures(log_path.read_text(errors="replace"), list(names))
-    except blocks.BlocksError as error:
+        deck = ngspice.parse_figures(log_path.read_text(errors="replace"), list(names))
+    except ngspice.SpiceError as error:
         raise SettingsError(f"{log_path}: {error}") from None
     time, (value,) = tracking.read_columns(folder / waveform, 1)
     period, vdd, level = deck["dc_period_s"], deck["dc_vdd_v"], deck["dc_level"]
@@ -494,7 +475,7 @@ def replay(out, names, jobs):
     """Closed-loop record and open-loop replays at the signoff corner; returns
     the figures of each setting against the reference."""
     corner = blocks.corner_from_environment()
-    cells = blocks.defined_cells(corner.netlist.read_text())
+    cells = ngspice.defined_cells(corner.netlist.read_text())
     fixed, candidates = read_candidates()
     settings = choose(fixed, candidates, names)
     reference = fixed["reference"]
@@ -620,9 +601,9 @@ def corner_rc_factor(folder, out, cells):
     (out / "passives.sp").write_text("\n".join(lines) + "\n")
     run_one(out / "passives.sp", cells)
     try:
-        figures = blocks.parse_figures((out / "passives.log").read_text(errors="replace"), ["rin_ohm", "c1_f"])
+        figures = ngspice.parse_figures((out / "passives.log").read_text(errors="replace"), ["rin_ohm", "c1_f"])
         return blocks.rc_factor(figures["rin_ohm"], figures["c1_f"], blocks.nominal_parts(COEFFS.read_text()))
-    except blocks.BlocksError as error:
+    except ngspice.SpiceError as error:
         raise SettingsError(f"passives at {Path(folder).name}: {error}") from None
 
 
@@ -635,7 +616,7 @@ def dc_candidate(reference, out, setting, jobs):
     if not init.is_file():
         raise SettingsError(f"{init}: signoff's start-up file was not kept with the runs")
     os.environ["SPICE_USERINIT_DIR"] = str(init.parent.resolve())
-    cells = blocks.defined_cells((folders[0] / "cells.spice").read_text())
+    cells = ngspice.defined_cells((folders[0] / "cells.spice").read_text())
     loop = loop_from_netlist()
 
     factors = {}
@@ -787,7 +768,7 @@ def main(argv=None):
         for name, value in document["summary"].items():
             print(f"{name} = {float(value):.6g}")
         return 0
-    except (SettingsError, blocks.BlocksError, tracking.TrackingError, OSError) as error:
+    except (SettingsError, ngspice.SpiceError, tracking.TrackingError, OSError) as error:
         print(f"settings: {error}", file=sys.stderr)
         return 1
 
