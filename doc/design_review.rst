@@ -266,8 +266,8 @@ before the core was drawn. The table below lists each finding.
      - clkbuf has a fourth gated output, clk_seq, held low from the first
        gate while pd is high, and the sequencer runs on it (port of core
        and rotsa_analog). The pd bench simulates the sequencer as routed by
-       the stock flow, as the kit's standard-cell transistors on clk_seq,
-       and drives int_rst from it.
+       the stock flow, as the kit's standard-cell transistors on the
+       clk_seq and pd that the macro delivers (G3, section 6).
      - wake and logic benches (sequencer on clk_seq); pd bench (``pd_current``, 6.01 uA
        at ff_hot with the sequencer's cells)
    * - E2
@@ -375,3 +375,77 @@ table lists each bench.
 
 The crossed cases are kept as the project's own rows in
 ``crossed/crossed.toml``, outside CI.
+
+6. Findings against the drawn circuit's run time
+================================================
+
+The review of the drawn circuit found the sign-off three times over its
+CPU budget (F7), and the review of the plan for the repairs found three
+faults in the way the budget was to be closed (G3 to G5). The table lists
+each finding with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - The clean-clone run took 492 CPU minutes against 150. The
+       extracted core had every wide device as its fingers and kept its
+       shorted dummies, 71 BSIM4 instances more than the schematic, so each
+       loop transient cost twice the schematic's. The pd bench carried the
+       sequencer's 670 standard-cell transistors through the whole loop
+       transient. The model benches built and characterized more than
+       their rows need.
+     - high
+     - The benches simulate the core's extraction with the parallel
+       fingers merged and the shorted dummies dropped, every capacitor
+       kept (``make merged``, ``extracted`` on the core's cell). The pd
+       bench runs its loop and the sequencer's cells as two transients.
+       The eld bench builds its model once. Every run prints its CPU
+       time, and ``python/rotsa/cputime.py`` adds them up by bench.
+     - ``doc/cpu_time.rst``, section 13 (clean-clone run of COMMIT);
+       ``doc/core.rst``, section 3; ``ci-budget`` in ``signoff/pending``
+       while the sum stays over 150 minutes
+   * - G3
+     - A pd bench that takes the sequencer's leakage from a run with its
+       clock stopped by assumption would read about 6 uA with a failed
+       clock gate, which draws about 46 uA at ff_hot.
+     - high
+     - The pd bench records the clk_seq and pd that the macro delivers
+       and drives the routed sequencer's cells with them, as transistors,
+       in a second transient; it adds their current to the macro's and
+       prints the rising edges of clk_seq after pd rises. The planted
+       fault ``seq_clock_ungated`` feeds the clk_seq driver from the clock
+       instead of its gate, in the schematic and the layout alike.
+     - pd bench (``pd_current``, ``seq_clock_edges``) and its fault,
+       caught by ``pd_current`` in the clean-clone run of COMMIT
+   * - G4
+     - Every saving of the plan at its best leaves about 171 of the 492
+       minutes, over the budget before the half-clock mode adds its
+       benches.
+     - high
+     - Each bench is measured in the clean-clone run by the CPU time
+       that its runs print, and the levers are recorded with their
+       savings. The sum is over the budget and stays open.
+     - ``doc/cpu_time.rst``, sections 13 and 14; ``ci-budget`` in
+       ``signoff/pending``
+   * - G5
+     - The one-bit test of a simulator setting against a single reference
+       trajectory cannot decide, because the tracking figures move in
+       steps of 0.39% FS that tiny perturbations seldom change, and it is
+       blind to edge timing.
+     - high
+     - ``make settings`` judges a setting by an open-loop replay at each
+       corner against a converged reference (waveforms within 0.1% of
+       their swing, comparator and DAC edges within 5 ps, the loop delay),
+       with tolerances fixed in the code before any candidate ran, and by
+       a continuous DC figure over the 13 dc runs (no bias beyond 0.1%
+       FS). No candidate met the replay's tolerances, and neither did the
+       sign-off settings themselves, so no setting was changed.
+     - ``make settings``, recorded in ``doc/cpu_time.rst``, sections 1
+       to 5

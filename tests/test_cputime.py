@@ -53,9 +53,10 @@ def test_runs_are_summed_by_bench_and_fault(tmp_path):
     write(tmp_path, "spec/dc/ss_cold/run.log", "cpu: 420 s\n")
     write(tmp_path, "spec/dc/ss_cold/post.log", "err_pct_fs = 0.39\n")
     write(tmp_path, "spec/model/tt/command.log", "cpu: 60 s\n")
-    write(tmp_path, "faults/ck0_third/spec/eld/tt/command.log", "cpu: 90 s\n")
+    write(tmp_path, "faults/ck0_third/run/spec/eld/tt/command.log", "cpu: 90 s\n")
+    write(tmp_path, "faults/ck0_third/run.log", "signoff's own log of the fault\n")
     table = cputime.collect(tmp_path)
-    assert table == {"dc": [2, 720.0], "model": [1, 60.0], "faults ck0_third": [1, 90.0]}
+    assert table == {"dc": [2, 720.0], "model": [1, 60.0], "fault ck0_third": [1, 90.0]}
     text = cputime.rst_table(table)
     assert "dc" in text and "12.00" in text and "Sum" in text and "14.50" in text
 

@@ -188,17 +188,6 @@ def test_transistor_run_needs_signoffs_start_up_file(tmp_path, monkeypatch):
         model.transistor_dc(tmp_path / "run", corner)
 
 
-def test_flatten_inlines_includes_and_drops_cells(tmp_path):
-    (tmp_path / "cells.inc").write_text(".subckt core a b\nR1 a b 1\n.ends\n.subckt keep a\n.ends keep\n")
-    (tmp_path / "deck.sp").write_text("* title\n.include cells.inc\nX1 n1 n2 core\n.end\n")
-    text = model.flatten(tmp_path / "deck.sp", {"core"})
-    assert ".subckt core" not in text and "R1" not in text
-    assert ".subckt keep a" in text and "X1 n1 n2 core" in text
-    (tmp_path / "broken.sp").write_text("* title\n.include nothere.inc\n")
-    with pytest.raises(model.ModelError):
-        model.flatten(tmp_path / "broken.sp", set())
-
-
 # ----------------------------------------------------------------------------
 # The model itself
 # ----------------------------------------------------------------------------

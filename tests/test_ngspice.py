@@ -165,3 +165,32 @@ def test_garbled_waveforms_raise(tmp_path, change, message):
     path.write_text(WRDATA.replace(*change))
     with pytest.raises(SpiceError, match=message):
         ngspice.read_wrdata(path, names=["vin", "v(clk)"])
+
+
+# ----------------------------------------------------------------------------
+# Decks run outside signoff's own benches
+# ----------------------------------------------------------------------------
+
+
+def test_flatten_inlines_includes_and_drops_cells(tmp_path):
+    (tmp_path / "cells.inc").write_text(".subckt core a b\nR1 a b 1\n.ends\n.subckt keep a\n.ends keep\n")
+    (tmp_path / "deck.sp").write_text("* title\n.include cells.inc\nX1 n1 n2 core\n.end\n")
+    text = ngspice.flatten(tmp_path / "deck.sp", {"core"})
+    assert ".subckt core" not in text and "R1" not in text
+    assert ".subckt keep a" in text and "X1 n1 n2 core" in text
+    (tmp_path / "broken.sp").write_text("* title\n.include nothere.inc\n")
+    with pytest.raises(SpiceError):
+        ngspice.flatten(tmp_path / "broken.sp", set())
+
+
+def test_corner_deck_puts_the_corner_first_and_replaces_root(tmp_path):
+    (tmp_path / "deck.sp").write_text("* deck.sp  a bench\n.subckt core a\n.ends\n"
+                                      "shell sh $ROOT/benches/cputime.sh\n.end\n")
+    path = ngspice.corner_deck(tmp_path / "deck.sp", tmp_path / "run.sp", "h.spice", "n.spice", ["core"],
+                               {"tstop": 1e-6}, ["VX x 0 0"])
+    lines = path.read_text().splitlines()
+    assert lines[:3] == ["* deck.sp  a bench", ".include h.spice", ".include n.spice"]
+    assert f"shell sh {ngspice.ROOT}/benches/cputime.sh" in lines and "$ROOT" not in path.read_text()
+    assert lines[-3:] == [".param tstop = 1e-06", "VX x 0 0", ".end"]
+    assert ".subckt core a" not in lines
+

@@ -58,13 +58,18 @@ def run_seconds(path):
 
 
 def group_of(relative):
-    """The bench of a run folder: spec/BENCH/..., or the fault's own name."""
+    """The bench of a run folder spec/BENCH/RUN, or "fault NAME" for a
+    fault's run folder faults/NAME/run/spec/BENCH/RUN; None for a folder
+    that holds no bench run (signoff's own logs)."""
     parts = Path(relative).parts
-    if len(parts) < 3:
+    if "spec" not in parts:
+        return None
+    at = parts.index("spec")
+    if len(parts) < at + 3:
         raise CpuTimeError(f"{relative}: not a run folder of a bench")
-    if parts[0] == "spec":
-        return parts[1]
-    return f"{parts[0]} {parts[1]}"
+    if parts[0] == "faults" and at >= 2:
+        return f"fault {parts[1]}"
+    return parts[at + 1]
 
 
 def collect(folder):
@@ -77,6 +82,8 @@ def collect(folder):
         if log.name not in ("run.log", "command.log"):
             continue
         group = group_of(log.relative_to(folder).parent)
+        if group is None:
+            continue
         entry = table[group]
         entry[0] += 1
         entry[1] += run_seconds(log)

@@ -249,35 +249,6 @@ def dc_record(binary, out):
 DC_DECK = ROOT / "benches" / "dc.sp"
 
 
-def flatten(path, drop, seen=None):
-    """Deck text with its .include files inlined and the subcircuits in drop left out."""
-    path = Path(path).resolve()
-    seen = set() if seen is None else seen
-    if path in seen:
-        raise ModelError(f"{path} includes itself")
-    if not path.exists():
-        raise ModelError(f"no such deck or include: {path}")
-    seen = seen | {path}
-    lines, skipping = [], None
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if skipping:
-            if keyword == ".ends":
-                skipping = None
-            continue
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() in drop:
-            skipping = fields[1]
-            continue
-        if keyword == ".include" and len(fields) == 2:
-            lines.append(flatten(path.parent / fields[1].strip("'\""), drop, seen))
-            continue
-        lines.append(line)
-    if skipping:
-        raise ModelError(f"{path}: .subckt {skipping} has no .ends")
-    return "\n".join(lines)
-
-
 def transistor_dc(run_dir, corner):
     """Bitstream means of benches/dc.sp on the corner's transistors, from the
     bits that it writes, as the dc bench's post script reads them.
@@ -288,11 +259,8 @@ def transistor_dc(run_dir, corner):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cells = ngspice.defined_cells(corner.netlist.read_text())
-    body = flatten(DC_DECK, {cell.lower() for cell in cells})
-    title, _, rest = body.partition("\n")
-    deck = run_dir / "dc_transistors.sp"
-    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{rest}\n")
     try:
+        deck = ngspice.corner_deck(DC_DECK, run_dir / "dc_transistors.sp", corner.header, corner.netlist, cells)
         ngspice.run(deck, cells, "agree")
         values = tracking.measure_dc(run_dir, waveform="bs.txt", log=deck.with_suffix(".log").name)
     except (ngspice.SpiceError, tracking.TrackingError) as error:

@@ -63,6 +63,58 @@ def defined_cells(netlist_text):
 
 
 # ----------------------------------------------------------------------------
+# Decks run outside signoff's own benches
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def flatten(path, drop, seen=None):
+    """Deck text with its .include files inlined and the subcircuits in drop left out."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise SpiceError(f"{path} includes itself")
+    if not path.exists():
+        raise SpiceError(f"no such deck or include: {path}")
+    seen = seen | {path}
+    lines, skipping = [], None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if skipping:
+            if keyword == ".ends":
+                skipping = None
+            continue
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() in drop:
+            skipping = fields[1]
+            continue
+        if keyword == ".include" and len(fields) == 2:
+            lines.append(flatten(path.parent / fields[1].strip("'\""), drop, seen))
+            continue
+        lines.append(line)
+    if skipping:
+        raise SpiceError(f"{path}: .subckt {skipping} has no .ends")
+    return "\n".join(lines)
+
+
+def corner_deck(source, path, header, netlist, cells, params=None, extra=()):
+    """A bench deck as signoff would run it at a corner: inlined, with the
+    cells that signoff supplies left out, the corner's header and netlist
+    ahead of it, $ROOT as the project's folder, and params and extra lines
+    at its end."""
+    body = flatten(source, {cell.lower() for cell in cells}).replace("$ROOT", str(ROOT))
+    title, _, rest = body.partition("\n")
+    lines = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
+    # a later .param wins over the deck's own
+    lines += [f".param {key} = {value:.12g}" for key, value in (params or {}).items()]
+    lines += list(extra)
+    path = Path(path)
+    path.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + lines + [".end"]) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 

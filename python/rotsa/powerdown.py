@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, cputime, ngspice
-from .model import ModelError, flatten
 
 ROOT       = Path(__file__).resolve().parents[2]
 LOOP_DECK  = ROOT / "benches" / "pd.sp"
@@ -175,18 +174,9 @@ def write_deck(source, path, corner, cells, params=None, extra=()):
     """A bench deck inlined, with the corner's header and netlist ahead of it,
     the cells that signoff supplies left out and extra lines at its end."""
     try:
-        body = flatten(source, {cell.lower() for cell in cells})
-    except ModelError as error:
+        return ngspice.corner_deck(source, path, corner.header, corner.netlist, cells, params, extra)
+    except ngspice.SpiceError as error:
         raise PowerDownError(str(error)) from None
-    body = body.replace("$ROOT", str(ROOT))
-    title, _, rest = body.partition("\n")
-    lines = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
-    # a later .param wins over the deck's own
-    lines += [f".param {key} = {value:.12g}" for key, value in (params or {}).items()]
-    lines += list(extra)
-    path.write_text("\n".join([title, f".include {corner.header}", f".include {corner.netlist}"]
-                              + lines + [".end"]) + "\n")
-    return path
 
 
 def waveforms(path, names):

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, blocks, model, ngspice, tracking
+from . import bitstream, blocks, ngspice, tracking
 
 ROOT       = Path(__file__).resolve().parents[2]
 FOLDER     = ROOT / "settings"
@@ -151,18 +151,12 @@ def write_deck(folder, name, deck, header, netlist, cells, setting, extra=""):
     after the corner's header and netlist, with the setting applied."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        body = model.flatten(deck, {cell.lower() for cell in cells})
-    except model.ModelError as error:
-        raise SettingsError(str(error)) from None
-    title, _, rest = body.partition("\n")
-    end = re.search(r"^\.end\s*$", rest, re.IGNORECASE | re.MULTILINE)
-    if end is None:
-        raise SettingsError(f"{deck}: no .end line")
-    rest = rest[:end.start()] + extra + rest[end.start():]
-    text = apply_setting(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n", setting)
     path = folder / f"{name}.sp"
-    path.write_text(text)
+    try:
+        ngspice.corner_deck(deck, path, header, netlist, cells, extra=extra.splitlines())
+    except ngspice.SpiceError as error:
+        raise SettingsError(str(error)) from None
+    path.write_text(apply_setting(path.read_text(), setting))
     return path
 
 
