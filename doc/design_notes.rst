@@ -578,3 +578,16 @@ replay is now a PWL source whose corners are breakpoints. Its corners are
 kept within 20 mV of the recorded waveform; at 1 mV every ripple of the
 recorded clock became a breakpoint and the cells' run took 379 s of CPU at
 ff_hot against 125 s.
+
+6.4 The agree bench's copy of the dc deck
+-----------------------------------------
+
+The first clean-clone run with the CPU lines (commit 9ce86b3) failed the
+model_agreement row at all three corners with no value. Every deck now
+ends with ``shell sh $ROOT/benches/cputime.sh``, and signoff replaces
+$ROOT with the project's folder in the decks it runs, but the agree bench
+inlines benches/dc.sp itself, so ngspice met $ROOT as an unknown variable
+after the transient and the log check failed the run. The decks that
+python/rotsa runs outside signoff's benches (the agree bench's dc run, the
+pd bench's two runs and the settings replay) are now assembled by one
+function, ``ngspice.corner_deck``, which replaces $ROOT as signoff does.
