@@ -348,49 +348,96 @@ must then be checked against the sequencer's clock edges that pd prints.
 6. CPU time per bench
 =====================
 
-``make test`` runs ``signoff run signoff/rotsa.toml`` and pytest. The sign-off
-run simulates every bench that a row of the specification names, at every
-corner that row needs: dc at three corners and over 10 samples, conv, wake,
-stab and start at three corners, and pd at ff_hot. The planted fault
-bias_startup_open reruns start at three corners. core_blocks and main have no
-row and are not run. pytest took 4.4 s of CPU.
+``make test`` runs ``signoff run signoff/rotsa.toml`` and
+``signoff/core.toml``, then pytest. Every run of a bench prints its own CPU
+time last: a deck through ``benches/cputime.sh``, which reads ngspice's
+user and system time from /proc, and a command bench for its own process
+and its children. ``python3 -m rotsa.cputime`` adds them up by bench, and
+``.ci/run`` prints that table after the tests.
 
-The CPU minutes of each bench at the default settings on this machine are
-listed below against the budget of the plan. The dc figure adds the ngspice
-analysis times of the tt and sample runs of the b740ed1 sign-off run (wall
-time, up to eight runs at once) to the CPU times of the ss_cold and ff_hot runs
-above. conv was measured at tt alone (520 s) and
-counted three times. The wake run at tt was stopped unfinished, so wake
-carries the 25 minutes of the clean-clone CI run of the first cut on this
-class of machine.
+Two clean-clone runs of ``.ci/run`` (``HOME= CI=true``, TERM unset, under
+``/usr/bin/time``, the machine to itself) were made on this session's
+machine, an 8-core AMD EPYC. The first, of commit 9ce86b3, failed the
+model_agreement row because the agree bench's copy of the dc deck did not
+find ``benches/cputime.sh`` after its transient (``doc/design_notes.rst``,
+6.4), so its agree runs did all their simulation and its pytest did not
+run. The second, of commit 3db70b8, is green: SIGNOFF OPEN for rotsa with
+only the pending sndr row failing, SIGNOFF PASS for core, all five planted
+faults caught and 283 pytest cases passed with the one listed miss. The
+table below gives the minutes of each bench in both runs, beside the
+figures that sections 7 to 12 record for the split netlist on the earlier
+Xeon machine, whose whole run of commit 8c75c8b took 492 minutes ("not
+recorded" where no run kept a figure for the bench).
 
-=======================================  =============================  =================  ======
-Bench                                    Runs                           CPU min, measured  Budget
-=======================================  =============================  =================  ======
-dc (both signs in one 1168-clock run)    3 corners + 10 samples         109                70
-conv                                     3                              26                 14
-wake                                     3                              25 (first-cut CI)  12
-pd, stab, start                          7                              7.8                6
-fault bias_startup_open (start)          3                              0.1
-core (drc, lvs, extraction, core bench)  3                              not built          8
-agree (its own transistor runs)          3                              not built          15
-model, eld                               3 x 3 rc_spread, 3 x 2 delays  not built          15
-faults still to come                     3                              not built          10
-Sum                                                                     168                150
-=======================================  =============================  =================  ======
+===========================  ====  ============  ============  =====================
+Bench                        Runs  9ce86b3 min   3db70b8 min   Before, min
+===========================  ====  ============  ============  =====================
+dc                           13    73.8          92.1          about 280
+agree                        3     15.9 (a)      20.5          about 60
+conv                         3     11.3          16.7          not recorded
+wake                         3     14.1          17.2          not recorded
+pd                           1     5.7           7.2           about 27
+model                        9     7.7           8.5           not recorded
+eld                          3     3.1           3.1           about 9
+stab                         3     2.6           2.9           not recorded
+start                        3     0.1           0.1           not recorded
+logic                        1     0.0           0.1           0.1
+flow                         1     1.7           2.0           2.7
+fault seq_clock_ungated      1     14.8          18.8          not built
+fault ck0_third              3     2.9           2.8           about 9
+faults of start and logic    4     0.1           0.1           0.2
+core (signoff/core.toml)     3     1.3           1.2           not recorded
+Runs in all                  54    155.1         193.1
+make test and .ci/run        1     158.9         197.4         492.1
+Wall time                    1     36.8          46.5          74.1
+===========================  ====  ============  ============  =====================
 
-The benches that exist already take about 168 CPU minutes at the
-default settings, over the whole budget before the drawn core, agree, the
-model, eld and the faults add the 48 minutes planned for them, so the sum
-misses the budget by about 66 minutes. The dc bench alone takes 109
-minutes against its 70, because each of its 13 runs simulates 1168 clocks of
-the whole modulator at 425 s to 567 s. Setting B would have brought it to
-about 48 minutes, and setting A to about 66, but both fail the one-bit test,
-and the default itself fails it at one sample. Simulator settings alone
-cannot reach the budget at this accuracy.
+(a) ngspice's time alone: the bench failed before it printed its own.
+
+The two runs simulate the same benches with the same settings, yet the
+second took 24% more CPU time in every long bench alike (a dc run 5.7
+minutes against 7.1).
+Nothing else ran on the machine during either run, so the machine itself
+varies by that much between runs, and a figure near the budget has to be
+read with that spread. The budget of 150 minutes is not met in either run,
+and ``ci-budget`` stays in ``signoff/pending``.
+
+The levers that were taken, and their savings, are listed below.
+
+* The benches simulate the core's extraction with parallel fingers merged
+  and shorted dummies dropped (``doc/core.rst``, section 3). The core
+  bench's three runs took 112.6 s of CPU on Magic's netlist and 75.5 s on
+  the merged one, and a dc run at tt took 5.0 to 6.1 minutes on it,
+  against about 21 minutes on the split netlist on the earlier machine.
+* The pd bench runs the loop with the sequencer in Icarus, then the
+  routed sequencer's cells alone on the clk_seq and pd the macro delivered
+  (``python/rotsa/powerdown.py``). At ff_hot it took 364 s against 823 s
+  for the single transient with the cells in it. Its planted fault, which
+  clocks the cells through the 5 us of power-down, costs 14.8 to
+  18.8 minutes, most of it the cells' own run.
+* The eld bench builds its model once and sets each run's loop delay at
+  run time, which halves its Verilator builds; the records are bit for bit
+  those of two builds.
+* No simulator setting or clock source passed ``make settings`` (sections
+  1 to 5), so none was applied. KLU, which gives the sign-off settings'
+  replay at tt to the last digit and passes the DC figure, would save 6%
+  to 22% of each loop run.
+
+Two causes were measured and left. The XSPICE event instances of the wake
+bench (the sequencer in Icarus and its bridges) make ngspice take 44% more
+time points and three times the rejected ones: a 160-clock copy of the
+wake deck took 9212 accepted and 922 rejected points without them and
+13309 and 2843 with a single adc_bridge on a grounded input, or a pulled-up
+digital inverter alone, in its place. No ngspice option was found that
+avoids it. The conv bench simulates each integrator OTA's swing sweep in
+the same transient as the loop, about 27% more transistors, because its
+figure needs both.
 
 7. With the drawn core
 ======================
+
+Sections 7 to 12 record the runs on Magic's own netlist of the core, on
+the earlier 8-core Xeon machine.
 
 Every loop bench now simulates the extracted core, whose netlist carries
 the wiring capacitance of its layout (about 800 elements against the

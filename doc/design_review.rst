@@ -408,7 +408,7 @@ each finding with the run that covers it.
        bench runs its loop and the sequencer's cells as two transients.
        The eld bench builds its model once. Every run prints its CPU
        time, and ``python/rotsa/cputime.py`` adds them up by bench.
-     - ``doc/cpu_time.rst``, section 13 (clean-clone run of COMMIT);
+     - ``doc/cpu_time.rst``, section 6 (clean-clone run of 3db70b8);
        ``doc/core.rst``, section 3; ``ci-budget`` in ``signoff/pending``
        while the sum stays over 150 minutes
    * - G3
@@ -423,7 +423,7 @@ each finding with the run that covers it.
        fault ``seq_clock_ungated`` feeds the clk_seq driver from the clock
        instead of its gate, in the schematic and the layout alike.
      - pd bench (``pd_current``, ``seq_clock_edges``) and its fault,
-       caught by ``pd_current`` in the clean-clone run of COMMIT
+       caught by ``pd_current`` in the clean-clone run of 3db70b8
    * - G4
      - Every saving of the plan at its best leaves about 171 of the 492
        minutes, over the budget before the half-clock mode adds its
@@ -432,7 +432,7 @@ each finding with the run that covers it.
      - Each bench is measured in the clean-clone run by the CPU time
        that its runs print, and the levers are recorded with their
        savings. The sum is over the budget and stays open.
-     - ``doc/cpu_time.rst``, sections 13 and 14; ``ci-budget`` in
+     - ``doc/cpu_time.rst``, section 6; ``ci-budget`` in
        ``signoff/pending``
    * - G5
      - The one-bit test of a simulator setting against a single reference

@@ -89,30 +89,38 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every figure comes from one `signoff run signoff/rotsa.toml` (the run of
-`make test`, on a clean clone at commit 8c75c8b), in which the fast-loop
-core is its extracted layout and every other block is its schematic; the
+`make test`, in the clean-clone CI run of commit 3db70b8), in which the
+fast-loop core is its extracted layout, with parallel fingers merged and
+shorted dummies dropped, and every other block is its schematic; the
 table says "extracted core" for those. The model's figures take their
 parameters from block simulations of the same kind at the same corner.
 The core's own row comes from `signoff run signoff/core.toml` in the same
 run (SIGNOFF PASS: drc, lvs, pex, core_delay, the decision-time goal and
-the planted layout fault). All three planted faults of
-`signoff/rotsa.toml` were caught (ck0_third by eld_cost at 3.39 to
-7.52 dB). `doc/datasheet.rst` gives the minimum, typical and maximum of
+the planted layout fault). All four planted faults of
+`signoff/rotsa.toml` were caught, among them `seq_clock_ungated` by
+pd_current. `doc/datasheet.rst` gives the minimum, typical and maximum of
 each row. The tracking and agreement rows take the mean of the bits read
 at mid-period, so they move in steps of one bit of 512, 0.39% FS
-(`doc/design_notes.rst`, 4.14).
+(`doc/design_notes.rst`, 4.14). With the merged netlist the fixed seeds of
+the mismatch run draw other samples than before: the ten samples now read
+0.39, 0.78, 0.39, 0.78, 0, 0.78, 0.78, 0.78, 0.39 and 0% FS (seeds 1 to
+10), against 0 to 1.17% FS on the split netlist. No row moved by more than
+its step from the run of 8c75c8b: tracking at tt and the worst mismatch
+sample each moved by one bit of their window, wake tracking at ss_cold by
+one bit, and pd by 0.04 uA, as the chaotic loop gives other trajectories on
+the merged netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC tracking at +-0.5 FS, typical | at most 2% FS | 0.39% FS | tt | extracted core, dc bench |
+| DC tracking at +-0.5 FS, typical | at most 2% FS | 0% FS | tt | extracted core, dc bench |
 | DC tracking at +-0.5 FS, every corner | at most 2% FS | 0.78% FS | ff_hot | extracted core, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 1.17% FS | tt sample 4 | extracted core, dc bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 0.78% FS | tt sample 2 | extracted core, dc bench |
 | First integrator swing, -6 dBFS 500 kHz | at most 80% | 47.1% | ff_hot | extracted core, conv bench |
 | Second integrator swing | at most 80% | 41.7% | ff_hot | extracted core, conv bench |
 | Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
-| Power-down supply current | at most 25 uA | 6.01 uA | ff_hot | extracted core and the routed sequencer's standard cells, pd bench |
+| Power-down supply current | at most 25 uA | 5.97 uA | ff_hot | extracted core, then the routed sequencer's standard cells on the clock and pd it delivered, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | 0.39% FS | ff_hot | extracted core, wake bench |
+| Tracking after ready | at most 2% FS | 0.39% FS | ss_cold, ff_hot | extracted core, wake bench |
 | Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 53.3 deg | ff_hot | extracted core, stab bench |
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 58.8 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
@@ -129,8 +137,15 @@ at mid-period, so they move in steps of one bit of 512, 0.39% FS
 The flow bench runs the stock flow at the slow (ss, -40 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5%
 derate on every delay, early and late, and reads the worst slack of both
-corners after routing. The pd bench simulates the routed sequencer as the
-kit's standard-cell transistors on clk_seq.
+corners after routing. The pd bench runs the loop with the sequencer in
+Icarus, then simulates the routed sequencer as the kit's standard-cell
+transistors on the clk_seq and pd that the macro delivered, and prints the
+sequencer's clock edges after pd rises (0).
+
+The run of `make test` took 197.4 CPU minutes on an 8-core machine (158.9 in
+an earlier run of the same benches), against the 150 of the plan, which
+stays open in `signoff/pending` (`ci-budget`, `doc/cpu_time.rst`,
+section 6).
 
 The peak SNDR row is out of reach, as the analysis expected: the
 real-number model of the drawn circuit gives 47.33 dB at its worst
