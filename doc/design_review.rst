@@ -399,15 +399,16 @@ each finding with the run that covers it.
        shorted dummies, 71 BSIM4 instances more than the schematic, so each
        loop transient cost twice the schematic's. The pd bench carried the
        sequencer's 670 standard-cell transistors through the whole loop
-       transient. The model benches built and characterized more than
-       their rows need.
+       transient. The model benches characterize their blocks again for
+       every run, and the eld bench built its model twice.
      - high
      - The benches simulate the core's extraction with the parallel
        fingers merged and the shorted dummies dropped, every capacitor
        kept (``make merged``, ``extracted`` on the core's cell). The pd
        bench runs its loop and the sequencer's cells as two transients.
-       The eld bench builds its model once. Every run prints its CPU
-       time, and ``python/rotsa/cputime.py`` adds them up by bench.
+       The eld bench builds its model once; the block runs stay in every
+       model bench, since benches share no results. Every run prints its
+       CPU time, and ``python/rotsa/cputime.py`` adds them up by bench.
      - ``doc/cpu_time.rst``, section 6 (clean-clone run of 3db70b8);
        ``doc/core.rst``, section 3; ``ci-budget`` in ``signoff/pending``
        while the sum stays over 150 minutes
