@@ -107,8 +107,8 @@ build/seq/rotsa_seq.spice: build/flow/figures.txt python/rotsa/routed_netlist.py
 # The replay stage runs settings/settings.toml's replay bench at each corner
 # for the named settings (all when empty). The dc stage runs the sign-off
 # dc bench at tt with its 10 samples, ss_cold and ff_hot, keeps each run
-# folder, and runs them again with SETTINGS_DC. signoff starts as many runs
-# as it has cores, so it is held to SETTINGS_JOBS cores.
+# folder, and runs them again with SETTINGS_DC. Every stage runs at most
+# SETTINGS_JOBS ngspice runs at once.
 
 SETTINGS_STAGES     ?= replay dc
 SETTINGS_CORNERS    ?= tt ss_cold ff_hot
@@ -116,14 +116,13 @@ SETTINGS_CANDIDATES ?=
 SETTINGS_DC         ?=
 SETTINGS_JOBS       ?= 4
 SETTINGS_OUT        := build/settings
-SETTINGS_CPUS        = 0-$$(( $(SETTINGS_JOBS) - 1 ))
 
 settings: all
 	@set -e; \
 	if echo "$(SETTINGS_STAGES)" | grep -qw replay; then \
 	  for corner in $(SETTINGS_CORNERS); do \
 	    SETTINGS_CANDIDATES="$(SETTINGS_CANDIDATES)" SETTINGS_JOBS=$(SETTINGS_JOBS) \
-	      signoff sim settings/settings.toml replay --corner $$corner -D corner=$$corner; \
+	      signoff sim -j $(SETTINGS_JOBS) settings/settings.toml replay --corner $$corner -D corner=$$corner; \
 	    rm -rf $(SETTINGS_OUT)/replay/$$corner; mkdir -p $(SETTINGS_OUT)/replay; \
 	    cp -r build/signoff/settings-$$corner.sim.replay/spec/replay/$$corner $(SETTINGS_OUT)/replay/; \
 	  done; \
@@ -132,7 +131,7 @@ settings: all
 	  test -n "$(SETTINGS_DC)" || { echo "settings: SETTINGS_DC names no setting for the dc runs"; exit 1; }; \
 	  rm -rf $(SETTINGS_OUT)/dc/reference; mkdir -p $(SETTINGS_OUT)/dc/reference/spice; \
 	  for corner in "tt --samples 10" "ss_cold --samples 0" "ff_hot --samples 0"; do \
-	    taskset -c $(SETTINGS_CPUS) signoff sim signoff/rotsa.toml dc --corner $$corner; \
+	    signoff sim -j $(SETTINGS_JOBS) signoff/rotsa.toml dc --corner $$corner; \
 	    cp -r build/signoff/rotsa.sim.dc/spec/dc/. $(SETTINGS_OUT)/dc/reference/; \
 	  done; \
 	  cp build/signoff/rotsa.sim.dc/spice/.spiceinit $(SETTINGS_OUT)/dc/reference/spice/; \
