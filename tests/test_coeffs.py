@@ -240,6 +240,66 @@ def test_trace_meets_the_clocked_simulation_with_a_lag():
     assert traced[samples] == pytest.approx(v[0], abs=1e-9)
 
 
+def second_order_step(fn, zeta, t):
+    omega = 2.0 * math.pi * fn
+    damped = omega * math.sqrt(1.0 - zeta ** 2)
+    return 1.0 - math.exp(-zeta * omega * t) * (math.cos(damped * t)
+                                                + zeta / math.sqrt(1.0 - zeta ** 2) * math.sin(damped * t))
+
+
+def test_second_order_step_through_the_dac_path():
+    # as the lag's case: the ideal sum steps from -1 to +1 at t = 0, so v
+    # follows -1 + 2 s(t) with s the underdamped unit step, overshoot and all
+    loop = Loop(a1=0.0, a2=0.0, g1=1e-9, k0=1.0, kf=0.0, a0=0.0)
+    fn, zeta = 0.6, 0.4
+    _, v = simulate(loop, [Run(1.0, 0.0, 0.0, 0.0, fn=fn, zeta=zeta)], 2, summer=True)
+    assert v[0, 0] == pytest.approx(-1.0)
+    assert v[0, 1] == pytest.approx(-1.0 + 2.0 * second_order_step(fn, zeta, 1.0), abs=1e-9)
+    assert second_order_step(fn, zeta, 1.0) > 1.1
+
+
+def test_second_order_and_hold_in_the_fast_loop():
+    loop = Loop(a1=0.0, a2=0.0, g1=1e-3, k0=0.0, kf=0.5, a0=1.0)
+    fn, zeta = 0.5, 0.7
+    _, v = simulate(loop, [Run(1.0, 0.0, 0.5, 0.0, fn=fn, zeta=zeta, hold=0.25)], 2, summer=True)
+    assert v[0, 0] == pytest.approx(0.5)
+    assert v[0, 1] == pytest.approx(0.5 - 0.25 * second_order_step(fn, zeta, 0.75), abs=1e-9)
+
+
+def test_fast_second_order_approaches_the_ideal_summer():
+    run = Run(1.0, 0.15, 0.5, 0.004)
+    ideal_bits, ideal_v = simulate(LOOP, [run], 1000, summer=True)
+    fast = Run(1.0, 0.15, 0.5, 0.004, fn=2e4, zeta=0.8)
+    fast_bits, fast_v = simulate(LOOP, [fast, run], 1000, summer=True)
+    assert np.array_equal(ideal_bits[0], fast_bits[0])
+    assert np.array_equal(ideal_bits[0], fast_bits[1])
+    assert np.abs(ideal_v[0] - fast_v[0]).max() < 1e-3
+
+
+def test_second_order_ntf_against_the_lag():
+    plain = ntf_impulse(*ntf(LOOP, 1.0, 0.15, 0.2), 6)
+    fast = ntf_impulse(*ntf(LOOP, 1.0, 0.15, 0.2, fn=2e4, zeta=0.8), 6)
+    ringing = ntf_impulse(*ntf(LOOP, 1.0, 0.15, 0.2, fn=0.4, zeta=0.3), 6)
+    assert fast == pytest.approx(plain, abs=1e-3)
+    assert np.abs(ringing - plain).max() > 1e-2
+
+
+def test_trace_meets_the_clocked_simulation_with_a_second_order_summer():
+    run = Run(0.8, 0.2, 0.5, 0.004, fn=0.6, zeta=0.45, hold=0.05)
+    bits, v = simulate(LOOP, [run], 300, summer=True)
+    times, _, _, traced, traced_bits = trace(LOOP, run, 300)
+    samples = [int(np.flatnonzero(times == n)[0]) for n in range(300)]
+    assert np.array_equal(traced_bits, bits[0])
+    assert traced[samples] == pytest.approx(v[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("field", [{"fn": 0.5}, {"zeta": 0.5}, {"fn": -0.5, "zeta": 0.5},
+                                   {"fn": 0.5, "zeta": 0.5, "lag": 0.1}, {"fn": float("inf"), "zeta": 0.5}])
+def test_bad_second_order_run_raises(field):
+    with pytest.raises(ValueError):
+        Run(1.0, 0.15, 0.5, 0.0, **field)
+
+
 @pytest.mark.parametrize("field", [{"lag": -0.1}, {"hold": 1.0}, {"hold": -0.01}, {"lag": float("nan")}])
 def test_bad_run_raises(field):
     with pytest.raises(ValueError):
@@ -320,3 +380,44 @@ def test_score_penalizes_only_over_the_bound():
     assert coeffs.score(nine, np.array([[50.0, 48.5]] * 3)) == pytest.approx(48.0)
     over = np.array([[50.0, 47.0], [50.0, 49.0], [50.0, 49.0]])
     assert coeffs.score(nine, over) == pytest.approx(48.0 - coeffs.ELD_WEIGHT * 1.0)
+
+
+def second_order_text(values, responses):
+    return "".join(f"[corner.{name}]\nrc = {rc}\nlag_clk = {lag}\nhold_clk = {hold}\n"
+                   f"fn_mhz = {responses[name][0]}\nzeta = {responses[name][1]}\n\n"
+                   for name, (rc, lag, hold) in values.items())
+
+
+@pytest.mark.parametrize("responses, fn, zeta", [
+    # referred to RC 1: 128 MHz is one cycle a clock; ss_cold 80 MHz at RC 1.24 is the lowest
+    ({"tt": (128.0, 0.7), "ss_cold": (80.0, 0.5), "ff_hot": (160.0, 0.6)}, 80.0 / 128.0 * 1.24, 0.5),
+    ({"tt": (64.0, 0.9), "ss_cold": (100.0, 0.5), "ff_hot": (160.0, 0.6)}, 0.5, 0.9),
+])
+def test_summer_file_takes_the_slowest_second_order_response(tmp_path, responses, fn, zeta):
+    path = tmp_path / "summer.toml"
+    path.write_text(second_order_text(GOOD, responses))
+    summer = coeffs.read_summer_file(path)
+    assert summer.fn == pytest.approx(fn)
+    assert summer.zeta == pytest.approx(zeta)
+    assert summer.responses[1] == pytest.approx((responses["ss_cold"][0] / 128.0, responses["ss_cold"][1]))
+    fields = summer.fields(1.25)
+    assert fields["fn"] == pytest.approx(fn / 1.25) and "lag" not in fields
+    assert summer.corner_fields(2)["fn"] == pytest.approx(responses["ff_hot"][0] / 128.0)
+    assert coeffs.same_summer(coeffs.summer_from_record(coeffs.summer_record(summer)), summer)
+
+
+RESPONSES = {"tt": (128.0, 0.7), "ss_cold": (80.0, 0.5), "ff_hot": (160.0, 0.6)}
+
+
+@pytest.mark.parametrize("text", [
+    second_order_text(GOOD, RESPONSES).replace("fn_mhz = 80.0", "fn_mhz = -80.0"),
+    second_order_text(GOOD, RESPONSES).replace("zeta = 0.5", "zeta = 0"),
+    second_order_text(GOOD, RESPONSES).replace("zeta = 0.5", "zeta = 'low'"),
+    second_order_text(GOOD, RESPONSES).replace("fn_mhz = 80.0\n", ""),
+    second_order_text(GOOD, RESPONSES).replace("fn_mhz = 80.0\nzeta = 0.5\n", ""),
+])
+def test_second_order_summer_file_garbled_fails(tmp_path, text):
+    path = tmp_path / "summer.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        coeffs.read_summer_file(path)

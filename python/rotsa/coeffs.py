@@ -160,35 +160,74 @@ class Summer:
     hold: float            # fast-loop delay from the sampling edge, clocks
     corners: tuple         # (name, rc, lag, hold) at each corner's own RC factor
     scaled: bool = True    # lag applied as lag times the RC factor on the grid
+    fn: float = 0.0        # second-order natural frequency times the RC factor, cycles per clock
+    zeta: float = 0.0      # its damping
+    responses: tuple = ()  # (fn, zeta) at each corner's own RC factor, when second order
+
+    def fields(self, rc):
+        """Run fields of the summer on the grid at RC factor rc."""
+        if self.fn > 0.0:
+            return {"fn": self.fn / rc if self.scaled else self.fn, "zeta": self.zeta, "hold": self.hold}
+        return {"lag": self.lag * rc if self.scaled else self.lag, "hold": self.hold}
+
+    def corner_fields(self, index):
+        """Run fields of the summer as measured at corner index."""
+        _, _, lag, hold = self.corners[index]
+        if self.responses:
+            fn, zeta = self.responses[index]
+            return {"fn": fn, "zeta": zeta, "hold": hold}
+        return {"lag": lag, "hold": hold}
+
+
+def summer_fields(summer, rc):
+    return summer.fields(rc) if summer else {}
+
+
+def _number(path, name, entry, key):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{path}: corner {name} {key} is not a number: {value!r}")
+    return float(value)
 
 
 def read_summer_file(path=SUMMER_FILE):
-    """Measured summer time constant and fast-loop delay at each corner.
+    """Measured summer response and fast-loop delay at each corner.
 
-    The time constant is Rf times capacitances, so it is referred to RC 1.00
-    by the corner's own RC factor, and the largest is taken for the grid.
+    The summer's time constants are Rf times capacitances, so they are
+    referred to RC 1.00 by the corner's own RC factor. The grid takes the
+    largest referred lag, or, where every corner gives a second-order
+    response (fn_mhz and zeta), the corner whose referred natural frequency
+    is lowest, with its damping.
     """
     with open(path, "rb") as stream:
         data = tomllib.load(stream)
     table = data.get("corner")
     if not isinstance(table, dict):
         raise ValueError(f"{path}: no [corner] tables")
-    corners = []
+    corners, responses = [], []
     for name in CORNERS:
         entry = table.get(name)
         if not isinstance(entry, dict):
             raise ValueError(f"{path}: corner {name} missing")
-        values = []
-        for key in ("rc", "lag_clk", "hold_clk"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"{path}: corner {name} {key} is not a number: {value!r}")
-            values.append(float(value))
-        rc, lag, hold = values
+        rc, lag, hold = (_number(path, name, entry, key) for key in ("rc", "lag_clk", "hold_clk"))
         if rc <= 0.0 or lag < 0.0 or not 0.0 <= hold < 1.0:
             raise ValueError(f"{path}: corner {name} out of range: rc {rc}, lag_clk {lag}, hold_clk {hold}")
         corners.append((name, rc, lag, hold))
-    return Summer(max(lag / rc for _, rc, lag, _ in corners), max(hold for *_, hold in corners), tuple(corners))
+        if "fn_mhz" in entry or "zeta" in entry:
+            fn, zeta = (_number(path, name, entry, key) for key in ("fn_mhz", "zeta"))
+            if fn <= 0.0 or zeta <= 0.0:
+                raise ValueError(f"{path}: corner {name} out of range: fn_mhz {fn}, zeta {zeta}")
+            responses.append((fn * 1e6 / CLOCK_HZ, zeta))
+    if responses and len(responses) != len(corners):
+        raise ValueError(f"{path}: fn_mhz and zeta are given at some corners only")
+    lag = max(lag / rc for _, rc, lag, _ in corners)
+    hold = max(hold for *_, hold in corners)
+    if not responses:
+        return Summer(lag, hold, tuple(corners))
+    referred = [fn * rc for (fn, _), (_, rc, _, _) in zip(responses, corners)]
+    slowest = int(np.argmin(referred))
+    return Summer(lag, hold, tuple(corners), fn=referred[slowest], zeta=responses[slowest][1],
+                  responses=tuple(responses))
 
 
 def ideal_summer(summer):
@@ -198,21 +237,29 @@ def ideal_summer(summer):
 
 def summer_record(summer):
     """Summer as written in loop.toml, for the stage that used it."""
-    return {"lag_clk": summer.lag, "hold_clk": summer.hold,
-            "corners": [[name, rc, lag, hold] for name, rc, lag, hold in summer.corners]}
+    record = {"lag_clk": summer.lag, "hold_clk": summer.hold,
+              "corners": [[name, rc, lag, hold] for name, rc, lag, hold in summer.corners]}
+    if summer.responses:
+        record.update({"fn_clk": summer.fn, "zeta": summer.zeta,
+                       "responses": [[fn, zeta] for fn, zeta in summer.responses]})
+    return record
 
 
 def same_summer(first, second, tolerance=5e-5):
     """Equal to the four decimals that loop.toml keeps."""
-    values = [(first.lag, second.lag), (first.hold, second.hold)]
+    values = [(first.lag, second.lag), (first.hold, second.hold), (first.fn, second.fn), (first.zeta, second.zeta)]
     values += [(a, b) for one, other in zip(first.corners, second.corners) for a, b in zip(one[1:], other[1:])]
     names = [one[0] for one in first.corners] == [other[0] for other in second.corners]
-    return names and all(abs(a - b) <= tolerance for a, b in values)
+    shape = len(first.responses) == len(second.responses)
+    values += [(a, b) for one, other in zip(first.responses, second.responses) for a, b in zip(one, other)]
+    return names and shape and all(abs(a - b) <= tolerance for a, b in values)
 
 
 def summer_from_record(record):
+    responses = tuple((float(fn), float(zeta)) for fn, zeta in record.get("responses", []))
     return Summer(float(record["lag_clk"]), float(record["hold_clk"]),
-                  tuple((str(name), float(rc), float(lag), float(hold)) for name, rc, lag, hold in record["corners"]))
+                  tuple((str(name), float(rc), float(lag), float(hold)) for name, rc, lag, hold in record["corners"]),
+                  fn=float(record.get("fn_clk", 0.0)), zeta=float(record.get("zeta", 0.0)), responses=responses)
 
 
 _SEARCH_SUMMER = None
@@ -232,15 +279,13 @@ def _search_summer():
 
 
 def grid_runs(amplitudes, frequency, summer=None):
-    lag, hold = (summer.lag, summer.hold) if summer else (0.0, 0.0)
-    scaled = summer.scaled if summer else True
-    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency, lag * rc if scaled else lag, hold)
+    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency, **summer_fields(summer, rc))
             for rc in RC_FACTORS for delay in DELAYS for amplitude in amplitudes]
 
 
 def eld_runs(amplitudes, frequency, summer):
-    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency, lag, hold)
-            for _, rc, lag, hold in summer.corners for delay in ELD_DELAYS for amplitude in amplitudes]
+    return [Run(rc, delay - 1.0, 10 ** (amplitude / 20), frequency, **summer.corner_fields(index))
+            for index, (_, rc, _, _) in enumerate(summer.corners) for delay in ELD_DELAYS for amplitude in amplitudes]
 
 
 def _peaks(loop, runs, points, amplitudes):
@@ -362,8 +407,7 @@ def search():
 
 def swing_peaks(loop, rc=NOMINAL_RC, delay=NOMINAL_DELAY, summer=None):
     """Peaks of xi1, xi2 and v (FS units, before scaling) at -6 dBFS 500 kHz."""
-    lag, hold = (summer.lag * rc, summer.hold) if summer else (0.0, 0.0)
-    run = Run(rc, delay - 1.0, 10 ** (SWING_AMPLITUDE / 20), TONE_HZ / CLOCK_HZ, lag, hold)
+    run = Run(rc, delay - 1.0, 10 ** (SWING_AMPLITUDE / 20), TONE_HZ / CLOCK_HZ, **summer_fields(summer, rc))
     times, x1, x2, v, _ = trace(loop, run, SWING_SETTLE + SWING_CLOCKS)
     kept = times >= SWING_SETTLE
     return {"x1": float(np.abs(x1[kept]).max()),
@@ -390,8 +434,7 @@ def dc_table(loop, levels, settle, clocks, summer=None):
 
     Positive where the bitstream mean exceeds the input in magnitude.
     """
-    lag, hold = (summer.lag, summer.hold) if summer else (0.0, 0.0)
-    runs = [Run(rc, delay - 1.0, sign * level, 0.0, lag * rc, hold)
+    runs = [Run(rc, delay - 1.0, sign * level, 0.0, **summer_fields(summer, rc))
             for rc in RC_FACTORS for delay in DELAYS for sign in (1.0, -1.0) for level in levels]
     bits = simulate(loop, runs, settle + clocks)
     errors = [100.0 * np.sign(run.amplitude) * (np.mean(row[settle:]) - run.amplitude) / bitstream.FULL_SCALE
@@ -470,6 +513,14 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
     summer = result["summer"]
     corners = "".join(f'    ["{name}", {rc:.2f}, {lag:.4f}, {hold:.4f}],\n' for name, rc, lag, hold in summer.corners)
 
+    def response(summer, prefix):
+        if not summer.responses:
+            return ""
+        rows = "".join(f"    [{fn:.4f}, {zeta:.4f}],\n" for fn, zeta in summer.responses)
+        return (f"{(prefix + 'fn_clk').ljust(19)}= {summer.fn:.4f}\n"
+                f"{(prefix + 'zeta').ljust(19)}= {summer.zeta:.4f}\n"
+                f"{(prefix + 'responses').ljust(19)}= [\n" + rows + "]\n")
+
     text = (
         "# ============================================================================\n"
         "# loop.toml  Normalized loop coefficients\n"
@@ -498,6 +549,7 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
         f"lag_clk            = {summer.lag:.4f}\n"
         f"hold_clk           = {summer.hold:.4f}\n"
         "corners            = [\n" + corners + "]\n"
+        + response(summer, "") +
         "\n"
         "# Coefficients used by the netlists (|kf| >= 0.2, a0 from the feed-forward stage)\n"
         + block("realized", fed["loop"], fed["worst_db"], fed["eld_db"]) +
@@ -524,6 +576,7 @@ def write_loop_file(result, scales, fed, path=LOOP_FILE):
         f"summer_hold_clk    = {fed['summer'].hold:.4f}\n"
         "summer_corners     = [\n" + "".join(f'    ["{name}", {rc:.2f}, {lag:.4f}, {hold:.4f}],\n'
                                            for name, rc, lag, hold in fed["summer"].corners) + "]\n"
+        + response(fed["summer"], "summer_") +
         "finalists          = [\n"
         + "".join(f"    [{a0:.2f}, {error:.3f}, {worst:.2f}, {eld:.2f}, {str(passed).lower()}],\n"
                   for a0, error, worst, eld, passed in fed["finalists"]) +
@@ -667,8 +720,7 @@ def realization_text(loop_file=LOOP_FILE):
 
 def dc_errors(loop, summer=None):
     """Tracking error in % FS at each (RC, delay) and DC level, shape (3, 3, 2)."""
-    lag, hold = (summer.lag, summer.hold) if summer else (0.0, 0.0)
-    runs = [Run(rc, delay - 1.0, level, 0.0, lag * rc, hold)
+    runs = [Run(rc, delay - 1.0, level, 0.0, **summer_fields(summer, rc))
             for rc in RC_FACTORS for delay in DELAYS for level in DC_LEVELS]
     bits = simulate(loop, runs, DC_SETTLE + DC_CLOCKS)
     errors = [bitstream.tracking_error_pct(row[DC_SETTLE:], run.amplitude) for row, run in zip(bits, runs)]
@@ -678,11 +730,11 @@ def dc_errors(loop, summer=None):
 def ntf_summary(loop, summer=None):
     """NTF at tt with the quantizer gain seen at -6 dBFS."""
     frequency = round(TONE_HZ / CLOCK_HZ * FINAL_POINTS) / FINAL_POINTS
-    lag, hold = (summer.lag * NOMINAL_RC, summer.hold) if summer else (0.0, 0.0)
-    run = Run(NOMINAL_RC, NOMINAL_DELAY - 1.0, 10 ** (SWING_AMPLITUDE / 20), frequency, lag, hold)
+    run = Run(NOMINAL_RC, NOMINAL_DELAY - 1.0, 10 ** (SWING_AMPLITUDE / 20), frequency,
+              **summer_fields(summer, NOMINAL_RC))
     bits, sampled = simulate(loop, [run], FINAL_POINTS + SETTLE, summer=True)
     gain = effective_gain(bits[0, SETTLE:], sampled[0, SETTLE:])
-    zeros, poles, scale = ntf(loop, NOMINAL_RC, NOMINAL_DELAY - 1.0, gain, lag, hold)
+    zeros, poles, scale = ntf(loop, NOMINAL_RC, NOMINAL_DELAY - 1.0, gain, run.lag, run.hold, run.fn, run.zeta)
     magnitude = ntf_response(zeros, poles, scale, np.array(NTF_FREQUENCIES) / CLOCK_HZ)
     impulse = ntf_impulse(zeros, poles, scale, 4)
     return gain, zeros, poles, magnitude, impulse
@@ -731,8 +783,7 @@ def loop_summer(data):
 def feedforward_summer(data):
     """Summer that the feed-forward stage used, from loop.toml."""
     record = data["feedforward"]
-    return summer_from_record({"lag_clk": record["summer_lag_clk"], "hold_clk": record["summer_hold_clk"],
-                               "corners": record["summer_corners"]})
+    return summer_from_record({key[len("summer_"):]: value for key, value in record.items() if key.startswith("summer_")})
 
 
 def report(loop_file=LOOP_FILE):

@@ -89,9 +89,11 @@ class Run:
     frequency: float
     lag: float = 0.0       # summer time constant, clocks, as applied at this rc
     hold: float = 0.0      # track-and-hold and gm delay after the sampling edge, clocks
+    fn: float = 0.0        # summer natural frequency, cycles per clock, as applied at this rc
+    zeta: float = 0.0      # summer damping, with fn
 
     def __post_init__(self):
-        for name in ("rc", "tau", "lag", "hold"):
+        for name in ("rc", "tau", "lag", "hold", "fn", "zeta"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"run {name} is not a finite number: {value!r}")
@@ -103,6 +105,17 @@ class Run:
             raise ValueError(f"run lag must not be negative: {self.lag}")
         if not 0.0 <= self.hold < 1.0:
             raise ValueError(f"run hold must lie in [0, 1): {self.hold}")
+        if self.fn < 0.0 or self.zeta < 0.0:
+            raise ValueError(f"run fn and zeta must not be negative: {self.fn}, {self.zeta}")
+        if (self.fn > 0.0) != (self.zeta > 0.0):
+            raise ValueError(f"run fn and zeta come together: {self.fn}, {self.zeta}")
+        if self.fn > 0.0 and self.lag > 0.0:
+            raise ValueError("a run has a summer lag or a second-order summer, not both")
+
+    @property
+    def order(self):
+        """States of the summer's response: 0 ideal, 1 lag, 2 second order."""
+        return 2 if self.fn > 0.0 else (1 if self.lag > 0.0 else 0)
 
 
 def simulate(loop, runs, clocks, summer=False):
@@ -111,19 +124,20 @@ def simulate(loop, runs, clocks, summer=False):
     frequency is in cycles per clock. The comparator samples v at n (left
     limit), the DAC pulse of sample n spans [n + 1 + tau, n + 2 + tau], and
     the track-and-hold holds v(n) from n + hold to n + 1 + hold. A run with
-    a summer lag samples v through that first-order lag; without one, v is
-    the ideal sum and hold makes no difference to it.
+    a summer lag or a second-order summer samples v through that response;
+    without one, v is the ideal sum and hold makes no difference to it.
     """
-    lagged = [index for index, run in enumerate(runs) if run.lag > 0.0]
-    ideal = [index for index, run in enumerate(runs) if run.lag == 0.0]
-    if not lagged:
-        return _simulate_ideal(loop, runs, clocks, summer)
-    if not ideal:
-        return _simulate_lagged(loop, runs, clocks, summer)
+    groups = {}
+    for index, run in enumerate(runs):
+        groups.setdefault(run.order, []).append(index)
+    if len(groups) == 1:
+        function = _simulate_ideal if runs[0].order == 0 else _simulate_response
+        return function(loop, runs, clocks, summer)
 
     bits = np.empty((len(runs), clocks))
     sampled = np.empty((len(runs), clocks)) if summer else None
-    for group, function in ((ideal, _simulate_ideal), (lagged, _simulate_lagged)):
+    for order, group in groups.items():
+        function = _simulate_ideal if order == 0 else _simulate_response
         result = function(loop, [runs[index] for index in group], clocks, summer)
         bits[group] = result[0] if summer else result
         if summer:
@@ -175,95 +189,120 @@ def _simulate_ideal(loop, runs, clocks, summer):
 
 
 # ----------------------------------------------------------------------------
-# Summer lag
+# Summer response
 # ----------------------------------------------------------------------------
 
-# With a summer lag the state is (z1, z2, w), where w is the lag's state less
-# its particular solution, and v = v_p + w follows the ideal sum through
+# With a summer response the state is (z1, z2, w), where w holds the
+# response's states less their particular solution and v = v_p + w[0]
+# follows the ideal sum
 #
-#   dv/dt = (a0 u + a1 xi1 + a2 xi2 + k0 (u - y - g1 xi2) - kf vh - v) / lag
+#   s = a0 u + a1 xi1 + a2 xi2 + k0 (u - y - g1 xi2) - kf vh
 #
-# Between events y and vh are constant, so each segment is exact.
+# through a first-order lag, dv/dt = (s - v) / lag, or a second-order
+# response, v'' + 2 zeta wn v' + wn^2 v = wn^2 s. Between events y and vh
+# are constant, so each segment is exact.
 
 
-def _lag_system(loop, rc, lag):
-    a = np.zeros((3, 3))
-    b = np.zeros((3, 2))
-    a[0, 1] = -loop.g1 / rc
-    a[1, 0] = 1.0 / rc
-    a[2] = (loop.a1 / lag, (loop.a2 - loop.k0 * loop.g1) / lag, -1.0 / lag)
-    b[0, 0] = -1.0 / rc
-    b[2] = (-loop.k0 / lag, -loop.kf / lag)
+def summer_matrices(run):
+    """(a, b) of the summer's response in clocks at the run's rc; v is the first state."""
+    if run.order == 2:
+        omega = 2.0 * np.pi * run.fn
+        return np.array([[0.0, 1.0], [-omega ** 2, -2.0 * run.zeta * omega]]), np.array([0.0, omega ** 2])
+    if run.order == 1:
+        return np.array([[-1.0 / run.lag]]), np.array([1.0 / run.lag])
+    raise ValueError("an ideal summer has no response")
+
+
+def _response_system(loop, run):
+    response_a, response_b = summer_matrices(run)
+    order = len(response_b)
+    a = np.zeros((2 + order, 2 + order))
+    b = np.zeros((2 + order, 2))
+    a[0, 1] = -loop.g1 / run.rc
+    a[1, 0] = 1.0 / run.rc
+    a[2:, 2:] = response_a
+    a[2:, 0] = response_b * loop.a1
+    a[2:, 1] = response_b * (loop.a2 - loop.k0 * loop.g1)
+    b[0, 0] = -1.0 / run.rc
+    b[2:, 0] = -response_b * loop.k0
+    b[2:, 1] = -response_b * loop.kf
     return a, b
 
 
-def _lag_step(system, duration):
+def _response_step(system, duration):
     """Exact propagation of (z1, z2, w) over `duration` with y and vh held."""
     a, b = system
-    augmented = np.zeros((5, 5))
-    augmented[:3, :3] = a
-    augmented[:3, 3:] = b
+    size = len(a)
+    augmented = np.zeros((size + 2, size + 2))
+    augmented[:size, :size] = a
+    augmented[:size, size:] = b
     m = linalg.expm(augmented * duration)
-    return m[:3, :3], m[:3, 3:]
+    return m[:size, :size], m[:size, size:]
 
 
-def lag_clock_matrices(loop, rc, tau, lag, hold):
+def response_clock_matrices(loop, run):
     """Phi and the gains of (y_old, y_new, vh_old, vh_new) over one clock.
 
     y_old drives the DAC before tau and y_new after; vh_old is held before
     hold and vh_new, the sample taken at the start of the clock, after.
     """
-    system = _lag_system(loop, rc, lag)
-    edges = sorted({0.0, tau, hold, 1.0})
-    phi = np.eye(3)
-    gamma = np.zeros((3, 4))
+    system = _response_system(loop, run)
+    size = len(system[0])
+    edges = sorted({0.0, run.tau, run.hold, 1.0})
+    phi = np.eye(size)
+    gamma = np.zeros((size, 4))
     for start, stop in zip(edges[:-1], edges[1:]):
-        step_phi, step_psi = _lag_step(system, stop - start)
+        step_phi, step_psi = _response_step(system, stop - start)
         phi = step_phi @ phi
         gamma = step_phi @ gamma
-        gamma[:, 0 if start < tau else 1] += step_psi[:, 0]
-        gamma[:, 2 if start < hold else 3] += step_psi[:, 1]
+        gamma[:, 0 if start < run.tau else 1] += step_psi[:, 0]
+        gamma[:, 2 if start < run.hold else 3] += step_psi[:, 1]
     return phi, gamma
 
 
-def _lag_forced(loop, rc, lag, phasor, omega):
-    """Phasors of xi1, xi2 and the lagged v for the input phasor."""
-    a = np.array([[0.0, -loop.g1], [1.0, 0.0]]) / rc
-    b = np.array([1.0, 0.0]) / rc
+def _response_forced(loop, run, phasor, omega):
+    """Phasors of xi1, xi2 and the response's states for the input phasor."""
+    a = np.array([[0.0, -loop.g1], [1.0, 0.0]]) / run.rc
+    b = np.array([1.0, 0.0]) / run.rc
     state = np.linalg.solve(1j * omega * np.eye(2) - a, b * phasor)
     ideal = ((loop.a0 + loop.k0) * phasor + loop.a1 * state[0]
              + (loop.a2 - loop.k0 * loop.g1) * state[1])
-    return np.array([state[0], state[1], ideal / (1.0 + 1j * omega * lag)]), ideal
+    response_a, response_b = summer_matrices(run)
+    response = np.linalg.solve(1j * omega * np.eye(len(response_b)) - response_a, response_b * ideal)
+    return np.concatenate([state, response]), ideal
 
 
-def _lag_start(loop, forced, ideal):
+def _response_start(loop, run, forced, ideal):
     """(z1, z2, w) at n = 0: integrators at zero, summer settled on the ideal sum.
 
     The ideal sum at 0- has y_old = 1 and no held sample.
     """
     z1, z2 = -np.real(forced[:2])
     settled = np.real(ideal) + loop.a1 * z1 + (loop.a2 - loop.k0 * loop.g1) * z2 - loop.k0
-    return np.array([z1, z2, settled - np.real(forced[2])])
+    response_a, response_b = summer_matrices(run)
+    resting = -np.linalg.solve(response_a, response_b * settled)
+    return np.concatenate([[z1, z2], resting - np.real(forced[2:])])
 
 
-def _simulate_lagged(loop, runs, clocks, summer):
+def _simulate_response(loop, runs, clocks, summer):
     count = len(runs)
-    phi = np.empty((count, 3, 3))
-    gamma = np.empty((count, 3, 4))
-    lagged_drive = np.empty((count, clocks))
-    state = np.empty((count, 3))
+    size = 2 + runs[0].order
+    phi = np.empty((count, size, size))
+    gamma = np.empty((count, size, 4))
+    drive = np.empty((count, clocks))
+    state = np.empty((count, size))
     times = np.arange(clocks, dtype=float)
 
     for index, run in enumerate(runs):
-        phi[index], gamma[index] = lag_clock_matrices(loop, run.rc, run.tau, run.lag, run.hold)
+        phi[index], gamma[index] = response_clock_matrices(loop, run)
         omega = 2 * np.pi * run.frequency
-        forced, ideal = _lag_forced(loop, run.rc, run.lag, input_phasor(run.amplitude, run.frequency), omega)
-        lagged_drive[index] = np.real(forced[2] * np.exp(1j * omega * times))
-        state[index] = _lag_start(loop, forced, ideal)
+        forced, ideal = _response_forced(loop, run, input_phasor(run.amplitude, run.frequency), omega)
+        drive[index] = np.real(forced[2] * np.exp(1j * omega * times))
+        state[index] = _response_start(loop, run, forced, ideal)
 
-    z1, z2, w = state[:, 0].copy(), state[:, 1].copy(), state[:, 2].copy()
-    p = [[phi[:, i, j] for j in range(3)] for i in range(3)]
-    g = [[gamma[:, i, j] for j in range(4)] for i in range(3)]
+    x = [state[:, i].copy() for i in range(size)]
+    p = [[phi[:, i, j] for j in range(size)] for i in range(size)]
+    g = [[gamma[:, i, j] for j in range(4)] for i in range(size)]
 
     y_old = np.full(count, 1.0)
     y_new = np.full(count, -1.0)
@@ -272,39 +311,36 @@ def _simulate_lagged(loop, runs, clocks, summer):
     sampled = np.empty((count, clocks)) if summer else None
 
     for n in range(clocks):
-        v = lagged_drive[:, n] + w
+        v = drive[:, n] + x[2]
         y = np.where(v >= 0.0, 1.0, -1.0)
         bits[:, n] = y
         if summer:
             sampled[:, n] = v
-        z1, z2, w = [p[i][0] * z1 + p[i][1] * z2 + p[i][2] * w
-                     + g[i][0] * y_old + g[i][1] * y_new + g[i][2] * held + g[i][3] * v
-                     for i in range(3)]
+        x = [sum(p[i][j] * x[j] for j in range(size))
+             + g[i][0] * y_old + g[i][1] * y_new + g[i][2] * held + g[i][3] * v
+             for i in range(size)]
         held = v
         y_old, y_new = y_new, y
     return (bits, sampled) if summer else bits
 
 
-def _trace_lagged(loop, run, clocks, substeps):
+def _trace_response(loop, run, clocks, substeps):
     edges = sorted(set(np.linspace(0.0, 1.0, substeps + 1)) | {run.tau, run.hold})
     segments = [(start, stop) for start, stop in zip(edges[:-1], edges[1:]) if stop > start]
-    system = _lag_system(loop, run.rc, run.lag)
+    system = _response_system(loop, run)
     step = {}
     for start, stop in segments:
         if (stop - start) not in step:
-            step[stop - start] = _lag_step(system, stop - start)
+            step[stop - start] = _response_step(system, stop - start)
 
     omega = 2 * np.pi * run.frequency
-    forced, ideal = _lag_forced(loop, run.rc, run.lag, input_phasor(run.amplitude, run.frequency), omega)
-
-    def particular(t):
-        return np.real(forced * np.exp(1j * omega * t))
+    forced, ideal = _response_forced(loop, run, input_phasor(run.amplitude, run.frequency), omega)
 
     def observe(t, s):
-        total = s + particular(t)
+        total = s + np.real(forced * np.exp(1j * omega * t))
         return total[:2], total[2]
 
-    s = _lag_start(loop, forced, ideal)
+    s = _response_start(loop, run, forced, ideal)
     y_old, y_new, held = 1.0, -1.0, 0.0
     times, states, summed, bits = [], [], [], []
     for n in range(clocks):
@@ -340,8 +376,8 @@ def trace(loop, run, clocks, substeps=16):
     Points are taken at substeps per clock and on both sides of every DAC
     edge and track-and-hold update, so peaks of v include its steps.
     """
-    if run.lag > 0.0:
-        return _trace_lagged(loop, run, clocks, substeps)
+    if run.order > 0:
+        return _trace_response(loop, run, clocks, substeps)
     edges = sorted(set(np.linspace(0.0, 1.0, substeps + 1)) | {run.tau})
     segments = [(start, stop) for start, stop in zip(edges[:-1], edges[1:]) if stop > start]
     step = {}
@@ -399,14 +435,15 @@ def trace(loop, run, clocks, substeps=16):
 # ----------------------------------------------------------------------------
 
 
-def ntf(loop, rc=1.0, tau=0.0, quantizer_gain=1.0, lag=0.0, hold=0.0):
+def ntf(loop, rc=1.0, tau=0.0, quantizer_gain=1.0, lag=0.0, hold=0.0, fn=0.0, zeta=0.0):
     """Zeros, poles and gain of the NTF.
 
     State q[n] = (z1, z2, y[n-1], y[n-2], vh[n-1]) and y[n] = k v[n] + e[n],
-    with the summer lag's state w after z2 when there is a lag.
+    with the summer response's states after z2 when there is one.
     """
-    if lag > 0.0:
-        return _ntf_lagged(loop, rc, tau, quantizer_gain, lag, hold)
+    run = Run(rc, tau, 0.0, 0.0, lag=lag, hold=hold, fn=fn, zeta=zeta)
+    if run.order > 0:
+        return _ntf_response(loop, run, quantizer_gain)
     phi, gamma_old, gamma_new = clock_matrices(loop, rc, tau)
     c = np.array([loop.a1, loop.a2 - loop.k0 * loop.g1, 0.0, -loop.k0, -loop.kf])
     a = np.zeros((5, 5))
@@ -421,20 +458,23 @@ def ntf(loop, rc=1.0, tau=0.0, quantizer_gain=1.0, lag=0.0, hold=0.0):
     return _cancel(zeros, poles) + (gain,)
 
 
-def _ntf_lagged(loop, rc, tau, quantizer_gain, lag, hold):
-    # q[n] = (z1, z2, w, y[n-1], y[n-2], vh[n-1]) and v[n] = w[n]
-    phi, gamma = lag_clock_matrices(loop, rc, tau, lag, hold)
-    c = np.array([0.0, 0.0, 1.0, 0.0, 0.0, 0.0])
-    a = np.zeros((6, 6))
-    a[:3, :3] = phi
-    a[:3, 2] += gamma[:, 3]
-    a[:3, 3] = gamma[:, 1]
-    a[:3, 4] = gamma[:, 0]
-    a[:3, 5] = gamma[:, 2]
-    a[3] = quantizer_gain * c
-    a[4, 3] = 1.0
-    a[5] = c
-    b = np.array([0.0, 0.0, 0.0, 1.0, 0.0, 0.0])
+def _ntf_response(loop, run, quantizer_gain):
+    # q[n] = (z1, z2, w, y[n-1], y[n-2], vh[n-1]) and v[n] = w[0][n]
+    phi, gamma = response_clock_matrices(loop, run)
+    size = len(phi)
+    c = np.zeros(size + 3)
+    c[2] = 1.0
+    a = np.zeros((size + 3, size + 3))
+    a[:size, :size] = phi
+    a[:size, 2] += gamma[:, 3]
+    a[:size, size] = gamma[:, 1]
+    a[:size, size + 1] = gamma[:, 0]
+    a[:size, size + 2] = gamma[:, 2]
+    a[size] = quantizer_gain * c
+    a[size + 1, size] = 1.0
+    a[size + 2] = c
+    b = np.zeros(size + 3)
+    b[size] = 1.0
     zeros, poles, gain = signal.ss2zpk(a, b[:, None], quantizer_gain * c[None, :], np.array([[1.0]]))
     return _cancel(zeros, poles) + (gain,)
 
