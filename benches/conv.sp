@@ -18,9 +18,9 @@
 * Stimulus: -6 dBFS is 0.5 V differential peak
 * ============================================================================
 
-VINP vinp0 0 sin({vcmi} {famp} {fsig} {t0})
-VINN vinn0 0 sin({vcmi} {-famp} {fsig} {t0})
-VPD  pd0 0 0
+VINP vinp0 soc sin({vcmi} {famp} {fsig} {t0})
+VINN vinn0 soc sin({vcmi} {-famp} {fsig} {t0})
+VPD  pd0 soc 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
 * ============================================================================

@@ -21,9 +21,9 @@
 * Stimulus: +0.5 FS, then -0.5 FS from the end of the first window
 * ============================================================================
 
-VINP vinp0 0 pwl(0 {vcmi + vdiff/2} {tm} {vcmi + vdiff/2} {tm + 100p} {vcmi - vdiff/2})
-VINN vinn0 0 pwl(0 {vcmi - vdiff/2} {tm} {vcmi - vdiff/2} {tm + 100p} {vcmi + vdiff/2})
-VPD  pd0 0 0
+VINP vinp0 soc pwl(0 {vcmi + vdiff/2} {tm} {vcmi + vdiff/2} {tm + 100p} {vcmi - vdiff/2})
+VINN vinn0 soc pwl(0 {vcmi - vdiff/2} {tm} {vcmi - vdiff/2} {tm + 100p} {vcmi + vdiff/2})
+VPD  pd0 soc 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
 * ============================================================================

@@ -13,9 +13,9 @@
 .param tw1   = {(16 + 64 + 4096 + 1)*tper}
 .param famp  = {0.5*vrefv}
 
-VINP vinp0 0 sin({vcmi} {famp} 500k {t0})
-VINN vinn0 0 sin({vcmi} {-famp} 500k {t0})
-VPD  pd0 0 0
+VINP vinp0 soc sin({vcmi} {famp} 500k {t0})
+VINN vinn0 soc sin({vcmi} {-famp} 500k {t0})
+VPD  pd0 soc 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
 .meas tran bs_mean avg v(bs) from={tw0} to={tw1}

@@ -20,9 +20,9 @@
 .csparam pd_rise_s = {tpd}
 .csparam pd_stop_s = {tstop}
 
-VINP vinp0 0 {vcmi + 0.125}
-VINN vinn0 0 {vcmi - 0.125}
-VPD  pd0 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0 {tpd} 0 {tpd + 100p} {vdd})
+VINP vinp0 soc {vcmi + 0.125}
+VINN vinn0 soc {vcmi - 0.125}
+VPD  pd0 soc pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0 {tpd} 0 {tpd + 100p} {vdd})
 
 * ============================================================================
 * Sequencer, in Icarus through d_cosim

@@ -8,15 +8,24 @@
 .param vcmi  = {vdd/2 - 0.05}
 .param vrefv = 0.5
 
-* supply
-V1 vdd 0 {vdd}
+* supply: the SoC's decoupled rails reach the macro's pins through the
+* package and grid, 1 nH and 0.5 Ohm a rail. The macro's vss is node 0, so
+* every node of the macro keeps its ground, and the SoC's ground (soc)
+* moves against it; every source from outside the macro is referenced to
+* soc. Grounding the macro's own vss this way keeps the circuit matrix as
+* sparse as with an ideal supply (doc/cpu_time.rst, 10).
+V1   vdd_soc soc     {vdd}
+LVDD vdd_soc vdd_pkg 1n
+RVDD vdd_pkg vdd     0.5
+LVSS 0       vss_pkg 1n
+RVSS vss_pkg soc     0.5
 
 * clock through 50 Ohm, 100 ps edges, 50% duty
-VCLK clk0 0 pulse(0 {vdd} 0 100p 100p {tper/2 - 100p} {tper})
+VCLK clk0 soc pulse(0 {vdd} 0 100p 100p {tper/2 - 100p} {tper})
 RCLK clk0 clk 50
 
 * reference through 1 kOhm
-VREF vref0 0 {vrefv}
+VREF vref0 soc {vrefv}
 RREF vref0 vref 1k
 
 * input driver, 50 Ohm each side

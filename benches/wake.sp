@@ -12,9 +12,9 @@
 .param tpd   = {(40 + 0.37)*tper}
 .param vdiff = {vrefv}
 
-VINP vinp0 0 {vcmi + vdiff/2}
-VINN vinn0 0 {vcmi - vdiff/2}
-VPD  pd0 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
+VINP vinp0 soc {vcmi + vdiff/2}
+VINN vinn0 soc {vcmi - vdiff/2}
+VPD  pd0 soc pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
 
 * ============================================================================
 * Sequencer, in Icarus through d_cosim

@@ -12,9 +12,9 @@
 .param t0    = {16*tper}
 .param vdiff = {vrefv}
 
-VINP vinp0 0 {vcmi + vdiff/2}
-VINN vinn0 0 {vcmi - vdiff/2}
-VPD  pd0 0 0
+VINP vinp0 soc {vcmi + vdiff/2}
+VINN vinn0 soc {vcmi - vdiff/2}
+VPD  pd0 soc 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
 * ============================================================================

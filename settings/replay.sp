@@ -30,9 +30,9 @@ CSEQ clk_seq 0 20f
 .param vdiff = {vrefv}
 .param iunit = 25u
 
-VINP vinp0 0 {vcmi + vdiff/2}
-VINN vinn0 0 {vcmi - vdiff/2}
-VPD  pd0 0 0
+VINP vinp0 soc {vcmi + vdiff/2}
+VINN vinn0 soc {vcmi - vdiff/2}
+VPD  pd0 soc 0
 VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 
 * ============================================================================
