@@ -425,6 +425,20 @@ alter iinj acmag=0
 * rings for several clocks and the final value must be taken after that.
 tran 20p 40n
 let vod = v(vp) - v(vn)
+
+* waveform and times for the overshoot, the error one clock after the step
+* and the second-order fit (python/rotsa/summer_step.py)
+set wr_singlescale
+wrdata sumstep.txt vod
+let sum_step_t0_s = 1.05n
+let sum_step_before_s = 0.9n
+let sum_step_final_s = 39.5n
+let sum_step_period_s = 7.8125n
+echo "sum_step_t0_s = $&sum_step_t0_s"
+echo "sum_step_before_s = $&sum_step_before_s"
+echo "sum_step_final_s = $&sum_step_final_s"
+echo "sum_step_period_s = $&sum_step_period_s"
+
 let vstart = 0
 let vfinal = 0
 meas tran vstart find vod at=0.9n

@@ -61,12 +61,13 @@ XCK0N x1n g3n sky130_fd_pr__cap_mim_m3_1 w={ck0_w} l={ck0_l} mult=1
 XRFP vn g3p vss summer_rf
 XRFN vp g3n vss summer_rf
 
-* 14 fF across each rf sets the feedback factor at crossover against the
-* capacitance that ck0, the input pair and the drawn gm and its wiring put
-* on the virtual ground. Rf Cf is most of the summer's closed-loop time
-* constant, so it is kept as small as the margin at ff_hot allows; 12 fF
-* left 44.5 degrees there with the core extracted.
-XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
-XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mult=1
+* About 8.5 fF across each rf. Each virtual ground carries about 190 fF
+* (ck0, the drawn gm with its port wiring, the ota_sum input pair), so this
+* sets a high-frequency feedback factor near 0.04 and, with ota_sum's
+* crossover, the summer's damping. 1.8 um overshoots by about 1.2% and puts
+* the ring on the 1% band; 2.0 um settles slower at ss_cold. Rf Cf is
+* 0.69 ns at tt.
+XCFP vn g3p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 mult=1
+XCFN vp g3n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 mult=1
 
 .ends summer_net
