@@ -24,13 +24,14 @@ module rotsa_model #(
     parameter real    GBW2          = 300.0e6,
     parameter real    SWING2        = 1.2,
 
-    // summer: closed-loop gains, k0 derivative, Rf, pole, swing
+    // summer: closed-loop gains, k0 derivative, Rf, step response, swing
     parameter real    SUM_A0        = 0.16364,       // Rf / Ra0
     parameter real    SUM_A1        = 0.34300,       // Rf / Ra1
     parameter real    SUM_A2        = 0.34919,       // Rf / Ra2
     parameter real    SUM_RFCK0     = 4.6937e-9,     // Rf Ck0, s
     parameter real    SUM_RF        = 81383.0,
-    parameter real    SUM_TAU       = 1.395e-9,      // 0.179 T
+    parameter real    SUM_FN        = 90.0e6,        // natural frequency, Hz
+    parameter real    SUM_ZETA      = 0.5,           // damping
     parameter real    SUM_SWING     = 1.2,
 
     // fast loop: gm output current i = G1 vh + G2 vh^2 + ... + G5 vh^5 + I_OFF
@@ -69,7 +70,6 @@ module rotsa_model #(
   localparam real DT_NS  = PERIOD_NS / STEPS;
   localparam real ALPHA1 = 1.0 - $exp(-2.0 * PI * GBW1 * DT);
   localparam real ALPHA2 = 1.0 - $exp(-2.0 * PI * GBW2 * DT);
-  localparam real ALPHAS = 1.0 - $exp(-DT / SUM_TAU);
 
   // noise per clock, held for the clock, so that its share below NOISE_BAND
   // is NOISE_VRMS
@@ -81,7 +81,9 @@ module rotsa_model #(
 
   real x1_cap, x2_cap;        // capacitor voltages, ideal integrators
   real x1_last;               // OTA output a step ago, for the k0 derivative
-  real v_sum;                 // summer target before its pole
+  real v_sum;                 // summer target before its response
+  real v_slope;               // dv/dt of the summer's output
+  real sum_p11, sum_p12, sum_p21, sum_p22;   // summer step over DT
   real held, held_next;       // fast-loop sample in the gm and the one due
   real hold_time;             // when held_next reaches the gm output
   real dac, noise;
@@ -113,6 +115,30 @@ module rotsa_model #(
     else if (t >= now)    after = 0.0;
     else                  after = (now - t) / DT_NS;
   endfunction
+
+  // exp(A DT) of the summer, A = [0 1; -wn^2 -2 zeta wn], for every damping
+  task automatic summer_step_matrix();
+    real wn, sigma, wd, decay, c, sn;
+    wn    = 2.0 * PI * SUM_FN;
+    sigma = SUM_ZETA * wn;
+    decay = $exp(-sigma * DT);
+    if (SUM_ZETA < 1.0) begin
+      wd = wn * $sqrt(1.0 - SUM_ZETA * SUM_ZETA);
+      c  = $cos(wd * DT);
+      sn = $sin(wd * DT) / wd;
+    end else if (SUM_ZETA > 1.0) begin
+      wd = wn * $sqrt(SUM_ZETA * SUM_ZETA - 1.0);
+      c  = ($exp(wd * DT) + $exp(-wd * DT)) / 2.0;
+      sn = ($exp(wd * DT) - $exp(-wd * DT)) / (2.0 * wd);
+    end else begin
+      c  = 1.0;
+      sn = DT;
+    end
+    sum_p11 = decay * (c + sigma * sn);
+    sum_p12 = decay * sn;
+    sum_p21 = -decay * wn * wn * sn;
+    sum_p22 = decay * (c - sigma * sn);
+  endtask
 
   function automatic real gaussian();
     real first, second;
@@ -154,9 +180,10 @@ module rotsa_model #(
 
   initial begin
     if (!$value$plusargs("loop_delay_s=%f", loop_delay)) loop_delay = LOOP_DELAY;
+    summer_step_matrix();
     seed      = SEED;
     x1_cap    = 0.0;  x2_cap = 0.0;  x1 = 0.0;  x2 = 0.0;  x1_last = 0.0;
-    v         = 0.0;  v_last = 0.0;  v_sum = 0.0;
+    v         = 0.0;  v_last = 0.0;  v_sum = 0.0;  v_slope = 0.0;
     held      = 0.0;  held_next = 0.0;  hold_time = 0.0;
     dac       = 0.0;  noise = 0.0;
     dac_head  = 0;    dac_tail = 0;
@@ -194,7 +221,7 @@ module rotsa_model #(
 
       if (pd) begin
         x1_cap = 0.0;  x2_cap = 0.0;  x1 = 0.0;  x2 = 0.0;  x1_last = 0.0;
-        v = 0.0;  v_last = 0.0;  held = 0.0;  held_next = 0.0;  dac = 0.0;
+        v = 0.0;  v_last = 0.0;  v_slope = 0.0;  held = 0.0;  held_next = 0.0;  dac = 0.0;
         dac_head = dac_tail;
         bs = 1'b0;
       end else begin
@@ -214,13 +241,18 @@ module rotsa_model #(
           x1_cap = 0.0;  x2_cap = 0.0;  x1 = 0.0;  x2 = 0.0;
         end
 
-        // summer: feed-forward, k0 derivative of x1, fast loop, one pole
+        // summer: feed-forward, k0 derivative of x1 and fast loop make the
+        // target, which v follows as v'' + 2 zeta wn v' + wn^2 v = wn^2 v_sum,
+        // exact over the step with the target held
         x1_slope = (x1 - x1_last) / DT;
         x1_last  = x1;
         v_sum    = SUM_A0 * (u + noise) + SUM_A1 * x1 + SUM_A2 * x2
                    + SUM_RFCK0 * x1_slope + SUM_RF * gm_out;
         v_last   = v;
-        v        = clip(v + ALPHAS * (v_sum - v), SUM_SWING);
+        v        = v_sum + sum_p11 * (v_last - v_sum) + sum_p12 * v_slope;
+        v_slope  = sum_p21 * (v_last - v_sum) + sum_p22 * v_slope;
+        if (v > SUM_SWING || v < -SUM_SWING) v_slope = 0.0;
+        v        = clip(v, SUM_SWING);
 
         if (edge_pending) clock_edge();
       end

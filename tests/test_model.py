@@ -55,8 +55,10 @@ def test_scale_moves_every_time_constant_and_keeps_k0():
     base = model.parameters(NOMINAL)
     for scale in (0.75, 1.25):
         scaled = model.parameters(NOMINAL, scale=scale)
-        for name in ("C1", "C2", "SUM_RFCK0", "SUM_TAU"):
+        for name in ("C1", "C2", "SUM_RFCK0"):
             assert scaled[name] == pytest.approx(base[name] * scale)
+        assert scaled["SUM_FN"] == pytest.approx(base["SUM_FN"] / scale)
+        assert scaled["SUM_ZETA"] == base["SUM_ZETA"]
         for name in ("RIN", "RG1", "R2", "SUM_RF", "IDAC", "GBW1", "LOOP_DELAY"):
             assert scaled[name] == base[name]
         assert model.k0_dac_volts(scaled) == pytest.approx(model.k0_dac_volts(base))
@@ -76,7 +78,7 @@ def test_loop_delay_is_core_plus_dac():
 
 
 @pytest.mark.parametrize("change", [
-    {"rin_ohm": None}, {"c1_f": "1p"}, {"sum_tau_s": float("inf")}, {"dac_current_a": True},
+    {"rin_ohm": None}, {"c1_f": "1p"}, {"sum_fn_hz": float("inf")}, {"sum_zeta": None}, {"dac_current_a": True},
     {"core_delay_s": 4e-9}, {"core_delay_s": 12e-9},
 ])
 def test_parameters_refuse_missing_or_garbled_figures(change):

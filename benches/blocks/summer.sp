@@ -126,6 +126,19 @@ tran 100p 40n
 let sum_g3_cm_v = (v(g3p)[0] + v(g3n)[0])/2
 echo "sum_g3_cm_v = $&sum_g3_cm_v"
 let vod = v(vp) - v(vn)
+
+* waveform and times for the second-order fit of python/rotsa/summer_step.py
+set wr_singlescale
+wrdata sumstep.txt vod
+let sum_step_t0_s = 1.05n
+let sum_step_before_s = 0.9n
+let sum_step_final_s = 39.5n
+let sum_step_period_s = 7.8125n
+echo "sum_step_t0_s = $&sum_step_t0_s"
+echo "sum_step_before_s = $&sum_step_before_s"
+echo "sum_step_final_s = $&sum_step_final_s"
+echo "sum_step_period_s = $&sum_step_period_s"
+
 meas tran vstart find vod at=0.9n
 meas tran vfinal find vod at=39.5n
 let shortfall = (vfinal - vod)/(vfinal - vstart)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cputime
+from . import cputime, summer_step
 from .ngspice import SpiceError, cpu_seconds, defined_cells, parse_figures, read_wrdata, run
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -467,6 +467,14 @@ def characterize(run_dir, corner):
     for key in ("sum_a0", "sum_a1", "sum_a2", "sum_rf_ohm", "sum_rfck0_s", "sum_tau_s"):
         if figures[key] <= 0:
             raise BlocksError(f"{key} = {figures[key]:.4g}, positive as designed")
+    try:
+        time, (value,) = read_wrdata(run_dir / "sumstep.txt", count=1)
+        step = summer_step.step_figures(time, value, parse_figures(text, list(summer_step.STEP_NAMES)))
+    except summer_step.StepError as error:
+        raise BlocksError(f"summer step: {error}") from None
+    figures["sum_fn_hz"] = 1e6 * step["fn_sum_mhz"]
+    figures["sum_zeta"] = step["zeta_sum"]
+    figures["sum_overshoot_pct"] = step["overshoot_sum_pct"]
 
     # DAC at both codes
     text = run_deck("dac", run_dir, corner, cells)

@@ -262,6 +262,12 @@ def summer_from_record(record):
                   fn=float(record.get("fn_clk", 0.0)), zeta=float(record.get("zeta", 0.0)), responses=responses)
 
 
+def describe_summer(summer):
+    if summer.responses:
+        return f"f_n0 = {summer.fn:.4f} per clock and zeta = {summer.zeta:.4f}"
+    return f"tau_s0 = {summer.lag:.4f}T"
+
+
 _SEARCH_SUMMER = None
 
 
@@ -843,34 +849,59 @@ def report(loop_file=LOOP_FILE):
     add("")
     add("where u is the input over FS, y is the DAC level (+-1) and v_h the held sample. "
         "The k0 term does not scale with RC because it is the ratio Rf Ck0 / (Rin C1). "
-        "The summer is not ideal. Its closed-loop response is taken as a first-order lag of the sum "
-        "above, which the comparator and the track-and-hold sample, and the held sample reaches the "
-        "summer a fast-loop delay t_h after the sampling edge. The lag's time constant is Rf times "
-        "capacitances, so it scales with the RC factor like the integrators. The model integrates "
-        "integrators and lag exactly between events.")
+        "The summer is not ideal. The comparator and the track-and-hold sample its closed-loop "
+        "response to the sum above, and the held sample reaches the summer a fast-loop delay t_h "
+        "after the sampling edge. The model integrates the integrators and the summer exactly between events.")
     add("")
-    add(".. math::")
-    add("")
-    add("   \\tau_s \\dot v = v_{ideal} - v, \\qquad \\tau_s = r_{RC} \\tau_{s0}")
-    add("")
-    add("The time constant and the delay were measured at each corner (python/rotsa/summer.toml): "
-        "the time constant with the drawn core extracted and the delay on the schematic core. "
-        "The time constant is the area above the summer's normalized "
-        "response to a current step on its virtual grounds (stab bench, tau_sum_clk), and the delay "
-        "is the time from the comparator's edge to half the step of the transconductor's output "
-        "current (core_blocks bench, thgm_delay_clk). They are listed below with the corner's own RC "
-        "factor.")
-    add("")
-    add(_table(["Corner", "RC", "tau_s (T)", "tau_s / RC (T)", "t_h (T)"],
-               [[name, f"{rc:.2f}", f"{lag:.3f}", f"{lag / rc:.3f}", f"{hold:.3f}"]
-                for name, rc, lag, hold in measured.corners]))
-    add("")
-    add(f"The grid takes the largest, tau_s0 = {measured.lag:.3f}T times the RC factor and "
-        f"t_h = {measured.hold:.3f}T.")
+    if measured.responses:
+        add("The summer's response is second order, with natural frequency f_n and damping zeta. "
+            "Its time constants are Rf times capacitances, so f_n scales with the RC factor like "
+            "the integrators.")
+        add("")
+        add(".. math::")
+        add("")
+        add("   \\ddot v + 2 \\zeta \\omega_n \\dot v + \\omega_n^2 v = \\omega_n^2 v_{ideal}, "
+            "\\qquad \\omega_n = 2 \\pi f_{n0} / r_{RC}")
+        add("")
+        add("f_n and zeta were fitted to the summer's step, its response to a current step on its "
+            "virtual grounds, with the drawn core extracted (stab bench, fn_sum_clk and zeta_sum, "
+            "python/rotsa/summer.toml). The delay is the time from the comparator's edge to half the "
+            "step of the transconductor's output current on the schematic core (core_blocks bench, "
+            "thgm_delay_clk). They are listed below with the corner's own RC factor, f_n in cycles "
+            "per clock.")
+        add("")
+        add(_table(["Corner", "RC", "f_n (1/T)", "f_n RC (1/T)", "zeta", "t_h (T)"],
+                   [[name, f"{rc:.2f}", f"{fn:.3f}", f"{fn * rc:.3f}", f"{zeta:.3f}", f"{hold:.3f}"]
+                    for (name, rc, _, hold), (fn, zeta) in zip(measured.corners, measured.responses)]))
+        add("")
+        add(f"The grid takes the lowest, f_n0 = {measured.fn:.3f} per clock divided by the RC factor, "
+            f"with its damping {measured.zeta:.3f}, and t_h = {measured.hold:.3f}T.")
+    else:
+        add("The summer's response is taken as a first-order lag. Its time constant is Rf times "
+            "capacitances, so it scales with the RC factor like the integrators.")
+        add("")
+        add(".. math::")
+        add("")
+        add("   \\tau_s \\dot v = v_{ideal} - v, \\qquad \\tau_s = r_{RC} \\tau_{s0}")
+        add("")
+        add("The time constant and the delay were measured at each corner (python/rotsa/summer.toml): "
+            "the time constant with the drawn core extracted and the delay on the schematic core. "
+            "The time constant is the area above the summer's normalized "
+            "response to a current step on its virtual grounds (stab bench, tau_sum_clk), and the delay "
+            "is the time from the comparator's edge to half the step of the transconductor's output "
+            "current (core_blocks bench, thgm_delay_clk). They are listed below with the corner's own RC "
+            "factor.")
+        add("")
+        add(_table(["Corner", "RC", "tau_s (T)", "tau_s / RC (T)", "t_h (T)"],
+                   [[name, f"{rc:.2f}", f"{lag:.3f}", f"{lag / rc:.3f}", f"{hold:.3f}"]
+                    for name, rc, lag, hold in measured.corners]))
+        add("")
+        add(f"The grid takes the largest, tau_s0 = {measured.lag:.3f}T times the RC factor and "
+            f"t_h = {measured.hold:.3f}T.")
     if not (same_summer(searched, measured) and same_summer(fed_summer, measured)):
-        add(f"The summer is measured with the components that a stage returns, so each stage ran with "
-            f"the measurement before it: the search with tau_s0 = {searched.lag:.4f}T and the feed-forward "
-            f"stage with {fed_summer.lag:.4f}T (python/rotsa/loop.toml keeps both). The values above were "
+        add("The summer is measured with the components that a stage returns, so each stage ran with "
+            f"the measurement before it: the search with {describe_summer(searched)} and the feed-forward "
+            f"stage with {describe_summer(fed_summer)} (python/rotsa/loop.toml keeps both). The values above were "
             "measured with the components of section 6.")
     add("Every table below uses the measured values.")
     add("")

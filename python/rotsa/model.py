@@ -45,7 +45,7 @@ BLOCK_KEYS = (
     "rc_factor", "rin_ohm", "c1_f", "rg1_ohm", "r2_ohm", "c2_f",
     "int1_gain_db", "int1_gbw_hz", "int1_swing_v",
     "int2_gain_db", "int2_gbw_hz", "int2_swing_v",
-    "sum_swing_v", "sum_a0", "sum_a1", "sum_a2", "sum_rf_ohm", "sum_rfck0_s", "sum_tau_s",
+    "sum_swing_v", "sum_a0", "sum_a1", "sum_a2", "sum_rf_ohm", "sum_rfck0_s", "sum_fn_hz", "sum_zeta",
     "dac_current_a", "dac_delay_s",
     "gm_curve_v", "gm_curve_a", "hold_memory", "hold_feedthrough", "hold_delay_s",
     "comp_offset_v", "core_delay_s", "noise_in_vrms",
@@ -84,7 +84,8 @@ def parameters(blocks, scale=1.0, loop_delay_s=None):
     """Model parameters from the block figures.
 
     scale multiplies every RC time constant the model takes (C1, C2, Rf Ck0
-    and the summer's pole); loop_delay_s replaces the measured loop delay.
+    and the summer's step response, whose natural frequency it divides);
+    loop_delay_s replaces the measured loop delay.
     """
     missing = [key for key in BLOCK_KEYS if key not in blocks]
     if missing:
@@ -113,7 +114,8 @@ def parameters(blocks, scale=1.0, loop_delay_s=None):
         "SUM_A2":      _number(blocks, "sum_a2"),
         "SUM_RFCK0":   _number(blocks, "sum_rfck0_s") * scale,
         "SUM_RF":      _number(blocks, "sum_rf_ohm"),
-        "SUM_TAU":     _number(blocks, "sum_tau_s") * scale,
+        "SUM_FN":      _number(blocks, "sum_fn_hz") / scale,
+        "SUM_ZETA":    _number(blocks, "sum_zeta"),
         "SUM_SWING":   _number(blocks, "sum_swing_v"),
         "GM_G1":       g1,
         "GM_G2":       g2,
