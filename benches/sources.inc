@@ -13,7 +13,7 @@
 * every node of the macro keeps its ground, and the SoC's ground (soc)
 * moves against it; every source from outside the macro is referenced to
 * soc. Grounding the macro's own vss this way keeps the circuit matrix as
-* sparse as with an ideal supply (doc/cpu_time.rst, 10).
+* sparse as with an ideal supply (doc/cpu_time.rst, 13).
 V1   vdd_soc soc     {vdd}
 LVDD vdd_soc vdd_pkg 1n
 RVDD vdd_pkg vdd     0.5

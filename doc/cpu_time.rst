@@ -581,3 +581,20 @@ run took 1520 s, and 231 s for its faults. That is 3.3 times the
 the 534.5 CPU minutes of 9e507d0 was not traced; the benches and their
 windows are the same, and the dc deck now runs its transient from its
 control section.
+
+13. Supply impedance in the loop benches
+========================================
+
+Every loop bench feeds the macro through 1 nH and 0.5 Ohm in each rail
+(``benches/sources.inc``). With the macro's vss on a node of its own behind
+its inductor, every NMOS source and bulk of the macro joined that node, and
+ngspice's factor grew from 1468 fill-in non-zeroes to 2398. A 2 us cut of
+the dc deck at tt, run with ``.options acct`` beside the same cut with an
+ideal supply, took 85.3 s against 70.0 s of analysis time (factor 20.1 s
+against 11.6 s) for 4% more time points. The macro's vss is now node 0 and
+the SoC's ground, to which every source from outside the macro is
+referenced, moves against it through the vss branch. The circuit is the
+same; its matrix keeps 1987 fill-in non-zeroes and the same cut took 73.9 s
+against 71.9 s, 3% more, with 6% more time points. The 1 nH branches add
+ringing at the clock edges: the supply at the macro's pins moved by 69 mV
+peak to peak at tt in that cut.
