@@ -128,6 +128,14 @@ echo "vtail_sum_v = $&vtail_sum"
 echo "vdsat_tail_sum_v = $&vdsat_tail_sum"
 echo "tail_margin_sum_v = $&tail_margin_sum"
 
+* reference amplifier tail, the same way
+let vds_tail_ref = v(vdd) - v(xloop.xref.ts)
+let vdsat_tail_ref = @m.xloop.xref.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_margin_ref = vds_tail_ref - vdsat_tail_ref
+echo "vds_tail_ref_v = $&vds_tail_ref"
+echo "vdsat_tail_ref_v = $&vdsat_tail_ref"
+echo "tail_margin_ref_v = $&tail_margin_ref"
+
 * ----------------------------------------------------------------------------
 * int1: differential loop, voltage then current injection
 * ----------------------------------------------------------------------------
@@ -396,11 +404,31 @@ end
 * ----------------------------------------------------------------------------
 * Reference loop, current injected at vr
 * ----------------------------------------------------------------------------
+* The sweep starts at 10 Hz, below the amplifier's output pole, so its
+* first point is the DC gain. int_rst is low, so the filters are in place.
 alter iinj acmag=1
-ac dec 20 10k 5g
+ac dec 20 10 5g
 let t = -i(vret)/i(vrr)
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
+let a0_ref = db(tmag[0])
+echo "a0_ref_db = $&a0_ref"
+
+* filter corners from the loop's nodes to the DAC gates
+let hp = abs(v(xloop.vbp)/v(xloop.xref.vbl))
+let hn = abs(v(xloop.vbn)/v(xloop.xref.vbd))
+let fc_vbp = 0
+let fc_vbn = 0
+meas ac fc_vbp when hp=0.70711 fall=1
+meas ac fc_vbn when hn=0.70711 fall=1
+if fc_vbp > 0 & fc_vbn > 0
+  let fc_vbp_mhz = fc_vbp/1e6
+  let fc_vbn_mhz = fc_vbn/1e6
+  echo "fc_vbp_mhz = $&fc_vbp_mhz"
+  echo "fc_vbn_mhz = $&fc_vbn_mhz"
+else
+  echo "stab: a reference filter never falls through 3 dB"
+end
 let fu_ref = 0
 meas ac fu_ref when tmag=1 fall=1
 if fu_ref > 0

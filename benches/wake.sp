@@ -36,11 +36,13 @@ CRDY ready 0 10f
 * the bench's post script, which takes t_ready, the period, the supply and
 * the level from the lines printed here. The run goes 16 clocks past the
 * expected window, so a ready later than that leaves the window unmeasured
-* and the post fails.
+* and the post fails. The post also reads wake_dac.txt for the DAC's current
+* at int_rst release against its value at the end of the window.
 
 .control
 set num_threads=1
-save v(bs) v(ready) i(v1) v(vdd) v(pd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+save v(bs) v(ready) i(v1) v(vdd) v(pd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(int_rst)
+save @m.xdut.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xdac.xmn1.msky130_fd_pr__nfet_01v8[id]
 * a .tran line would run a second time in batch mode, so the stop time
 * (154 + 512.5 + 16 clocks, plus 10 ns) is written out here
 tran 250p 5342.03n
@@ -48,6 +50,9 @@ tran 250p 5342.03n
 * waveforms for the tracking post and the datasheet's wake-up plot
 set wr_singlescale
 wrdata wake.txt v(pd) v(ready) v(bs) v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) i(v1)
+
+* the DAC's source and sink currents, for their error at int_rst release
+wrdata wake_dac.txt v(int_rst) @m.xdut.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xdac.xmn1.msky130_fd_pr__nfet_01v8[id]
 
 let tper = 7.8125e-9
 let tpd = 40.37*tper

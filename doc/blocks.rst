@@ -125,6 +125,16 @@ u = inp - inn and v = vp - vn. The table below defines each one.
    * - noise_rin_vrms, noise_rg1_vrms, noise_ota1_vrms, noise_dac_vrms
      - The shares of Rin, Rg1, ota_int1, and the DAC with its reference and
        Rref; noise_dac_flicker_vrms is the flicker part of the last
+   * - noise_ref_amp_vrms, noise_ref_filter_vrms, noise_ref_master_vrms,
+       noise_ref_bias_vrms, noise_dac_sources_vrms
+     - noise_dac_vrms split by part: the reference amplifier with its tail,
+       the filter resistors and their bypass switches, the masters with
+       Rref, the reference's bias and controls, and the DAC's own sources.
+       Every device of the DAC group must fall in exactly one part, or the
+       bench stops
+   * - noise_in_other_vrms
+     - What noise_in_vrms holds beside Rin, Rg1, ota_int1 and the DAC group
+       (the bias cell and the reset switches)
    * - noise_rest_vrms
      - Every other device (mostly ota_int2), left out of noise_in_vrms
 

@@ -24,11 +24,18 @@
 * ----------------------------------------------------------------------------
 
 XBIAS pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd vss bias
-XREF vref ib3 pd vbp vbpc vbn vbnc rtop rsense vdd vss dac_ref
+XREF vref ib3 pd int_rst vbp vbpc vbn vbnc rtop rsense vdd vss dac_ref
 
-* DAC reference resistor, the same width and units as rin
+* DAC reference resistor, rin/4: four strings of rin's units, since the
+* reference master runs at four times the DAC's current
 XRREF1 rref rref_1 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
 XRREF2 rref_1 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF3 rref rref_2 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF4 rref_2 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF5 rref rref_3 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF6 rref_3 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF7 rref rref_4 vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF8 rref_4 vss vss sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
 XRSTB int_rst int_rstb vdd vss inv
 XPDB pd pdb vdd vss inv
 

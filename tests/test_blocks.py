@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -137,6 +138,68 @@ def test_input_noise_that_does_not_add_up_raises():
 def test_input_noise_group_without_devices_raises():
     with pytest.raises(BlocksError, match="matches"):
         blocks.input_noise(noise_run(), {"ota1": r"\.xamp1\."}, 1e3, 2e6)
+
+
+def split_run():
+    """The dac group of noise_run with a reference amplifier device beside
+    the DAC's sink: 20 nV/rtHz and 30 nV/rtHz at the input."""
+    raw = noise_run()
+    gain = raw["onoise_spectrum"] / raw["inoise_spectrum"]
+    amp = np.full(gain.size, 20e-9) * gain
+    raw["onoise.m.xloop.xref.xma1.msky130_fd_pr__pfet_01v8_lvt"] = amp
+    raw["onoise_spectrum"] = np.sqrt(raw["onoise_spectrum"] ** 2 + amp ** 2)
+    raw["inoise_spectrum"] = raw["onoise_spectrum"] / gain
+    return raw
+
+
+def test_split_noise_gives_each_part_its_own_share():
+    band = 2e6 - 1e3
+    parts = blocks.split_noise(split_run(), blocks.NOISE_GROUPS["dac"], blocks.DAC_PARTS, 1e3, 2e6)
+    assert parts["ref_amp"] == pytest.approx(20e-9 * math.sqrt(band))
+    assert parts["dac_sources"] == pytest.approx(30e-9 * math.sqrt(band))
+    assert parts["ref_filter"] == parts["ref_master"] == parts["ref_bias"] == 0.0
+
+
+def test_split_noise_parts_of_the_schematic_devices():
+    names = {"m.xloop.xref.xma2.msky130_fd_pr__pfet_01v8_lvt": "ref_amp",
+             "m.xloop.xref.xmt.msky130_fd_pr__pfet_01v8": "ref_amp",
+             "m.xloop.xref.xmpo.msky130_fd_pr__pfet_01v8": "ref_amp",
+             "r.xloop.xref.xrp.x0.rbody": "ref_filter",
+             "m.xloop.xref.xmsn2.msky130_fd_pr__pfet_01v8": "ref_filter",
+             "m.xloop.xref.xm0.msky130_fd_pr__pfet_01v8": "ref_master",
+             "m.xloop.xref.xmnc0.msky130_fd_pr__nfet_01v8_lvt": "ref_master",
+             "r.xloop.xrref7.x0.rbody": "ref_master",
+             "m.xloop.xref.xmb4.msky130_fd_pr__pfet_01v8": "ref_bias",
+             "m.xloop.xref.xmdn.msky130_fd_pr__nfet_01v8": "ref_bias",
+             "m.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8": "dac_sources"}
+    for device, part in names.items():
+        owners = [name for name, pattern in blocks.DAC_PARTS.items() if re.search(pattern, device)]
+        assert owners == [part], device
+
+
+def test_split_noise_device_in_no_part_raises():
+    raw = split_run()
+    raw["onoise.m.xloop.xref.xnew.msky130_fd_pr__nfet_01v8"] = raw["onoise.m.xloop.xref.xma1.msky130_fd_pr__pfet_01v8_lvt"]
+    with pytest.raises(BlocksError, match="0 parts"):
+        blocks.split_noise(raw, blocks.NOISE_GROUPS["dac"], blocks.DAC_PARTS, 1e3, 2e6)
+
+
+def test_split_noise_device_in_two_parts_raises():
+    parts = dict(blocks.DAC_PARTS, everything=r"\.xloop\.")
+    with pytest.raises(BlocksError, match="2 parts"):
+        blocks.split_noise(split_run(), blocks.NOISE_GROUPS["dac"], parts, 1e3, 2e6)
+
+
+def test_split_noise_without_the_group_raises():
+    with pytest.raises(BlocksError, match="matches"):
+        blocks.split_noise(noise_run(), r"\.xref\.", {"ref_amp": r"\.xma"}, 1e3, 2e6)
+
+
+def test_remainder_of_disjoint_shares():
+    assert blocks.remainder(5.0, [3.0]) == pytest.approx(4.0)
+    assert blocks.remainder(5.0, [4.0, 3.0]) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(BlocksError, match="exceed"):
+        blocks.remainder(5.0, [4.0, 3.1])
 
 
 RAW = """Title: * blocks_loop.sp  loop deck at tt

@@ -212,6 +212,20 @@ def test_loop_constants_come_from_the_netlist():
         settings.loop_from_netlist(loop=CASES / "deck.sp")
 
 
+def test_rref_strings_set_the_dac_resistance(tmp_path):
+    unit = "sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1"
+    text = "".join(f"XRREF{2 * n + 1} rref rref_{n} vss {unit}\nXRREF{2 * n + 2} rref_{n} vss vss {unit}\n"
+                   for n in range(4))
+    assert settings.resistor_units(text, "XRREF") == 8
+    assert settings.resistor_strings(text, "XRREF", "rref") == 4
+    (tmp_path / "loop.spice").write_text(text)
+    assert settings.loop_from_netlist(loop=tmp_path / "loop.spice").rref == pytest.approx(19998.0)
+    # a string hung from another string: three strings from the top, uneven
+    (tmp_path / "loop.spice").write_text(text.replace("rref rref_1", "rref_0 rref_1"))
+    with pytest.raises(settings.SettingsError, match="equal strings"):
+        settings.loop_from_netlist(loop=tmp_path / "loop.spice")
+
+
 def test_continuous_dc_adds_back_the_first_integrator():
     bits = np.array([1, 1, 1, -1] * 128)
     scale = settings.dc_scale(LOOP, 1.0, 512, T)

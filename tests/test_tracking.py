@@ -175,7 +175,85 @@ def test_measure_wake_reads_bs_from_its_column(tmp_path):
     np.savetxt(tmp_path / "wake.txt", np.column_stack([time, high, high, bs, high, high, high]))
     (tmp_path / "run.log").write_text(f"t_ready = {ready:.9e}\nwake_period_s = {T:.9e}\n"
                                       f"wake_vdd_v = {VDD}\nwake_level = 0.5\n")
+    dac_time, int_rst, source, sink, _ = dac_record()
+    np.savetxt(tmp_path / "wake_dac.txt", np.column_stack([dac_time, int_rst, source, sink]))
     assert tracking.measure_wake(tmp_path)["track_err_pct_fs"] == pytest.approx(0.0)
     np.savetxt(tmp_path / "wake.txt", np.column_stack([time, high, high, bs, high, high]))
+    with pytest.raises(tracking.TrackingError, match="columns"):
+        tracking.measure_wake(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# DAC current at int_rst release
+# ----------------------------------------------------------------------------
+
+def wake_deck(t_ready):
+    return {"t_ready": t_ready, "wake_period_s": T, "wake_vdd_v": VDD, "wake_level": 0.5}
+
+
+def dac_record(release_clock=90, ready_clock=154, source_at_release=25e-6, sink_at_release=25e-6):
+    """int_rst falling at release_clock, and DAC currents that step to 25 uA
+    there from their values at release; the source's current is negative, as
+    ngspice gives a pmos drain current."""
+    time = np.arange(0, (ready_clock + 520) * T, T / 8)
+    released = release_clock * T + 0.37 * T
+    int_rst = np.where(time < released, VDD, 0.0)
+    settled = time > (release_clock + 1) * T
+    source = -np.where(settled, 25e-6, source_at_release)
+    sink = np.where(settled, 25e-6, sink_at_release)
+    return time, int_rst, source, sink, wake_deck(ready_clock * T)
+
+
+def test_dac_release_known_answer():
+    time, int_rst, source, sink, deck = dac_record(source_at_release=24.5e-6, sink_at_release=25.1e-6)
+    figures = tracking.dac_release_figures(time, int_rst, source, sink, deck)
+    assert figures["dac_source_release_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["dac_sink_release_pct"] == pytest.approx(0.4, abs=0.01)
+    assert figures["dac_release_err_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["dac_source_end_a"] == pytest.approx(25e-6)
+    assert figures["dac_release_s"] == pytest.approx(90.37 * T, abs=T / 8)
+
+
+def test_dac_release_takes_the_larger_error_in_both_orders():
+    time, int_rst, source, sink, deck = dac_record(source_at_release=25.2e-6, sink_at_release=24.0e-6)
+    assert tracking.dac_release_figures(time, int_rst, source, sink, deck)["dac_release_err_pct"] == \
+        pytest.approx(-4.0, abs=0.01)
+    time, int_rst, source, sink, deck = dac_record(source_at_release=26.0e-6, sink_at_release=24.9e-6)
+    assert tracking.dac_release_figures(time, int_rst, source, sink, deck)["dac_release_err_pct"] == \
+        pytest.approx(4.0, abs=0.01)
+
+
+def test_dac_release_without_a_release_fails():
+    time, int_rst, source, sink, deck = dac_record()
+    with pytest.raises(tracking.TrackingError, match="released"):
+        tracking.dac_release_figures(time, np.full(time.size, VDD), source, sink, deck)
+    with pytest.raises(tracking.TrackingError, match="released"):
+        tracking.dac_release_figures(time, np.zeros(time.size), source, sink, deck)
+
+
+def test_dac_release_record_too_short_fails():
+    time, int_rst, source, sink, deck = dac_record()
+    keep = time < 600 * T
+    with pytest.raises(tracking.TrackingError, match="cover"):
+        tracking.dac_release_figures(time[keep], int_rst[keep], source[keep], sink[keep], deck)
+
+
+def test_dac_release_dead_dac_fails():
+    time, int_rst, source, sink, deck = dac_record()
+    with pytest.raises(tracking.TrackingError, match="no current"):
+        tracking.dac_release_figures(time, int_rst, source, np.zeros(time.size), deck)
+
+
+def test_measure_wake_needs_the_dac_record(tmp_path):
+    ready = 154 * T + 80e-12
+    time, bs = waveform([-1] * 154 + pattern(3, 520), 0.0)
+    high = np.full_like(time, VDD)
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, high, high, bs, high, high, high]))
+    (tmp_path / "run.log").write_text(f"t_ready = {ready:.9e}\nwake_period_s = {T:.9e}\n"
+                                      f"wake_vdd_v = {VDD}\nwake_level = 0.5\n")
+    with pytest.raises(tracking.TrackingError, match="wake_dac.txt"):
+        tracking.measure_wake(tmp_path)
+    dac_time, int_rst, source, sink, _ = dac_record()
+    np.savetxt(tmp_path / "wake_dac.txt", np.column_stack([dac_time, int_rst, source]))
     with pytest.raises(tracking.TrackingError, match="columns"):
         tracking.measure_wake(tmp_path)

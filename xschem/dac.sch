@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 30 2 0 {name=l1 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {25 uA source, same size as the reference master} -20 45 0 0 0.2 0.2 {}
+T {25 uA source, a quarter of the reference master} -20 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MPC L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 30 2 0 {name=l5 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 800 30 2 0 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l15 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 800 0 2 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN1 L=3 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN1 L=6 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 2 0 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1060 30 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {25 uA sink, same size as its master} 1020 45 0 0 0.2 0.2 {}
+T {25 uA sink, a quarter of its master; 144 um2 for its flicker noise} 1020 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MNC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 2 0 {name=l21 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=vbnc}

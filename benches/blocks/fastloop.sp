@@ -116,9 +116,15 @@ Xcore  vinp vinn iop ion d db clk clk_seq pd ib4 ib5 vcm rstb vdd 0 core
 
 Vref   vref0    0       0.5
 Rvref  vref0    vref    1k
-XREF   vref ib3 pd vbp vbpc vbn vbnc vr vr vdd 0 dac_ref
+XREF   vref ib3 pd 0 vbp vbpc vbn vbnc vr vr vdd 0 dac_ref
 XRREF1 vr rref_1 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
 XRREF2 rref_1 0 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF3 vr rref_2 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF4 rref_2 0 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF5 vr rref_3 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF6 rref_3 0 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF7 vr rref_4 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
+XRREF8 rref_4 0 0 sky130_fd_pr__res_high_po_1p41 l={rin_l} mult=1
 XDAC   d db g1n g1p vbp vbpc vbn vbnc vdd 0 dac
 Vg1p   g1p      0       {vg1cm}
 Vg1n   g1n      0       {vg1cm}

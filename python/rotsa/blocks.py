@@ -185,6 +185,40 @@ def input_noise(raw, groups, low, high):
     return shares
 
 
+def split_noise(raw, whole, parts, low, high):
+    """Input-referred noise over low to high, V rms, of each part of the
+    devices that match whole. Every such device must match exactly one part,
+    so that a renamed or added device cannot drop out of the split."""
+    frequency = raw.get("frequency")
+    if frequency is None or "onoise_spectrum" not in raw or "inoise_spectrum" not in raw:
+        raise BlocksError("noise rawfile lacks frequency or the total spectra")
+    gain = raw["onoise_spectrum"] / raw["inoise_spectrum"]
+    power = dict.fromkeys(parts, 0.0)
+    matched = False
+    for device, name in device_totals(raw, "onoise").items():
+        if not re.search(whole, device):
+            continue
+        matched = True
+        owners = [part for part, pattern in parts.items() if re.search(pattern, device)]
+        if len(owners) != 1:
+            raise BlocksError(f"{device} falls in {len(owners)} parts of the noise split, not one")
+        power[owners[0]] += band_power(frequency, raw[name] / gain, low, high)
+    if not matched:
+        raise BlocksError(f"no noise source matches {whole}")
+    return {part: math.sqrt(value) for part, value in power.items()}
+
+
+def remainder(total, shares):
+    """Root of what total's power leaves after disjoint shares. Rounding may
+    leave a few parts in 1e9 below zero; more than that means the shares
+    overlap."""
+    power = total ** 2 - sum(share ** 2 for share in shares)
+    if power < -1e-9 * total ** 2:
+        raise BlocksError(f"shares of {math.sqrt(sum(share ** 2 for share in shares)):.4g} V exceed "
+                          f"their total of {total:.4g} V")
+    return math.sqrt(max(power, 0.0))
+
+
 def generator_noise(raw, pattern, generator, low, high):
     """Input-referred noise of one generator type of the devices matching pattern."""
     gain = raw["onoise_spectrum"] / raw["inoise_spectrum"]
@@ -403,6 +437,16 @@ NOISE_GROUPS = {
     "dac":   r"^\w+\.xloop\.(xdac|xref|xrref\d)\.",
 }
 
+# the dac group by part: reference amplifier, its filter, the masters with
+# Rref, the reference's bias and controls, and the DAC's own sources
+DAC_PARTS = {
+    "ref_amp":     r"^\w+\.xloop\.xref\.(xma[12]|xmd[12]|xmo[12]|xmp[do]|xmt)\.",
+    "ref_filter":  r"^\w+\.xloop\.xref\.(xr[pn]|xms[pn][12])\.",
+    "ref_master":  r"^\w+\.xloop\.(xref\.(xm[01]|xmc[01]|xmn0|xmnc0)|xrref\d)\.",
+    "ref_bias":    r"^\w+\.xloop\.xref\.(xmb\d|xmb[du]|xmd[pn]|xmpc|xmncd|xmi\d|xmr\d)\.",
+    "dac_sources": r"^\w+\.xloop\.xdac\.",
+}
+
 WAVES = ["v(clk)", "v(d)", "v(db)", "vin", "vth", "igm", "igm_cm", "idac"]
 
 
@@ -448,6 +492,8 @@ def characterize(run_dir, corner):
     shares = input_noise(raw, NOISE_GROUPS, low, high)
     if shares["rin"] <= 0:
         raise BlocksError("the input resistors make no noise")
+    parts = split_noise(raw, NOISE_GROUPS["dac"], DAC_PARTS, low, high)
+    named = ("rin", "rg1", "ota1", "dac")
     figures.update({
         "noise_in_vrms":          shares["first"],
         "noise_rin_vrms":         shares["rin"],
@@ -455,6 +501,8 @@ def characterize(run_dir, corner):
         "noise_ota1_vrms":        shares["ota1"],
         "noise_dac_vrms":         shares["dac"],
         "noise_dac_flicker_vrms": generator_noise(raw, NOISE_GROUPS["dac"], "1overf", low, high),
+        **{f"noise_{part}_vrms": value for part, value in parts.items()},
+        "noise_in_other_vrms":    remainder(shares["first"], [shares[group] for group in named]),
         "noise_rest_vrms":        math.sqrt(max(shares["all"] ** 2 - shares["first"] ** 2, 0.0)),
         "noise_low_hz":           low,
         "noise_high_hz":          high,

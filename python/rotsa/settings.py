@@ -341,6 +341,13 @@ def resistor_units(text, prefix, length="rin_l"):
     return len(pattern.findall(text))
 
 
+def resistor_strings(text, prefix, top):
+    """Count of resistor lines whose name starts with prefix and whose first
+    node is top: the parallel strings of a resistor made of units."""
+    pattern = re.compile(rf"^{prefix}\w*\s+{top}\s", re.IGNORECASE | re.MULTILINE)
+    return len(pattern.findall(text))
+
+
 def param_value(text, name):
     match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE)
     if match is None:
@@ -352,23 +359,30 @@ def param_value(text, name):
 class Loop:
     rin: float      # ohm, nominal, one side
     c1: float       # F, nominal
-    rref: float     # ohm, nominal
+    rref: float     # ohm, nominal, as the DAC sees it (vref over its current)
     vref: float     # V
 
 
 def loop_from_netlist(coeffs=COEFFS, loop=LOOP, int1=INT1, sources=SOURCES):
     """Nominal Rin, C1 and Rref and vref from the netlists. Rref is made of
-    the same units as Rin, so its value is Rin's times the ratio of units."""
+    the same units as Rin, in parallel strings, and the reference master runs
+    at as many times the DAC's current as there are strings, so the DAC sees
+    Rin's value times the ratio of units in one string."""
     parts = blocks.nominal_parts(Path(coeffs).read_text())
     for key in ("rin", "c1"):
         if key not in parts:
             raise SettingsError(f"no nominal {key} in the coeffs table")
     rin_units = resistor_units(Path(int1).read_text(), "XRINP")
-    rref_units = resistor_units(Path(loop).read_text(), "XRREF")
-    if rin_units == 0 or rref_units == 0:
-        raise SettingsError(f"Rin of {rin_units} units and Rref of {rref_units}: both must be found")
+    loop_text = Path(loop).read_text()
+    rref_units = resistor_units(loop_text, "XRREF")
+    strings = resistor_strings(loop_text, "XRREF", "rref")
+    if rin_units == 0 or rref_units == 0 or strings == 0:
+        raise SettingsError(f"Rin of {rin_units} units and Rref of {rref_units} in {strings} strings: "
+                            "all must be found")
+    if rref_units % strings:
+        raise SettingsError(f"Rref's {rref_units} units do not split into {strings} equal strings")
     vref = param_value(Path(sources).read_text(), "vrefv")
-    return Loop(parts["rin"], parts["c1"], parts["rin"] * rref_units / rin_units, vref)
+    return Loop(parts["rin"], parts["c1"], parts["rin"] * rref_units / strings / rin_units, vref)
 
 
 def dc_scale(loop, rc_factor, clocks, period):

@@ -12,10 +12,14 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import bitstream, ngspice
 
 CLOCKS       = 512               # bits in each window, as the specification names
 FIRST_CLOCKS = 128               # wake bench: the first part of its window, a diagnostic
+RELEASE_CLOCKS = 4               # wake bench: DAC current averaged before int_rst falls
+FINAL_CLOCKS = (384, 512)        # and over these clocks after ready, its final value
 DC_NAMES     = ("dc_window_pos_s", "dc_window_neg_s", "dc_period_s", "dc_vdd_v", "dc_level")
 WAKE_NAMES   = ("t_ready", "wake_period_s", "wake_vdd_v", "wake_level")
 
@@ -98,6 +102,45 @@ def wake_figures(time, value, deck):
     }
 
 
+def _window_mean(time, value, start, stop):
+    """Mean of a piecewise-linear waveform over start to stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, np.asarray(value, dtype=float))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def dac_release_figures(time, int_rst, source, sink, deck):
+    """The DAC source's and sink's currents over the clocks before int_rst
+    falls, against their mean late in the tracking window, in %. The figure
+    is the larger error of the two, by size."""
+    _checked(deck, "wake_period_s", "wake_vdd_v", "wake_level")
+    period = deck["wake_period_s"]
+    time, int_rst = np.asarray(time, dtype=float), np.asarray(int_rst, dtype=float)
+    high = int_rst > deck["wake_vdd_v"] / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if not high[0] or falls.size == 0:
+        raise TrackingError("int_rst is not held from the start and released")
+    index = falls[0]
+    released = time[index] + (time[index + 1] - time[index]) * \
+        (int_rst[index] - deck["wake_vdd_v"] / 2) / (int_rst[index] - int_rst[index + 1])
+    before = (released - RELEASE_CLOCKS * period, released)
+    final = tuple(deck["t_ready"] + clocks * period for clocks in FINAL_CLOCKS)
+    if before[0] < time[0] or final[1] > time[-1]:
+        raise TrackingError("the record does not cover the release and the end of the window")
+    figures = {"dac_release_s": released}
+    for name, current in (("source", source), ("sink", sink)):
+        at_release = abs(_window_mean(time, current, *before))
+        at_end = abs(_window_mean(time, current, *final))
+        if at_end <= 0:
+            raise TrackingError(f"the DAC {name} carries no current at the end of the window")
+        figures[f"dac_{name}_end_a"] = at_end
+        figures[f"dac_{name}_release_pct"] = 100 * (at_release / at_end - 1)
+    figures["dac_release_err_pct"] = max((figures["dac_source_release_pct"], figures["dac_sink_release_pct"]),
+                                         key=abs)
+    return figures
+
+
 def _log(folder, log):
     path = Path(folder) / log
     if not path.is_file():
@@ -111,11 +154,15 @@ def measure_dc(folder, waveform="bs.txt", log="run.log"):
     return dc_figures(time, value, deck)
 
 
-def measure_wake(folder, waveform="wake.txt", log="run.log"):
+def measure_wake(folder, waveform="wake.txt", log="run.log", dac="wake_dac.txt"):
     deck = deck_values(_log(folder, log), WAKE_NAMES)
     # wake.txt: pd, ready, bs, x1, x2, supply current
     time, columns = read_columns(Path(folder) / waveform, 6)
-    return wake_figures(time, columns[2], deck)
+    figures = wake_figures(time, columns[2], deck)
+    # wake_dac.txt: int_rst, DAC source and sink currents
+    time, columns = read_columns(Path(folder) / dac, 3)
+    figures.update(dac_release_figures(time, *columns, deck))
+    return figures
 
 
 # ----------------------------------------------------------------------------
