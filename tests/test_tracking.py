@@ -223,6 +223,14 @@ def test_dac_release_takes_the_larger_error_in_both_orders():
         pytest.approx(4.0, abs=0.01)
 
 
+def test_dac_release_after_int_rst_is_first_driven():
+    time, int_rst, source, sink, deck = dac_record(sink_at_release=24.0e-6)
+    int_rst[0] = 0.0                  # the bridge's output before its first event
+    figures = tracking.dac_release_figures(time, int_rst, source, sink, deck)
+    assert figures["dac_release_s"] == pytest.approx(90.37 * T, abs=T / 8)
+    assert figures["dac_release_err_pct"] == pytest.approx(-4.0, abs=0.01)
+
+
 def test_dac_release_without_a_release_fails():
     time, int_rst, source, sink, deck = dac_record()
     with pytest.raises(tracking.TrackingError, match="released"):

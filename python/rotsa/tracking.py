@@ -117,10 +117,15 @@ def dac_release_figures(time, int_rst, source, sink, deck):
     _checked(deck, "wake_period_s", "wake_vdd_v", "wake_level")
     period = deck["wake_period_s"]
     time, int_rst = np.asarray(time, dtype=float), np.asarray(int_rst, dtype=float)
+    # The sequencer's bridge drives int_rst only after the first time step,
+    # so the record may open with int_rst low for a few ps before it is held.
     high = int_rst > deck["wake_vdd_v"] / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    held = 0 if high[0] else (rises[0] + 1 if rises.size else None)
     falls = np.flatnonzero(high[:-1] & ~high[1:])
-    if not high[0] or falls.size == 0:
-        raise TrackingError("int_rst is not held from the start and released")
+    falls = falls[falls >= held] if held is not None else falls[:0]
+    if falls.size == 0:
+        raise TrackingError("int_rst is never held and then released")
     index = falls[0]
     released = time[index] + (time[index + 1] - time[index]) * \
         (int_rst[index] - deck["wake_vdd_v"] / 2) / (int_rst[index] - int_rst[index + 1])
