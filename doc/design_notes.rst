@@ -591,3 +591,103 @@ after the transient and the log check failed the run. The decks that
 python/rotsa runs outside signoff's benches (the agree bench's dc run, the
 pd bench's two runs and the settings replay) are now assembled by one
 function, ``ngspice.corner_deck``, which replaces $ROOT as signoff does.
+
+7. Repairs of the drawn circuit
+===============================
+
+7.1 Summer ringing
+------------------
+
+The summer's virtual grounds carried about 190 fF each (Ck0 57 fF, the
+two-stage ota_sum's input pair 55 fF, the extracted core's gm port 82 fF,
+wires 5 fF) against 14 fF across Rf, so the feedback factor fell from
+0.54 at DC to about 0.07 at high frequency. Against the Miller amplifier's
+1.15 GHz that put the crossover near 100 MHz, between the pole and the zero
+of the feedback network, and the step rang with a damping near 0.5: 16%
+overshoot at ss_cold and 1% settling in 12.2 ns to 17.2 ns (stab bench).
+ota_sum became a single folded-cascode stage compensated by its load, and
+the capacitor across Rf went from 14 fF to 8.5 fF (Rf Cf 0.69 ns). The step
+now settles to 1% in 2.87 / 3.34 / 2.88 ns at tt / ss_cold / ff_hot with
+at most 0.36% overshoot, fitted natural frequency 255 / 223 / 290 MHz and
+damping 0.85 / 0.86 / 0.90 (``signoff sim signoff/rotsa.toml stab``, commit
+60d6523, drawn core extracted).
+
+7.2 Common-mode range of the folded cascode
+-------------------------------------------
+
+The first folded cascode mirrored its fixed top current from an
+uncascoded PMOS diode at 1.2 V of drain-source voltage against 0.25 V on
+the copies, and came 11% to 30% short at ss_cold. The common-mode loop ran
+out of range, the outputs sat up to 0.4 V low, pulled the virtual grounds
+down with them through Rf, and the tail went into triode. The top and
+common-mode diodes are now cascoded, the NMOS mirrors run at L 1, and the
+common-mode loop steers a small share of the top current from its own
+160 uA tail.
+
+7.3 Reference amplifier starved at ss_cold
+------------------------------------------
+
+dac_ref's pfet_01v8 pair, its gates at vref = 0.5 V, left its tail 2.8 mV
+at ss_cold, so the reference loop's gain collapsed (unity-gain frequency
+1.5 MHz) and the amplifier gave most of the input noise (426 uV over 1 kHz
+to 2 MHz at ss_cold against the 150 uV budget). The pair is now
+pfet_01v8_lvt in weak inversion, body at vdd, into lvt NMOS diodes, which
+leaves the tail at least 0.17 V over its vdsat at every corner, crossed ones
+included (stab, tail_margin_ref_v), and a unity-gain frequency of 12.5 MHz
+to 19.8 MHz. Its output is a mirrored node, since vbp spans 0.30 V
+(ss_cold) to 0.88 V (ff_hot), which a five-transistor stage with lvt inputs
+cannot reach at ff_hot.
+
+7.4 DAC and reference noise
+---------------------------
+
+An RC filter on a DAC gate adds about 0.6 kT/C in band, and each DAC source
+multiplies its gate noise by gm Rin (3.7 on the PMOS side, 4.5 on the NMOS
+side). The filter capacitors are 46 pF of MIM per side, which keeps the
+filters near 40 uV at the input. The masters' noise reaches the DAC one to
+one in band, so they run at four times the DAC current into Rref = Rin/4,
+which halves it, and the NMOS sink's area went up four times (W 24, L 6)
+for its flicker noise. The input noise is 138 / 138 / 142 uV at tt / ss_cold
+/ ff_hot (blocks bench, commit a4e6677), against 274 / 426 / 275 uV before,
+and the DAC's own sources (102 uV) are now its largest share.
+
+7.5 Filter nodes after a long power-down
+----------------------------------------
+
+The first filter left the loop node and the filter capacitors floating in
+power-down, so leakage through the off lvt cascodes set their voltage, far
+from the operating point after a long power-down. The wake bench starts
+from that state, and at int_rst release the NMOS sink read 78% high at tt,
+18% at ss_cold and 9% at ff_hot. The bypass of the filter resistors while
+int_rst is held cannot recharge 46 pF from the amplifier's 20 uA to 40 uA
+in the 0.1 us between the bias's start and the release. The held masters,
+blocked only by off lvt cascodes, also raised the power-down current at
+ff_hot from 6 uA to 15.3 uA.
+
+7.6 Supply impedance in the loop benches
+----------------------------------------
+
+The loop benches now feed the macro through 1 nH and 0.5 Ohm in each rail.
+Placing the macro's vss behind its inductor gave every NMOS source and bulk
+a node off ground, and the 2 us cut of the dc deck took 22% more analysis
+time for the same circuit. The macro's vss is now the reference node and
+the SoC's ground moves against it (``doc/cpu_time.rst``, section 13). The
+transistor spectrum at tt (``signoff sim signoff/rotsa.toml main --corner
+tt`` on the circuit of commit bc39fd1, with the impedance in its first form,
+the macro's vss behind its inductor, which is the same circuit) reads
+48.47 dB with it and 48.44 dB without, so the 69 mV of ringing on the
+macro's pins does not show in band.
+
+7.7 Comparator against the retiming flip-flop
+---------------------------------------------
+
+At ff_hot a large input makes the comparator's decision fastest, and the
+flip-flop, clocked on the same edge, must still take the decision before
+it. The race bench (``benches/race.sp``, extracted core with the DAC
+switches as its load, +-0.4 V alternating at every edge) finds q moving
+213 ps after the flip-flop's clock at ff_hot (266 ps at tt, 383 ps at
+ss_cold) and no bit taken a clock early. Its kickback into v, through the
+bench's 200 Ohm, averages 0.13 mV to 0.18 mV over the 200 ps after the
+comparator's clock edge while it decides +1 mV, and differs by -11 / -10 /
++5 uV at ff_hot / tt / ss_cold between a previous decision high and low,
+so the comparator carries no memory into v worth modelling.
