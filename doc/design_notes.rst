@@ -691,3 +691,25 @@ bench's 200 Ohm, averages 0.13 mV to 0.18 mV over the 200 ps after the
 comparator's clock edge while it decides +1 mV, and differs by -11 / -10 /
 +5 uV at ff_hot / tt / ss_cold between a previous decision high and low,
 so the comparator carries no memory into v worth modelling.
+
+7.8 Coefficients searched with the second-order summer
+------------------------------------------------------
+
+The coefficient study and the model now carry the summer as a second-order
+response fitted to its step at each corner (``python/rotsa/summer.toml``),
+referred to RC 1.00 and taken at the slowest corner on the grid (f_n0 =
+1.813 per clock, zeta 0.904, ff_hot). With it the realized coefficients
+give 48.5 dB worst of the nine RC and delay points, a loop-delay cost of at
+most 1.2 dB and 0.23% FS of averaged DC error (``make coeffs`` stage
+``--no-search``, ``doc/coefficients.rst``). The whole search was run again
+with the same response (``python3 -m rotsa.coeffs``, seed 1, 1600 + 10
+evaluations, 22.5 CPU minutes, commit 438f332's study). Its optimum,
+a1 1.132, a2 0.324, g1 0.003656, k0 1.930, kf -0.293, reaches 49.7 dB
+worst of nine with a loop-delay cost of 0.1 dB. Its feed-forward stage found
+no a0 among its eight finalists that kept the SQNR allowance, the
+loop-delay bound and the swings at once, so it fell back to a0 = 1 + kf,
+which leaves 1.17% FS of DC error in the model, half the tracking limit
+before any circuit error, and Ra0 could not be laid out in its nine units.
+The realized coefficients are kept: the search's 1.2 dB at the noiseless
+model's worst point does not pay for a fivefold DC error, and a new a0
+stage would need its own rules first.

@@ -164,10 +164,11 @@ def test_loop_file_holds_its_a0_choice():
     assert taken[0][3] <= data["run"]["eld_limit_db"]
 
 
-# Listed miss: the drawn core and 14 fF across Rf raised the measured lag by
-# about 16% over the one the search and the feed-forward stage ran with, so
-# the coefficients are to be searched again (signoff/pending, coeffs-pole).
-@pytest.mark.xfail(strict=True, reason="summer lag measured with the drawn core is 16% above the searched one")
+# Listed miss: the realized coefficients were searched with a summer lag;
+# the summer is now measured as a second-order response, and the search run
+# with it was not taken (doc/design_notes.rst, 7.8), so the stages' summer
+# differs from the measured one.
+@pytest.mark.xfail(strict=True, reason="coefficients searched with a lag, summer measured as a second-order response")
 def test_loop_file_summer_is_near_the_measured_one():
     # the summer is measured with the components that a stage returns, so
     # each stage ran with the one measured before it, within 10%
