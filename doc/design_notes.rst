@@ -703,7 +703,7 @@ give 48.5 dB worst of the nine RC and delay points, a loop-delay cost of at
 most 1.2 dB and 0.23% FS of averaged DC error (``make coeffs`` stage
 ``--no-search``, ``doc/coefficients.rst``). The whole search was run again
 with the same response (``python3 -m rotsa.coeffs``, seed 1, 1600 + 10
-evaluations, 22.5 CPU minutes, commit 438f332's study). Its optimum,
+evaluations, 22.5 CPU minutes, the study of commit 2a3ca38). Its optimum,
 a1 1.132, a2 0.324, g1 0.003656, k0 1.930, kf -0.293, reaches 49.7 dB
 worst of nine with a loop-delay cost of 0.1 dB. Its feed-forward stage found
 no a0 among its eight finalists that kept the SQNR allowance, the
