@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic merged settings
+.PHONY: all netlists coeffs run main model crossed test pytest clean layout core-lvs core-png logic merged settings mismatch
 
 all: netlists layout merged build/seq/rotsa_seq.vvp build/seq/rotsa_seq.spice
 
@@ -173,6 +173,20 @@ build/crossed/%.log: all
 	status=0; for corner in $(CROSSED); do \
 	  signoff sim crossed/crossed.toml $* --corner $$corner --samples 0 || status=1; \
 	done > $@.tmp 2>&1; mv $@.tmp $@; exit $$status
+
+# Summer tail margin of each fixed-seed mismatch sample of the dc bench at
+# ss_cold, where the margin is least; not part of CI
+MISMATCH_CORNER  ?= ss_cold
+MISMATCH_SAMPLES ?= 10
+MISMATCH_OUT     := build/mismatch
+
+mismatch: all
+	status=0; \
+	signoff sim -j 2 signoff/rotsa.toml dc --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) \
+	  --out $(MISMATCH_OUT) || status=1; \
+	PYTHONPATH=python $(PYTHON) -m rotsa.mismatch $(MISMATCH_OUT)/spec/dc --corner $(MISMATCH_CORNER) \
+	  --samples $(MISMATCH_SAMPLES) --min 0.05 || status=1; \
+	exit $$status
 
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

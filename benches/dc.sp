@@ -44,7 +44,6 @@ VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
 set num_threads=1
 set wr_singlescale
 save v(bs) v(vdd) v(xdut.g3p) v(xdut.g3n) v(xdut.vcm) v(xdut.xamp3.tail) v(xdut.x1p) v(xdut.x1n)
-save @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 * te + 10 ns; a .tran line would run a second time in batch mode
 tran 250p 9.13890625u
 wrdata bs.txt v(bs)
@@ -69,9 +68,12 @@ let vg_cm = (v(xdut.g3p) + v(xdut.g3n))/2
 meas tran vg_cm_v avg vg_cm from=$&tp to=$&tm
 meas tran vcm_v avg v(xdut.vcm) from=$&tp to=$&tm
 let vg_cm_err_mv = 1000*(vg_cm_v - vcm_v)
-meas tran vtail_sum_v avg v(xdut.xamp3.tail) from=$&tp to=$&tm
-let vdsat_tail = @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran vdsat_tail_sum avg vdsat_tail from=$&tp to=$&tm
+
+* summer tail margin over its vdsat: the tail voltage averaged over the
+* second window, vdsat read once from the last time point, so no device
+* vector is saved on the way
+meas tran vtail_sum_v avg v(xdut.xamp3.tail) from=$&tn to=$&te
+let vdsat_tail_sum = @m.xdut.xamp3.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin_sum_v = vtail_sum_v - vdsat_tail_sum
 
 * first integrator's state at the window edges, for the continuous DC
@@ -82,7 +84,7 @@ meas tran x1_tm_v find x1 at=$&tm
 meas tran x1_tn_v find x1 at=$&tn
 meas tran x1_te_v find x1 at=$&te
 print dc_window_pos_s dc_window_neg_s dc_period_s dc_vdd_v dc_level
-print wave_mean_pos wave_mean_neg vg_cm_err_mv tail_margin_sum_v
+print wave_mean_pos wave_mean_neg vg_cm_err_mv tail_margin_sum_v vtail_sum_v vdsat_tail_sum
 print x1_tp_v x1_tm_v x1_tn_v x1_te_v
 
 * CPU time of this run, for the per-bench table of doc/cpu_time.rst

@@ -153,6 +153,7 @@ proc strip {name} {
     set S(ties) {}
     set S(caps) {}
     set S(reach) {}
+    set S(shields) {}
     set S(x) 1.0
     load $name -silent
 }
@@ -209,6 +210,14 @@ proc riser {net x} { global S; lappend S(risers) [list $net $x] }
 
 # stretch a net's tracks to x, to match its wiring to a twin net
 proc reach {net chan x} { global S; lappend S(reach) [list $net $chan $x] }
+# a track of a static net, spanning x1 to x2 in a channel, between nets
+# that must not couple; its riser ties it to the rail
+proc shield {net chan x1 x2} {
+    global S
+    lappend S(shields) [list $net $chan]
+    reach $net $chan $x1
+    reach $net $chan $x2
+}
 proc export {net {chan ""}} { global S; lappend S(ports) $net; set S(portchan,$net) $chan }
 
 # fixed tracks of a channel, bottom up; nets in one group share a track
@@ -345,6 +354,12 @@ proc finish {} {
         set fl [lindex $S(levels) $far]
         if {[lindex $fl 0] eq "rail" && [lindex $fl 1] eq $net} { continue }
         if {[lsearch $S(nets,$to) $net] < 0} { lappend S(nets,$to) $net }
+    }
+    foreach sh $S(shields) {
+        lassign $sh net chan
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $S(levels) $i 1] eq $chan && [lsearch $S(nets,$i) $net] < 0} { lappend S(nets,$i) $net }
+        }
     }
     foreach c $S(caps) {
         foreach net [lindex $c 3] {
@@ -919,8 +934,11 @@ proc draw_comp {} {
 # ----------------------------------------------------------------------------
 # th: master-slave track-and-hold
 # ----------------------------------------------------------------------------
-# The two halves mirror about the shunt switch, with their hold capacitors
-# side by side above.
+# The master halves mirror about the shunt switch, their capacitors side by
+# side above. The slave switches and hold capacitors sit at the port edge,
+# away from the master's input switches, so the held outputs never run
+# beside a tracking net. In the lowest channel a vss track lies between the
+# input and output ports.
 
 proc draw_th {} {
     set units   10
@@ -937,11 +955,11 @@ proc draw_th {} {
     set psw     [mos pfet_01v8_lvt 2 0.35]
     set pss     [mos pfet_01v8_lvt 3 0.35]
     set rbias   [res res_high_po_0p35 20]
-    set rdeg    [res res_high_po_0p69 13]
+    set rdeg    [res res_high_po_0p69 10.6]
     set rload   [res res_high_po_0p69 4]
     set cbias   [mim 10 10]
     set chold   [mim 3.6 3.6]
-    set cslave  [mim 1.5 1.5]
+    set cslave  [mim 4.3 4.3]
 
     strip rotsa_th
     level row rb up
@@ -956,8 +974,14 @@ proc draw_th {} {
     level chan psd
     level rail vdd
 
-    # bias
-    pair MNI1 $n2    {clkb clk vss}  MPI1 $p4    {clkb clk vdd}
+    # slave switches at the port edge
+    pair MNSSp $nss  {outp clk ap}  MPSSp $pss {outp clkb ap}
+    pair MNSSn $nss  {an clk outn}  MPSSn $pss {an clkb outn} 1.2
+    set xslave [expr {[pinx MNSSn 2] + 2.0}]
+    skip n 2.0
+    skip p 2.0
+
+    # bias, with the clock inverter last, away from the held outputs
     pair MNI3 $n05   {pdb pd vss}    MPI3 $p1    {pdb pd vdd}
     pair MB1  $n05   {ib pd vss}     MB6  $p4    {vdd pd vtop}
     pair MB0  $nbias {ib ib vss}     MB3  $pbias {pb pb vdd}
@@ -965,6 +989,7 @@ proc draw_th {} {
     dev p MB5b $pbias {vdd pb vb}
     dev p MB4  $p05   {pb pdb vdd}
     align n p
+    pair MNI1 $n2    {clkb clk vss}  MPI1 $p4    {clkb clk vdd}
     skip n 1.0
 
     # positive half, outside in
@@ -973,13 +998,11 @@ proc draw_th {} {
     }
     pair MA1   $namp {ap gp sp}     MTp   $psw {gp clk vb}
     pair MNSpb $nsw  {inp clkb bp}  MPSpb $psw {inp clk bp}
-    pair MNSSp $nss  {ap clk outp}  MPSSp $pss {ap clkb outp}
 
     # shunt between the halves
     pair MNSH  $nsw  {bp clk bn}    MPSH  $psw {bp clkb bn}
 
     # negative half, inside out
-    pair MNSSn $nss  {outn clk an}  MPSSn $pss {outn clkb an}
     pair MNSnb $nsw  {bn clkb inn}  MPSnb $psw {bn clk inn}
     pair MA2   $namp {sn gn an}     MTn   $psw {vb clk gn}
     for {set k 0} {$k < $units} {incr k} {
@@ -988,7 +1011,7 @@ proc draw_th {} {
 
     # resistors below the vss rail
     set mid [pinx MNSH 1]
-    at rb 4.0
+    at rb [expr {$xslave + 4.0}]
     dev rb RB2 $rbias {vss vb}
     dev rb RB1 $rbias {vb vtop} 2.0
     at r [expr {$mid - 16}]
@@ -997,13 +1020,16 @@ proc draw_th {} {
     dev r RD  $rdeg  {sp sn}
     dev r RL2 $rload {an vb} 2.0
 
-    # capacitors above the vdd rail
+    # capacitors above the vdd rail: slave at the port edge, master beside
+    # the shunt
+    cap CSp $cslave 0.6 {outp vss}
+    cap CSn $cslave 7.2 {outn vss}
     cap CB  $cbias  [expr {$mid - 23}] {vb vss}
     cap CMp $chold  [expr {$mid + 15}] {gp bp}
     cap CMn $chold  [expr {$mid + 21.8}] {gn bn}
-    cap CSp $cslave [expr {$mid + 27.4}] {outp vss}
-    cap CSn $cslave [expr {$mid + 32}] {outn vss}
 
+    riser outp [pinx MNSSp 0]
+    riser outn [pinx MNSSn 2]
     riser clkb [pinx MNI1 0]
     riser pdb  [pinx MNI3 0]
     riser ib   [pinx MB0 1]
@@ -1015,14 +1041,14 @@ proc draw_th {} {
     riser vss  [pinx MT1_5 2]
     riser gp   [pinx MTp 0]
     riser inp  [pinx MNSpb 0]
-    riser outp [pinx MNSSp 2]
     riser bp   [pinx MNSH 0]
     riser bn   [pinx MPSH 2]
-    riser outn [pinx MPSSn 0]
     riser inn  [pinx MNSnb 2]
     riser gn   [pinx MTn 2]
     riser an   [pinx ML2_1 2]
     riser sn   [pinx MT2_0 2]
+    shield vss nsd 0 $xslave
+    order nsd {outp outn vss inp inn}
     foreach p {inp inn outp outn clk ib pd} { export $p }
     finish
 }
@@ -1080,12 +1106,13 @@ proc draw_gm {} {
     set win   10;  set lin   0.5;  set npair 4
     set wcmt  12;  set lcmt  5;  set ncmt  2
     set wbias 24;  set lbias 5;  set nbias 4
-    set wsense 0.5; set wref 6; set lcm 0.5
+    set wsense 4;  set wref 4;  set lcm 0.5
     set wdio  20;  set ldio  4;  set ndio  2
     set wload 14;  set lload 4;  set nload 2
-    set wcmp  12;  set lcmp  2;  set ncmp  2
+    set wcmp  18;  set lcmp  2;  set ncmp  2
     set wcmd  20;  set lcmd  2;  set ncmd  2
     set lres  67.8
+    set lshift 30
 
     set ntl  [mos nfet_01v8 [expr {double($wtail) / $ntail}] $ltail]
     set ncs  [mos nfet_01v8 [expr {double($wcmt) / $ncmt}] $lcmt]
@@ -1101,8 +1128,11 @@ proc draw_gm {} {
     set p05  [mos pfet_01v8 0.5 0.15]
     set p1   [mos pfet_01v8 1 0.15]
     set rdeg [res res_high_po_0p69 $lres]
+    set rls  [res res_high_po_0p35 $lshift]
 
     strip rotsa_gm
+    level row rl up
+    level chan rlc
     level row r up
     level chan rc
     level rail vss
@@ -1141,10 +1171,10 @@ proc draw_gm {} {
     dev n MD2 $nin {vss vss vss}
     tie MD1
     tie MD2
-    dev n MC1 $nsense {vdd outp sca}
+    dev n MC1 $nsense {vdd outp rsa}
     dev n MC2 $nref   {cmp vcm sca}
     dev n MC4 $nref   {cmp vcm scb}
-    dev n MC3 $nsense {vdd outn scb}
+    dev n MC3 $nsense {vdd outn rsb}
 
     # loads and common-mode feedback
     dev p MPI1 $p1  {pdb pd vdd}
@@ -1163,6 +1193,11 @@ proc draw_gm {} {
     at r 10.0
     dev r RS $rdeg {sp sn}
 
+    # level-shift resistors of the sense pairs, a row lower
+    at rl [expr {[pinx MC1 0] - 2 * $lshift}]
+    dev rl RLSp $rls {rsa sca}
+    dev rl RLSn $rls {scb rsb} 2.0
+
     riser pdb [pinx MNI1 0]
     riser ib  [pinx MB1 0]
     riser pb  [pinx MB2_0 0]
@@ -1171,10 +1206,15 @@ proc draw_gm {} {
     riser sn  [pinx M2_1 2]
     riser outn [pinx M1_3 0]
     riser outp [pinx M2_2 0]
-    riser vdd [pinx MC1 0]
+    riser vdd [expr {[pinx MC1 0] - 0.6}]
+    riser rsa [pinx MC1 2]
     riser sca [pinx MC2 2]
-    riser cmp [pinx MC4 0]
-    riser scb [pinx MC3 2]
+    riser cmp [pinx MPD_0 0]
+    riser scb [pinx MC4 2]
+    riser rsb [pinx MC3 2]
+    # the outputs are the summer's inputs: an empty track between them
+    order c1b {outn {} outp}
+    order c3  {outp {} outn}
     foreach p {inp inn outp outn vcm ib pd} { export $p }
     finish
 }
@@ -1203,7 +1243,7 @@ proc draw_core {} {
     }
     set bus {
         q clk_comp clk_th clk_dff d db clk clk_seq pd rstb ibth vinp vinn ibgm
-        vcm attp attn thp thn iop ion
+        attp attn vcm thp thn iop ion
     }
     set ports {vinp vinn iop ion d db clk clk_seq pd ibth ibgm vcm rstb}
     set gap 2.0

@@ -97,13 +97,13 @@ C {devices/lab_pin.sym} 1620 670 0 0 {name=l56 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1580 640 0 1 {name=l57 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1620 610 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 640 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPC1 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPC1 L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 960 0 1 {name=l61 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {trimmed loads 3 uA from the common-mode loop} 60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 960 0 0 {name=MPC2 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {trimmed loads, 3 uA plus the output common-mode current} 60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 960 0 0 {name=MPC2 L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l64 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 960 0 1 {name=l65 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l66 sig_type=std_logic lab=vdd}
@@ -114,23 +114,23 @@ C {devices/lab_pin.sym} 780 960 0 1 {name=l69 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 960 0 0 {name=l71 sig_type=std_logic lab=vdd}
 T {wide for headroom above the sense pairs} 860 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 960 0 0 {name=MC1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 960 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 960 0 1 {name=l73 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1220 990 0 0 {name=l74 sig_type=std_logic lab=sca}
+C {devices/lab_pin.sym} 1220 990 0 0 {name=l74 sig_type=std_logic lab=rsa}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {sense pairs, twelve to one, balance with the outputs 60 to 100 mV above vcm for the summer tail} 1260 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MC2 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {equal sense pairs, large against their threshold spread; light on the summer's inputs} 1260 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 960 0 0 {name=MC2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l76 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 1580 960 0 1 {name=l77 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1620 990 0 0 {name=l78 sig_type=std_logic lab=sca}
 C {devices/lab_pin.sym} 1620 960 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=MC3 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1280 0 0 {name=MC3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1280 0 1 {name=l81 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 1310 0 0 {name=l82 sig_type=std_logic lab=scb}
+C {devices/lab_pin.sym} 20 1310 0 0 {name=l82 sig_type=std_logic lab=rsb}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1280 0 0 {name=MC4 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1280 0 0 {name=MC4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l84 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l85 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 420 1310 0 0 {name=l86 sig_type=std_logic lab=scb}
@@ -146,3 +146,12 @@ C {devices/lab_pin.sym} 1220 1250 0 0 {name=l92 sig_type=std_logic lab=scb}
 C {devices/lab_pin.sym} 1180 1280 0 1 {name=l93 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1220 1310 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1280 0 0 {name=RLSp L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1250 0 0 {name=l96 sig_type=std_logic lab=rsa}
+C {devices/lab_pin.sym} 1600 1310 0 0 {name=l97 sig_type=std_logic lab=sca}
+C {devices/lab_pin.sym} 1580 1280 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {level shift, half the sense tail through 32 kOhm puts the outputs 80 mV above vcm for the summer tail} 1660 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1280 0 0 {name=RLSn L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1250 0 0 {name=l99 sig_type=std_logic lab=rsb}
+C {devices/lab_pin.sym} 2000 1310 0 0 {name=l100 sig_type=std_logic lab=scb}
+C {devices/lab_pin.sym} 1980 1280 0 1 {name=l101 sig_type=std_logic lab=vss}

@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1220 1250 0 0 {name=l101 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 1180 1280 0 1 {name=l102 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1220 1310 0 0 {name=l103 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 1280 0 0 {name=RD L=13 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 1280 0 0 {name=RD L=10.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1250 0 0 {name=l105 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1600 1310 0 0 {name=l106 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1580 1280 0 1 {name=l107 sig_type=std_logic lab=vss}
@@ -208,10 +208,10 @@ C {devices/lab_pin.sym} 20 1950 0 0 {name=l134 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 1920 0 1 {name=l135 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 20 1890 0 0 {name=l136 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1920 0 0 {name=CSp model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1920 0 0 {name=CSp model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1890 0 0 {name=l138 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 400 1950 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {slave cap, 5 fF beside the gm gates} 460 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1920 0 0 {name=CSn model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+T {slave cap, 40 fF, large against every coupling} 460 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1920 0 0 {name=CSn model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1890 0 0 {name=l140 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 800 1950 0 0 {name=l141 sig_type=std_logic lab=vss}
