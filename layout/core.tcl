@@ -1022,8 +1022,8 @@ proc draw_th {} {
 
     # capacitors above the vdd rail: slave at the port edge, master beside
     # the shunt
-    cap CSp $cslave 0.6 {outp vss}
-    cap CSn $cslave 7.2 {outn vss}
+    cap CSp $cslave 4.0 {outp vss}
+    cap CSn $cslave 11.8 {outn vss}
     cap CB  $cbias  [expr {$mid - 23}] {vb vss}
     cap CMp $chold  [expr {$mid + 15}] {gp bp}
     cap CMn $chold  [expr {$mid + 21.8}] {gn bn}
