@@ -680,6 +680,13 @@ proc finish {} {
         }
     }
     if {![info exists S(ytop)]} { set S(ytop) $S(ymax) }
+    set ::shieldys($S(name)) {}
+    foreach sh $S(shields) {
+        lassign $sh net chan
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $S(levels) $i 1] eq $chan} { lappend ::shieldys($S(name)) $S(track,$i,$net) }
+        }
+    }
     save $S(name)
     set ::blocks($S(name)) [list $xmax $S(ytop) $S(portys) [array get S rail,*]]
 }
@@ -1252,6 +1259,7 @@ proc draw_core {} {
     set y 0
     set width 0
     set taps {}
+    set shields {}
     foreach {blk map} $stack {
         lassign $blocks($blk) w h portys rails
         box values 0 [um $y] 0 [um $y]
@@ -1264,6 +1272,7 @@ proc draw_core {} {
         foreach {key ry} $rails {
             lappend rl [lindex [split $key ,] 1] [expr {$y + $ry}] $w
         }
+        foreach sy $::shieldys($blk) { lappend shields [expr {$y + $sy}] }
         set y [expr {$y + $h + $gap}]
     }
     set top [expr {$y - $gap}]
@@ -1290,6 +1299,12 @@ proc draw_core {} {
             port make
         }
         incr k
+    }
+
+    # a block's shield tracks run on under the bus, between its port taps
+    set xbus [expr {-1.0 - ([llength $bus] - 1) * $buspitch - $busw / 2}]
+    foreach sy $shields {
+        rect m2 $xbus [expr {$sy - 0.19}] 0.3 [expr {$sy + 0.19}]
     }
 
     # power straps
