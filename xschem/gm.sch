@@ -150,7 +150,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1280 0 0 {name=RLSp L=30 model=res_hi
 C {devices/lab_pin.sym} 1600 1250 0 0 {name=l96 sig_type=std_logic lab=rsa}
 C {devices/lab_pin.sym} 1600 1310 0 0 {name=l97 sig_type=std_logic lab=sca}
 C {devices/lab_pin.sym} 1580 1280 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {level shift, half the sense tail through 32 kOhm puts the outputs 80 mV above vcm for the summer tail} 1660 1330 0 0 0.2 0.2 {}
+T {level shift, 34 kOhm in the sense source; with the trimmed loads it holds the outputs about 80 mV above vcm for the summer tail} 1660 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1280 0 0 {name=RLSn L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1250 0 0 {name=l99 sig_type=std_logic lab=rsb}
 C {devices/lab_pin.sym} 2000 1310 0 0 {name=l100 sig_type=std_logic lab=scb}
