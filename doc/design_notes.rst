@@ -713,3 +713,23 @@ before any circuit error, and Ra0 could not be laid out in its nine units.
 The realized coefficients are kept: the search's 1.2 dB at the noiseless
 model's worst point does not pay for a fivefold DC error, and a new a0
 stage would need its own rules first.
+
+7.9 Model against the transistor spectra after the repairs
+----------------------------------------------------------
+
+``make main`` at commit a5bdcfe (folded-cascode summer, new reference
+amplifier and filter, 40 fF hold capacitors with their shield and gm's
+level shift, drawn core extracted, other blocks schematic, supply through
+the package) estimates 48.75 / 45.77 / 52.63 dB SNDR at tt / ss_cold /
+ff_hot. The model's spectrum run on the same record (``python3 -m
+rotsa.model spectrum``, block figures of ``signoff sim signoff/rotsa.toml
+blocks`` at the same commit and corner) gives 48.94 / 47.19 / 51.89 dB,
+within 0.19, 1.42 and 0.74 dB. The second harmonic that the ss_cold
+spectrum showed at about -50 dBFS now lies at -84.7 dBFS (model -78.2
+dBFS). Between the summer's and reference's repair and the core's, the same
+comparison at ss_cold gave 42.91 dB for the transistors and 42.89 dB for
+the model, so the 5.5 dB that the model missed before came from the
+summer's ringing, which the model took as a lag, and the starved
+reference; the 3 dB gained since then came from the track-and-hold's
+held-output error (hold_feedthrough 19.2% to -3.5% at ss_cold), which the
+model carries.
