@@ -960,10 +960,10 @@ proc draw_th {} {
     set p4      [mos pfet_01v8 4 0.15]
     set pbias   [mos pfet_01v8 4 1]
     set psw     [mos pfet_01v8_lvt 2 0.35]
-    set pss     [mos pfet_01v8_lvt 3 0.35]
+    set pss     [mos pfet_01v8_lvt 6 0.35]
     set rbias   [res res_high_po_0p35 20]
     set rdeg    [res res_high_po_0p69 10.6]
-    set rload   [res res_high_po_0p69 4]
+    set rload   [res res_high_po_0p69 3.9]
     set cbias   [mim 10 10]
     set chold   [mim 3.6 3.6]
     set cslave  [mim 4.3 4.3]
@@ -1055,7 +1055,7 @@ proc draw_th {} {
     riser an   [pinx ML2_1 2]
     riser sn   [pinx MT2_0 2]
     shield vss nsd 0 $xslave
-    order nsd {outp outn vss inp inn}
+    order nsd {outp outn vss inp inn {}}
     foreach p {inp inn outp outn clk ib pd} { export $p }
     finish
 }
@@ -1222,6 +1222,7 @@ proc draw_gm {} {
     # the outputs are the summer's inputs: an empty track between them
     order c1b {outn {} outp}
     order c3  {outp {} outn}
+    order c2  {inp {} inn}
     foreach p {inp inn outp outn vcm ib pd} { export $p }
     finish
 }
@@ -1238,6 +1239,8 @@ proc draw_core {} {
 
     # The inputs run between two static bias lines, away from the clocks: a
     # clock edge coupled into one input alone is an offset of the comparator.
+    # The held outputs thp and thn run apart, with rstb between them, since
+    # their mutual capacitance slows th's slave by its differential share.
 
     # block, then its ports mapped to core nets (bottom to top)
     set stack {
@@ -1249,8 +1252,8 @@ proc draw_core {} {
         rotsa_dff    {d q clk clk_dff rstb rstb q d qb db}
     }
     set bus {
-        q clk_comp clk_th clk_dff d db clk clk_seq pd rstb ibth vinp vinn ibgm
-        attp attn vcm thp thn iop ion
+        q clk_comp clk_th clk_dff d db clk clk_seq pd ibth vinp vinn ibgm
+        attp attn vcm thp rstb thn iop ion
     }
     set ports {vinp vinn iop ion d db clk clk_seq pd ibth ibgm vcm rstb}
     set gap 2.0

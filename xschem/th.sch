@@ -178,12 +178,12 @@ C {devices/lab_pin.sym} 20 1630 0 0 {name=l112 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -20 1600 0 1 {name=l113 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 1600 0 0 {name=RL1 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 1600 0 0 {name=RL1 L=3.9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l116 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l117 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {load to vb, sets output CM} 460 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 1600 0 0 {name=RL2 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {load to vb, sets output CM; L 3.9 takes back the gain that the wider slave PMOS injects} 460 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 1600 0 0 {name=RL2 L=3.9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l119 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l120 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 780 1600 0 1 {name=l121 sig_type=std_logic lab=vss}
@@ -193,7 +193,8 @@ C {devices/lab_pin.sym} 1180 1600 0 1 {name=l123 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l124 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {slave switch, on while clk high} 1260 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=MPSSp L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {slave PMOS W 6, twice the NMOS: at 1.62 V and -40 C the NMOS has no overdrive at the 0.93 V output, and clkb is th's own, so clk_th carries no more load} 1660 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=MPSSp L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1630 0 0 {name=l126 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1580 1600 0 1 {name=l127 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1620 1570 0 0 {name=l128 sig_type=std_logic lab=ap}
@@ -203,7 +204,7 @@ C {devices/lab_pin.sym} 2020 1570 0 0 {name=l130 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 1980 1600 0 1 {name=l131 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 2020 1630 0 0 {name=l132 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2020 1600 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1920 0 0 {name=MPSSn L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1920 0 0 {name=MPSSn L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l134 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 1920 0 1 {name=l135 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 20 1890 0 0 {name=l136 sig_type=std_logic lab=an}
