@@ -1055,6 +1055,7 @@ proc draw_th {} {
     riser an   [pinx ML2_1 2]
     riser sn   [pinx MT2_0 2]
     shield vss nsd 0 $xslave
+    # an empty track above the inputs keeps attn off the pair's source sp
     order nsd {outp outn vss inp inn {}}
     foreach p {inp inn outp outn clk ib pd} { export $p }
     finish
@@ -1222,6 +1223,7 @@ proc draw_gm {} {
     # the outputs are the summer's inputs: an empty track between them
     order c1b {outn {} outp}
     order c3  {outp {} outn}
+    # and the held inputs from th apart, for th's slave settling
     order c2  {inp {} inn}
     foreach p {inp inn outp outn vcm ib pd} { export $p }
     finish
