@@ -733,3 +733,43 @@ summer's ringing, which the model took as a lag, and the starved
 reference; the 3 dB gained since then came from the track-and-hold's
 held-output error (hold_feedthrough 19.2% to -3.5% at ss_cold), which the
 model carries.
+
+7.10 Held output of the drawn track-and-hold
+--------------------------------------------
+
+th's 5 fF slave capacitors sat beside the master's input switches and its
+input and output port tracks ran side by side, so the held nodes carried
+7 fF to the attenuator's output and 4.6 fF to the master's bottom plate,
+and 19% to 28% of the next input reached the held output. The slave
+capacitors are now 40 fF beside their switches at the port edge, with a
+vss track between th's input and output ports that continues under the
+core's bus between its taps. Two more couplings showed once the slave had
+moved: the clkb riser of th's inverter lay beside thn only (0.89 fF
+against 0.15 fF, a 16 mV differential step at every hold), fixed by
+placing the inverter last in its group, and the held-output and
+attenuator-output taps ran parallel under the bus, fixed by the shield's
+continuation. At ss_cold the held output still moved late in the track
+phase, a memory of 5.4% against 0.8% for the schematic: the held outputs
+ran side by side through the bus with 14.2 fF between them, and the slave
+NMOS has almost no overdrive at a 0.93 V output at 1.62 V and -40 C. rstb
+now runs between thp and thn and the slave PMOS is W 6, which leaves 2.5%
+of memory and an error of -2.63% at ss_cold (``doc/attempts/``,
+th-coupling-1 to -3). The rest comes from the master's top plates, which
+float while it holds and pick up the attenuator's outputs through 0.5 fF
+to 2.9 fF while the slave still tracks.
+
+7.11 Transconductor common mode
+-------------------------------
+
+gm held the summer's virtual grounds 60 mV to 100 mV above vcm with a
+sense pair of W 0.5 against W 6, whose small device spreads its threshold
+by about 11 mV against 0.11 V of summer tail margin at ss_cold. The sense
+pairs are now equal (W 4, L 0.5, lvt) with 34 kOhm of res_high_po in their
+sources setting the level shift. The diode-loaded common-mode loop has a
+gain near one against the summer's virtual grounds, so the load devices
+went to W 18 to hold about 80 mV. ``make mismatch`` (the dc bench at
+ss_cold over its ten fixed-seed samples, commit e0c719e) reads the summer's
+tail margin at 0.091 V to 0.114 V, with the virtual grounds' offset spread
+by 6 mV. gm's two output tracks, which ran adjacent across the strip with
+15.5 fF between them, now have an empty track between them, and each
+virtual ground's wiring fell from about 47 fF to 39 fF.
