@@ -342,21 +342,19 @@ standard cells.
 6.1 Bitstream spectrum
 ----------------------
 
-The spectrum of a -6 dBFS 500 kHz input at tt and ss_cold is plotted below,
-from the transistors (``make main``, drawn core extracted, other blocks
-schematic, commit 6c812ee's circuit) and from the model with the block
-figures of that corner (``python3 -m rotsa.model spectrum``, same record).
-Both are 4096-point records after 64 settling clocks, so each SNDR is an
-estimate that moves by about 1 dB with the record. The model lies 0.4 dB
-over the transistors at tt, 5.5 dB over them at ss_cold and 1.7 dB at
-ff_hot (48.8 / 46.5 / 51.6 dB against 48.4 / 41.0 / 49.9 dB, model of
-commit 9e507d0). At ss_cold
-the transistors show a second harmonic near 1 MHz at about -50 dBFS and
-more noise between 1 and 2 MHz than the model (section 7.3). The plot is
-made by ``python3 -m rotsa.plots spectra``.
+The spectrum of a -6 dBFS 500 kHz input at tt, ss_cold and ff_hot is
+plotted below, from the transistors (``make main``, drawn core extracted,
+other blocks schematic, commit a5bdcfe) and from the model with the block
+figures of that corner and commit (``python3 -m rotsa.model spectrum``,
+same record). Both are 4096-point records after 64 settling clocks, so each
+SNDR is an estimate that moves by about 1 dB with the record. The
+transistors give 48.75 / 45.77 / 52.63 dB and the model 48.94 / 47.19 /
+51.89 dB at tt / ss_cold / ff_hot, so the two agree within 1.5 dB at every
+corner. The second harmonic lies at -77 to -85 dBFS. The plot is made by
+``python3 -m rotsa.plots spectra``.
 
 .. image:: spectrum.png
-   :alt: Bitstream spectra of the transistors and the model at tt and ss_cold
+   :alt: Bitstream spectra of the transistors and the model at tt, ss_cold and ff_hot
 
 6.2 Peak SNDR against amplitude
 -------------------------------
@@ -424,20 +422,13 @@ reached 48.72 dB at best. The analysis and the
 attempts are in ``doc/attempts/sndr-analysis.rst`` and ``sndr-1`` to
 ``sndr-3``. The row stays printed as unmet in ``signoff/pending``.
 
-7.2 Noise and the drawn track-and-hold
---------------------------------------
+7.2 Held output of the track-and-hold at ss_cold
+------------------------------------------------
 
-The DAC and its reference give 271 uV to 424 uV of input noise in band
-(an estimate from .noise, upper bound), over the 150 uV budget, and the
-drawn track-and-hold couples 19% to 28% of its next input onto its held
-output. Both are in the model and in its figures, and both stand open in
-``signoff/pending`` (``doc/design_notes.rst``, 2.4 and 3.9).
-
-7.3 Spectrum at ss_cold
------------------------
-
-The transistors at ss_cold give about 5 dB less SNDR than the model with
-that corner's block figures (section 6.1). The cause is not found yet and
-stands in ``signoff/pending`` (``doc/design_notes.rst``, 4.13). The DAC's
-rising and falling edges differ by 12 ps there, less than the 25 ps at
-ff_hot, so they do not explain it (4.14).
+The drawn track-and-hold carries -1.30% / -2.63% / -0.89% of its next input
+onto its held output at tt / ss_cold / ff_hot (blocks bench,
+hold_feedthrough), against 2%, down from 19% to 28%. At ss_cold the slave
+settles late in its track phase and the master picks up the attenuator's
+outputs while it holds. The figure is in the model, and the row stands open
+in ``signoff/pending`` with three recorded attempts (``doc/design_notes.rst``,
+7.10).

@@ -42,11 +42,12 @@ cells.
 
 | Cell | Function |
 |---|---|
-| ota_int1, ota_int2, ota_sum | Two-stage Miller OTAs, lvt NMOS input pair, continuous-time CMFB, outputs off in power-down |
+| ota_int1, ota_int2 | Two-stage Miller OTAs, lvt NMOS input pair, continuous-time CMFB, outputs off in power-down |
+| ota_sum | Single-stage folded-cascode OTA compensated by its load, lvt NMOS input pair, continuous-time CMFB, outputs off in power-down |
 | bias | Constant-gm bias on res_high_po with start-up, six 10 uA outputs and vcm = vdd/2 |
-| dac_ref, dac | Loop forcing vref across Rref, and the cascoded NRZ current-steering DAC of 25 uA a side |
+| dac_ref, dac | Loop forcing vref across Rref (lvt current-mirror amplifier, masters at four times the DAC current), an RC filter of 1 to 2 MHz on the DAC's gates, and the cascoded NRZ current-steering DAC of 25 uA a side |
 | rstsw, inv | Integrator reset switch, and the inverter of the reset and power-down controls |
-| att, th, gm | 4:1 resistive attenuator, master-slave track-and-hold and degenerated transconductor of the fast loop; gm runs 10 uA a side and holds its outputs, the summer's virtual grounds, 60 to 100 mV above vcm |
+| att, th, gm | 4:1 resistive attenuator, master-slave track-and-hold with 40 fF hold capacitors, and degenerated transconductor of the fast loop; gm runs 10 uA a side and holds its outputs, the summer's virtual grounds, about 80 mV above vcm by a resistor level shift |
 | comp, dff, clkbuf | StrongARM comparator with SR latch, retiming flip-flop, clock drivers gated at the first gate, with a gated clock for the sequencer that stops while pd is high |
 | rotsa_seq | Wake-up sequencer (SystemVerilog, `rtl/`), placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`) |
 
@@ -156,24 +157,24 @@ and maximum over the corners, the operation of the macro and its curves.
 
 The transistor modulator's spectrum with a -6 dBFS 500 kHz sine (`make
 main CORNER=...`, the `main` bench of `signoff/rotsa.toml` run with
-`signoff sim` at commit 6c812ee's circuit, drawn core extracted and every
-other block schematic, SNDR estimated in 2 MHz from a 4096-point record)
-is compared below with the model's on the same record
-(`python3 -m rotsa.model spectrum`, block figures of that corner, model of
-commit 9e507d0):
+`signoff sim` at commit a5bdcfe, drawn core extracted and every other block
+schematic, SNDR estimated in 2 MHz from a 4096-point record) is compared
+below with the model's on the same record (`python3 -m rotsa.model
+spectrum`, block figures of the blocks bench at the same commit and
+corner):
 
 | Corner | Transistors | Model | Transistor run |
 |---|---|---|---|
-| tt | 48.4 dB | 48.8 dB | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
-| ss_cold | 41.0 dB | 46.5 dB | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
-| ff_hot | 49.9 dB | 51.6 dB | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
+| tt | 48.75 dB | 48.94 dB | `signoff sim signoff/rotsa.toml main --corner tt`, extracted core |
+| ss_cold | 45.77 dB | 47.19 dB | `signoff sim signoff/rotsa.toml main --corner ss_cold`, extracted core |
+| ff_hot | 52.63 dB | 51.89 dB | `signoff sim signoff/rotsa.toml main --corner ff_hot`, extracted core |
 
-Each transistor run took about 75 CPU minutes. The model follows the
-transistors within 0.4 dB at tt and 1.7 dB at ff_hot. At ss_cold the
-transistors lie 5.5 dB lower, with a second harmonic near 1 MHz that the
-model lacks, and that part stands in `signoff/pending`
-(`spectrum-ss-cold`, `doc/design_notes.rst`, 4.13). Everything that is
-not met or not built yet stands in `signoff/pending` with its reason.
+Each transistor run took about 23 CPU minutes. The model follows the
+transistors within 1.5 dB at every corner (`doc/design_notes.rst`, 7.9).
+Later commits changed the track-and-hold's slave switch, the summer's
+bias and the reference's power-down path; these spectra were not run
+again. Everything that is not met or not built yet stands in
+`signoff/pending` with its reason.
 
 ![Bitstream spectra, transistors and model](doc/spectrum.png)
 
