@@ -40,6 +40,7 @@ C {devices/lab_pin.sym} 800 30 2 0 {name=l13 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 0 2 0 {name=l16 sig_type=std_logic lab=vdd}
+T {} 760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 2 0 {name=l17 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=int_rst}
@@ -51,6 +52,7 @@ C {devices/lab_pin.sym} 1320 30 2 0 {name=l21 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=int_rst}
 C {devices/lab_pin.sym} 1320 -30 2 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
+T {} 1280 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 2 0 {name=l25 sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=ib}
@@ -98,6 +100,7 @@ C {devices/lab_pin.sym} 280 410 2 0 {name=l53 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l54 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 280 470 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 440 2 0 {name=l56 sig_type=std_logic lab=vss}
+T {} 240 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 440 0 0 {name=MO1 L=4 W=15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 410 2 0 {name=l57 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l58 sig_type=std_logic lab=d1}
@@ -121,6 +124,7 @@ C {devices/lab_pin.sym} 1320 470 2 0 {name=l69 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=l70 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1320 410 2 0 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 440 2 0 {name=l72 sig_type=std_logic lab=vdd}
+T {} 1280 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=CC model=cap_mim_m3_1 W=30 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 2 0 {name=l73 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 0 690 2 0 {name=l74 sig_type=std_logic lab=vdd}
@@ -132,107 +136,218 @@ C {devices/lab_pin.sym} 280 630 2 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 660 2 0 {name=l78 sig_type=std_logic lab=vdd}
 T {master of the dac pmos source at 4 times its current into rref = rin/4; halves the master's noise in the dac} 240 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MC0 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 690 2 0 {name=l79 sig_type=std_logic lab=rtop}
+C {devices/lab_pin.sym} 540 690 2 0 {name=l79 sig_type=std_logic lab=rtop_leg}
 C {devices/lab_pin.sym} 500 660 0 0 {name=l80 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 540 630 2 0 {name=l81 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 540 660 2 0 {name=l82 sig_type=std_logic lab=vdd}
 T {cascode, as in the dac} 500 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 660 0 0 {name=M1 L=3 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 690 2 0 {name=l83 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 760 660 0 0 {name=l84 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 800 630 2 0 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 660 2 0 {name=l86 sig_type=std_logic lab=vdd}
-T {100 uA copy for the nmos master} 760 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 660 0 0 {name=MC1 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 690 2 0 {name=l87 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 1020 660 0 0 {name=l88 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1060 630 2 0 {name=l89 sig_type=std_logic lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MS0 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 630 2 0 {name=l83 sig_type=std_logic lab=rtop_leg}
+C {devices/lab_pin.sym} 760 660 0 0 {name=l84 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 800 690 2 0 {name=l85 sig_type=std_logic lab=rtop}
+C {devices/lab_pin.sym} 800 660 2 0 {name=l86 sig_type=std_logic lab=vss}
+T {opens the master in power-down, where the off lvt cascode alone passes 5 uA at ff_hot; outside the sensed node, so its drop costs no accuracy} 760 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=M1 L=3 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 690 2 0 {name=l87 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1020 660 0 0 {name=l88 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1060 630 2 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 660 2 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 660 0 0 {name=MNC0 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 630 2 0 {name=l91 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 1280 660 0 0 {name=l92 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1320 690 2 0 {name=l93 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1320 660 2 0 {name=l94 sig_type=std_logic lab=vss}
-T {wide-swing cascode of the sink master} 1280 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MN0 L=6 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 2 0 {name=l95 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 20 910 2 0 {name=l97 sig_type=std_logic lab=vss}
+T {100 uA copy for the nmos master} 1020 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 660 0 0 {name=MC1 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 690 2 0 {name=l91 sig_type=std_logic lab=vbd_leg}
+C {devices/lab_pin.sym} 1280 660 0 0 {name=l92 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1320 630 2 0 {name=l93 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1320 660 2 0 {name=l94 sig_type=std_logic lab=vdd}
+T {} 1280 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 880 0 0 {name=MS1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 2 0 {name=l95 sig_type=std_logic lab=vbd_leg}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 910 2 0 {name=l97 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 20 880 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {master of the dac nmos sinks, 4 times their size} -20 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 880 0 0 {name=RP L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 260 850 2 0 {name=l99 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 260 910 2 0 {name=l100 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 240 880 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {with cp, 1.1 MHz at ss_cold to 1.7 MHz at ff_hot} 240 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 880 0 0 {name=CP model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
-C {devices/lab_pin.sym} 520 850 2 0 {name=l102 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 520 910 2 0 {name=l103 sig_type=std_logic lab=vdd}
-T {46 pF: the filter's own kT/C noise stays near 30 uV at the input} 500 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 880 0 0 {name=MSP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 850 2 0 {name=l104 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 760 880 0 0 {name=l105 sig_type=std_logic lab=int_rst}
-C {devices/lab_pin.sym} 800 910 2 0 {name=l106 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 800 880 2 0 {name=l107 sig_type=std_logic lab=vss}
-T {bypass while int_rst is held, so cp is at its final value when the integrators are released} 760 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MSP2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 910 2 0 {name=l108 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1020 880 0 0 {name=l109 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 1060 850 2 0 {name=l110 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1060 880 2 0 {name=l111 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1300 880 0 0 {name=RN L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 850 2 0 {name=l112 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 1300 910 2 0 {name=l113 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 880 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {with cn and the diode's 1/gm, the same corner as the pmos side} 1280 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1070 2 0 {name=l115 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 0 1130 2 0 {name=l116 sig_type=std_logic lab=vss}
+T {opens the copy in power-down; lvt, so it conducts well at vbd and 1.62 V} -20 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 880 0 0 {name=MNC0 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 850 2 0 {name=l99 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l100 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 280 910 2 0 {name=l101 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 280 880 2 0 {name=l102 sig_type=std_logic lab=vss}
+T {wide-swing cascode of the sink master} 240 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MN0 L=6 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 850 2 0 {name=l103 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l104 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 540 910 2 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 880 2 0 {name=l106 sig_type=std_logic lab=vss}
+T {master of the dac nmos sinks, 4 times their size} 500 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 780 880 0 0 {name=RP L=9.4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 850 2 0 {name=l107 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 780 910 2 0 {name=l108 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 760 880 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {with cp, 1.05 MHz to 1.94 MHz over the corners} 760 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=CP model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 850 2 0 {name=l110 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1040 910 2 0 {name=l111 sig_type=std_logic lab=vdd}
+T {46 pF: the filter's own kT/C noise stays near 30 uV at the input} 1020 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 880 0 0 {name=MSP1 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 850 2 0 {name=l112 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1280 880 0 0 {name=l113 sig_type=std_logic lab=int_rst}
+C {devices/lab_pin.sym} 1320 910 2 0 {name=l114 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1320 880 2 0 {name=l115 sig_type=std_logic lab=vss}
+T {bypass while int_rst is held; lvt and wide, a few hundred ohms at mid-rail and 1.62 V, so cp follows vbl and cn follows the diode's 1/gm} 1280 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MSP2 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1130 2 0 {name=l116 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l117 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 20 1070 2 0 {name=l118 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 1100 2 0 {name=l119 sig_type=std_logic lab=vdd}
 T {} -20 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1100 0 0 {name=MSN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1070 2 0 {name=l117 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 240 1100 0 0 {name=l118 sig_type=std_logic lab=int_rst}
-C {devices/lab_pin.sym} 280 1130 2 0 {name=l119 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 280 1100 2 0 {name=l120 sig_type=std_logic lab=vss}
-T {bypass while int_rst is held} 240 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1100 0 0 {name=MSN2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1130 2 0 {name=l121 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l122 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 540 1070 2 0 {name=l123 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 540 1100 2 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1100 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1070 2 0 {name=l125 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 760 1100 0 0 {name=l126 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 800 1130 2 0 {name=l127 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 1100 0 0 {name=RN L=9.4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 1070 2 0 {name=l120 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 260 1130 2 0 {name=l121 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 240 1100 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {with cn and the diode's 1/gm, the same corner as the pmos side} 240 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1100 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1070 2 0 {name=l123 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 520 1130 2 0 {name=l124 sig_type=std_logic lab=vss}
+T {} 500 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1100 0 0 {name=MSN1 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 1070 2 0 {name=l125 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 760 1100 0 0 {name=l126 sig_type=std_logic lab=int_rst}
+C {devices/lab_pin.sym} 800 1130 2 0 {name=l127 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 800 1100 2 0 {name=l128 sig_type=std_logic lab=vss}
-T {10 uA into the pmos cascode diode} 760 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1100 0 0 {name=MDP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1130 2 0 {name=l129 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1020 1100 0 0 {name=l130 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1060 1070 2 0 {name=l131 sig_type=std_logic lab=vdd}
+T {bypass while int_rst is held} 760 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1100 0 0 {name=MSN2 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1130 2 0 {name=l129 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l130 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1060 1070 2 0 {name=l131 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1060 1100 2 0 {name=l132 sig_type=std_logic lab=vdd}
-T {0.25 V more overdrive than m0, so m0 stays saturated} 1020 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MPC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1130 2 0 {name=l133 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1280 1100 0 0 {name=l134 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1320 1070 2 0 {name=l135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 1100 2 0 {name=l136 sig_type=std_logic lab=vdd}
-T {vbpc to vdd in power-down turns off the dac and both masters; vbl and the filters keep their charge} 1280 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MB4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1350 2 0 {name=l137 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l138 sig_type=std_logic lab=pt}
+T {} 1020 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1100 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1070 2 0 {name=l133 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l134 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1320 1130 2 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1100 2 0 {name=l136 sig_type=std_logic lab=vss}
+T {10 uA into the pmos cascode diode} 1280 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MDP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1350 2 0 {name=l137 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l138 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 20 1290 2 0 {name=l139 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1320 2 0 {name=l140 sig_type=std_logic lab=vdd}
-T {10 uA into the nmos cascode diode} -20 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1320 0 0 {name=MDN L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1290 2 0 {name=l141 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 240 1320 0 0 {name=l142 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 280 1350 2 0 {name=l143 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 1320 2 0 {name=l144 sig_type=std_logic lab=vss}
-T {0.2 V more overdrive than mn0} 240 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1320 0 0 {name=MNCD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1290 2 0 {name=l145 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 500 1320 0 0 {name=l146 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 540 1350 2 0 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1320 2 0 {name=l148 sig_type=std_logic lab=vss}
-T {vbnc to vss in power-down} 500 1365 0 0 0.2 0.2 {}
+T {0.25 V more overdrive than m0, so m0 stays saturated} -20 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1320 0 0 {name=MPC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1350 2 0 {name=l141 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 240 1320 0 0 {name=l142 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 280 1290 2 0 {name=l143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1320 2 0 {name=l144 sig_type=std_logic lab=vdd}
+T {vbpc to vdd in power-down turns off the dac's sources; ms0 and ms1 open the masters} 240 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1320 0 0 {name=MB4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1350 2 0 {name=l145 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 500 1320 0 0 {name=l146 sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 540 1290 2 0 {name=l147 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1320 2 0 {name=l148 sig_type=std_logic lab=vdd}
+T {10 uA into the nmos cascode diode} 500 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1320 0 0 {name=MDN L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1290 2 0 {name=l149 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 760 1320 0 0 {name=l150 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 800 1350 2 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1320 2 0 {name=l152 sig_type=std_logic lab=vss}
+T {0.2 V more overdrive than mn0} 760 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1320 0 0 {name=MNCD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1290 2 0 {name=l153 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1020 1320 0 0 {name=l154 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1060 1350 2 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1320 2 0 {name=l156 sig_type=std_logic lab=vss}
+T {vbnc to vss in power-down} 1020 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1320 0 0 {name=MKP L=12 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1350 2 0 {name=l157 sig_type=std_logic lab=keep_p}
+C {devices/lab_pin.sym} 1280 1320 0 0 {name=l158 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1320 1290 2 0 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 1320 2 0 {name=l160 sig_type=std_logic lab=vdd}
+T {keeper: in power-down a copy of m0 at its current density holds vbl, and vbp through the bypass, within 40 mV of their operating point. Left floating, vbl settles 0.2 V to 1 V away and the amplifier cannot slew 50 pF back before int_rst falls} 1280 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MKS1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1510 2 0 {name=l161 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l162 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1570 2 0 {name=l163 sig_type=std_logic lab=keep_p}
+C {devices/lab_pin.sym} 20 1540 2 0 {name=l164 sig_type=std_logic lab=vss}
+T {closes the keeper only in power-down, so it never loads vbl} -20 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1540 0 0 {name=MKR1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1510 2 0 {name=l165 sig_type=std_logic lab=keep_p}
+C {devices/lab_pin.sym} 240 1540 0 0 {name=l166 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 280 1570 2 0 {name=l167 sig_type=std_logic lab=keep_p1}
+C {devices/lab_pin.sym} 280 1540 2 0 {name=l168 sig_type=std_logic lab=vss}
+T {keeper current, about 0.3 uA; ten in series} 240 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1540 0 0 {name=MKR2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1510 2 0 {name=l169 sig_type=std_logic lab=keep_p1}
+C {devices/lab_pin.sym} 500 1540 0 0 {name=l170 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 540 1570 2 0 {name=l171 sig_type=std_logic lab=keep_p2}
+C {devices/lab_pin.sym} 540 1540 2 0 {name=l172 sig_type=std_logic lab=vss}
+T {} 500 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1540 0 0 {name=MKR3 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1510 2 0 {name=l173 sig_type=std_logic lab=keep_p2}
+C {devices/lab_pin.sym} 760 1540 0 0 {name=l174 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 800 1570 2 0 {name=l175 sig_type=std_logic lab=keep_p3}
+C {devices/lab_pin.sym} 800 1540 2 0 {name=l176 sig_type=std_logic lab=vss}
+T {} 760 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MKR4 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1510 2 0 {name=l177 sig_type=std_logic lab=keep_p3}
+C {devices/lab_pin.sym} 1020 1540 0 0 {name=l178 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1060 1570 2 0 {name=l179 sig_type=std_logic lab=keep_p4}
+C {devices/lab_pin.sym} 1060 1540 2 0 {name=l180 sig_type=std_logic lab=vss}
+T {} 1020 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1540 0 0 {name=MKR5 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1510 2 0 {name=l181 sig_type=std_logic lab=keep_p4}
+C {devices/lab_pin.sym} 1280 1540 0 0 {name=l182 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1320 1570 2 0 {name=l183 sig_type=std_logic lab=keep_p5}
+C {devices/lab_pin.sym} 1320 1540 2 0 {name=l184 sig_type=std_logic lab=vss}
+T {} 1280 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MKR6 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 2 0 {name=l185 sig_type=std_logic lab=keep_p5}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l186 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1790 2 0 {name=l187 sig_type=std_logic lab=keep_p6}
+C {devices/lab_pin.sym} 20 1760 2 0 {name=l188 sig_type=std_logic lab=vss}
+T {} -20 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1760 0 0 {name=MKR7 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1730 2 0 {name=l189 sig_type=std_logic lab=keep_p6}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l190 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 280 1790 2 0 {name=l191 sig_type=std_logic lab=keep_p7}
+C {devices/lab_pin.sym} 280 1760 2 0 {name=l192 sig_type=std_logic lab=vss}
+T {} 240 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1760 0 0 {name=MKR8 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1730 2 0 {name=l193 sig_type=std_logic lab=keep_p7}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l194 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 540 1790 2 0 {name=l195 sig_type=std_logic lab=keep_p8}
+C {devices/lab_pin.sym} 540 1760 2 0 {name=l196 sig_type=std_logic lab=vss}
+T {} 500 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1760 0 0 {name=MKR9 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1730 2 0 {name=l197 sig_type=std_logic lab=keep_p8}
+C {devices/lab_pin.sym} 760 1760 0 0 {name=l198 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 800 1790 2 0 {name=l199 sig_type=std_logic lab=keep_p9}
+C {devices/lab_pin.sym} 800 1760 2 0 {name=l200 sig_type=std_logic lab=vss}
+T {} 760 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1760 0 0 {name=MKR10 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1730 2 0 {name=l201 sig_type=std_logic lab=keep_p9}
+C {devices/lab_pin.sym} 1020 1760 0 0 {name=l202 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1060 1790 2 0 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1760 2 0 {name=l204 sig_type=std_logic lab=vss}
+T {} 1020 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1760 0 0 {name=MKN L=6 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1730 2 0 {name=l205 sig_type=std_logic lab=keep_n}
+C {devices/lab_pin.sym} 1280 1760 0 0 {name=l206 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1320 1790 2 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1760 2 0 {name=l208 sig_type=std_logic lab=vss}
+T {keeper of vbd and vbn, a copy of mn0 near its current density} 1280 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MKS2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2010 2 0 {name=l209 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l210 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 1950 2 0 {name=l211 sig_type=std_logic lab=keep_n}
+C {devices/lab_pin.sym} 20 1980 2 0 {name=l212 sig_type=std_logic lab=vdd}
+T {} -20 2025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MKQ1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2010 2 0 {name=l213 sig_type=std_logic lab=keep_n}
+C {devices/lab_pin.sym} 240 1980 0 0 {name=l214 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 280 1950 2 0 {name=l215 sig_type=std_logic lab=keep_n1}
+C {devices/lab_pin.sym} 280 1980 2 0 {name=l216 sig_type=std_logic lab=vdd}
+T {keeper current, about 0.5 uA} 240 2025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1980 0 0 {name=MKQ2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2010 2 0 {name=l217 sig_type=std_logic lab=keep_n1}
+C {devices/lab_pin.sym} 500 1980 0 0 {name=l218 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 540 1950 2 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1980 2 0 {name=l220 sig_type=std_logic lab=vdd}
+T {} 500 2025 0 0 0.2 0.2 {}
