@@ -154,17 +154,17 @@ C {devices/lab_pin.sym} 1060 630 2 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 660 2 0 {name=l90 sig_type=std_logic lab=vdd}
 T {100 uA copy for the nmos master} 1020 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 660 0 0 {name=MC1 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 690 2 0 {name=l91 sig_type=std_logic lab=vbd_leg}
+C {devices/lab_pin.sym} 1320 690 2 0 {name=l91 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 1280 660 0 0 {name=l92 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1320 630 2 0 {name=l93 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1320 630 2 0 {name=l93 sig_type=std_logic lab=n2_leg}
 C {devices/lab_pin.sym} 1320 660 2 0 {name=l94 sig_type=std_logic lab=vdd}
 T {} 1280 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 880 0 0 {name=MS1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 2 0 {name=l95 sig_type=std_logic lab=vbd_leg}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 20 910 2 0 {name=l97 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} 20 880 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {opens the copy in power-down; lvt, so it conducts well at vbd and 1.62 V} -20 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MS1 L=0.15 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 910 2 0 {name=l95 sig_type=std_logic lab=n2_leg}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 850 2 0 {name=l97 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 20 880 2 0 {name=l98 sig_type=std_logic lab=vdd}
+T {opens the copy in power-down; pmos at the drain of m1, since an nmos at vbd has no overdrive at ss_cold} -20 925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 880 0 0 {name=MNC0 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 850 2 0 {name=l99 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 240 880 0 0 {name=l100 sig_type=std_logic lab=vbnc}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1320 1350 2 0 {name=l157 sig_type=std_logic lab=keep_p}
 C {devices/lab_pin.sym} 1280 1320 0 0 {name=l158 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 1320 1290 2 0 {name=l159 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 1320 2 0 {name=l160 sig_type=std_logic lab=vdd}
-T {keeper: in power-down a copy of m0 at its current density holds vbl, and vbp through the bypass, within 40 mV of their operating point. Left floating, vbl settles 0.2 V to 1 V away and the amplifier cannot slew 50 pF back before int_rst falls} 1280 1365 0 0 0.2 0.2 {}
+T {keeper: in power-down a copy of m0 at its current density holds vbl, and vbp through the bypass, within about 60 mV of their operating point. Left floating, vbl settles 0.2 V to 1 V away and the amplifier cannot slew 50 pF back before int_rst falls} 1280 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MKS1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1510 2 0 {name=l161 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l162 sig_type=std_logic lab=pd}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 280 1510 2 0 {name=l165 sig_type=std_logic lab=keep_p}
 C {devices/lab_pin.sym} 240 1540 0 0 {name=l166 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 280 1570 2 0 {name=l167 sig_type=std_logic lab=keep_p1}
 C {devices/lab_pin.sym} 280 1540 2 0 {name=l168 sig_type=std_logic lab=vss}
-T {keeper current, about 0.3 uA; ten in series} 240 1585 0 0 0.2 0.2 {}
+T {keeper current, 0.3 uA to 0.5 uA; ten in series} 240 1585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1540 0 0 {name=MKR2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1510 2 0 {name=l169 sig_type=std_logic lab=keep_p1}
 C {devices/lab_pin.sym} 500 1540 0 0 {name=l170 sig_type=std_logic lab=pd}
@@ -329,25 +329,25 @@ C {devices/lab_pin.sym} 1060 1760 2 0 {name=l204 sig_type=std_logic lab=vss}
 T {} 1020 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1760 0 0 {name=MKN L=6 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1730 2 0 {name=l205 sig_type=std_logic lab=keep_n}
-C {devices/lab_pin.sym} 1280 1760 0 0 {name=l206 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1280 1760 0 0 {name=l206 sig_type=std_logic lab=keep_n}
 C {devices/lab_pin.sym} 1320 1790 2 0 {name=l207 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 1760 2 0 {name=l208 sig_type=std_logic lab=vss}
-T {keeper of vbd and vbn, a copy of mn0 near its current density} 1280 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MKS2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2010 2 0 {name=l209 sig_type=std_logic lab=vbd}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l210 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 20 1950 2 0 {name=l211 sig_type=std_logic lab=keep_n}
+T {keeper of vbd and vbn: mkq copies the keeper's current into a copy of mn0 at its density, as m1 does into mn0, so vbd follows whatever vbl the keeper holds} 1280 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MKQ L=12 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2010 2 0 {name=l209 sig_type=std_logic lab=keep_q}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l210 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 20 1950 2 0 {name=l211 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1980 2 0 {name=l212 sig_type=std_logic lab=vdd}
 T {} -20 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MKQ1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2010 2 0 {name=l213 sig_type=std_logic lab=keep_n}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MKS2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2010 2 0 {name=l213 sig_type=std_logic lab=keep_q}
 C {devices/lab_pin.sym} 240 1980 0 0 {name=l214 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 280 1950 2 0 {name=l215 sig_type=std_logic lab=keep_n1}
+C {devices/lab_pin.sym} 280 1950 2 0 {name=l215 sig_type=std_logic lab=keep_n}
 C {devices/lab_pin.sym} 280 1980 2 0 {name=l216 sig_type=std_logic lab=vdd}
-T {keeper current, about 0.5 uA} 240 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1980 0 0 {name=MKQ2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 2010 2 0 {name=l217 sig_type=std_logic lab=keep_n1}
-C {devices/lab_pin.sym} 500 1980 0 0 {name=l218 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 540 1950 2 0 {name=l219 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 1980 2 0 {name=l220 sig_type=std_logic lab=vdd}
+T {} 240 2025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1980 0 0 {name=MKS3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1950 2 0 {name=l217 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 500 1980 0 0 {name=l218 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 540 2010 2 0 {name=l219 sig_type=std_logic lab=keep_n}
+C {devices/lab_pin.sym} 540 1980 2 0 {name=l220 sig_type=std_logic lab=vss}
 T {} 500 2025 0 0 0.2 0.2 {}
