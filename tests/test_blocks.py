@@ -169,14 +169,14 @@ def test_split_noise_parts_of_the_schematic_devices():
              "m.xloop.xref.xm0.msky130_fd_pr__pfet_01v8": "ref_master",
              "m.xloop.xref.xmnc0.msky130_fd_pr__nfet_01v8_lvt": "ref_master",
              "m.xloop.xref.xms0.msky130_fd_pr__nfet_01v8": "ref_master",
-             "m.xloop.xref.xms1.msky130_fd_pr__nfet_01v8_lvt": "ref_master",
+             "m.xloop.xref.xms1.msky130_fd_pr__pfet_01v8": "ref_master",
              "r.xloop.xrref7.x0.rbody": "ref_master",
              "m.xloop.xref.xmb4.msky130_fd_pr__pfet_01v8": "ref_bias",
              "m.xloop.xref.xmdn.msky130_fd_pr__nfet_01v8": "ref_bias",
              "m.xloop.xref.xmkp.msky130_fd_pr__pfet_01v8": "ref_bias",
-             "m.xloop.xref.xmks2.msky130_fd_pr__pfet_01v8": "ref_bias",
+             "m.xloop.xref.xmks3.msky130_fd_pr__nfet_01v8": "ref_bias",
              "m.xloop.xref.xmkr10.msky130_fd_pr__nfet_01v8": "ref_bias",
-             "m.xloop.xref.xmkq2.msky130_fd_pr__pfet_01v8": "ref_bias",
+             "m.xloop.xref.xmkq.msky130_fd_pr__pfet_01v8": "ref_bias",
              "m.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8": "dac_sources"}
     for device, part in names.items():
         owners = [name for name, pattern in blocks.DAC_PARTS.items() if re.search(pattern, device)]
