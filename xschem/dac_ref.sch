@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 1060 -30 2 0 {name=l17 sig_type=std_logic lab=pd_local}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 1060 30 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {local copy of pd for the switches and keepers, so the pd port keeps its old load and coupling} 1020 45 0 0 0.2 0.2 {}
+T {local copy of pd for the switches and keepers, so the pd port, shared with the core, carries only small gates} 1020 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MI4 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 30 2 0 {name=l21 sig_type=std_logic lab=pd_local}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=pdb}
