@@ -773,3 +773,29 @@ tail margin at 0.091 V to 0.114 V, with the virtual grounds' offset spread
 by 6 mV. gm's two output tracks, which ran adjacent across the strip with
 15.5 fF between them, now have an empty track between them, and each
 virtual ground's wiring fell from about 47 fF to 39 fF.
+
+7.12 Reference filter after a long power-down
+---------------------------------------------
+
+With the filter nodes left floating in power-down (7.5), vbl and vbp
+drifted to their leakage balance (0.40 V against 0.571 V at tt) and vbd
+and vbn to the supply, and the W 2 / W 4 bypass gates sat near cut-off at
+mid-rail at 1.62 V, so vbn lagged vbd by up to 0.1 V. In power-down,
+keepers now hold vbl at a small copy of m0's current density, fed with
+0.3 uA to 0.5 uA, and vbd through a mirrored copy of mn0, and the bypass
+gates are wide lvt devices. Switches in the masters' legs open in
+power-down (an NMOS at mc0's drain outside the sensed node, a PMOS at m1's
+drain), since with the masters held only by off lvt cascodes the
+power-down current at ff_hot had risen to 15.3 uA. Switching the masters
+off alone moved the leakage balance further (vbl to 1.86 V at ff_hot, over
+1.5 us to recover), which is why the keepers are needed with them. A first
+NMOS switch at vbd had its source at 0.79 V, stayed nearly off at 1.62 V
+from body effect and cut the DAC's sink by 0.6%, so that switch is a PMOS
+at m1's drain. The keepers' and switches' 0.5 pF of gates on the pd net
+shared with the core moved the comparator's decision at 0.1 mV at ff_hot,
+so a local pd inverter inside dac_ref drives them. At release the DAC
+current is now within +0.25% / -0.32% / +0.48% of its final value at tt /
+ss_cold / ff_hot (wake bench, commit 4305dd6, against +78% at tt before),
+and the power-down current at ff_hot is 8.18 uA. The filter resistors went
+from 10 um to 9.4 um, which puts the filter's corner between 1.04 MHz
+(ff_rc_high) and 1.92 MHz (ss_rc_low) over all eight corners.

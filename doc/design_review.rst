@@ -450,3 +450,97 @@ each finding with the run that covers it.
        sign-off settings themselves, so no setting was changed.
      - ``make settings``, recorded in ``doc/cpu_time.rst``, sections 1
        to 5
+
+7. Findings against the drawn circuit
+=====================================
+
+The review of the drawn circuit found faults that its figures hid (F1 to
+F6), and the review of the plan for their repair added one on the
+reference's filter (G2). The table lists each finding with the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - dac_ref's pfet_01v8 pair, its gates at vref = 0.5 V, left its tail
+       2.8 mV at ss_cold, so the reference loop's gain collapsed while
+       pm_ref read well, and the amplifier gave 79% of the input noise
+       (424 uV against 150 uV).
+     - high
+     - A current-mirror OTA with a pfet_01v8_lvt pair in weak inversion,
+       body at vdd, masters at four times the DAC current into Rref/4, a
+       four times larger NMOS sink in the DAC, and an RC filter of 1 MHz
+       to 2 MHz with 46 pF on vbp and vbn.
+     - stab bench (a0_ref_db, ugf_ref_mhz, tail_margin_ref_v, fc_vbp_mhz,
+       fc_vbn_mhz beside pm_ref_deg) at every corner, crossed ones
+       included; blocks bench noise split (noise_in_vrms 138 to 142 uV)
+   * - G2
+     - A filter whose capacitors are emptied in power-down leaves the
+       DAC current far from its value when the integrators are released.
+     - high
+     - The filter's resistors are bypassed while int_rst is held, and in
+       power-down keepers hold the filter nodes near their operating point
+       while switches open the masters' legs. The DAC current is within
+       0.49% of its final value at release at tt, ss_cold and ff_hot, and
+       the power-down current is 8.18 uA at ff_hot. A study at the crossed
+       corners read -2.6% (ss_hot) and +2.3% (ff_rc_high), which stands in
+       ``signoff/pending``.
+     - wake bench (dac_release_err_pct) at every corner
+   * - F2
+     - The summer overshot by 16% at ss_cold and settled in 12 ns to
+       17 ns, while tau_sum_clk, taken as a first-order lag, could not
+       show it.
+     - high
+     - ota_sum is a single folded-cascode stage compensated by its load,
+       with 8.5 fF across Rf. The stab bench fits a second-order step and
+       the coefficient study and the model carry its natural frequency and
+       damping at each corner; the search was run again with it and not
+       taken (``doc/design_notes.rst``, 7.8).
+     - stab bench (settle_sum_ns, overshoot_sum_pct, err1t_sum_pct,
+       fn_sum_mhz, zeta_sum) at every corner; ``doc/coefficients.rst``
+   * - F3
+     - th's 5 fF hold capacitors had more coupling than capacitance, so
+       19% to 28% of the next input reached the held output.
+     - high
+     - 40 fF hold capacitors at the port edge, a vss shield between th's
+       input and output tracks and under the bus, rstb between the held
+       outputs, and a W 6 slave PMOS. The held-output error is -1.30% /
+       -2.63% / -0.89% at tt / ss_cold / ff_hot; ss_cold stays open with
+       three recorded attempts.
+     - blocks bench (hold_feedthrough, hold_memory) at every corner;
+       ``th-coupling`` in ``signoff/pending``
+   * - F4
+     - gm set the virtual grounds' offset with a W 0.5 against W 6 sense
+       pair, whose threshold spread could starve the summer's tail at
+       ss_cold.
+     - medium
+     - Equal sense pairs with a resistor level shift in their sources.
+     - ``make mismatch``: the summer's tail margin over the ten fixed-seed
+       samples at ss_cold, 0.091 V to 0.114 V (``doc/design_notes.rst``,
+       7.11)
+   * - F5
+     - The benches fed the macro from one ideal supply, so no supply
+       bounce reached the DAC or the comparator.
+     - medium
+     - Every loop bench feeds the macro through 1 nH and 0.5 Ohm a rail,
+       with the macro's vss as the reference node.
+     - ``main`` bench at tt with and without it, 48.47 and 48.44 dB
+       (``doc/design_notes.rst``, 7.6)
+   * - F6
+     - The model agreed with the transistors at DC only; the transistor
+       spectrum at ss_cold lay 5.5 dB under the model's.
+     - high
+     - F1 and F2 repaired; the model takes the summer's second-order
+       response. The comparator's race against the flip-flop and its
+       kickback were measured (race bench).
+     - ``make main`` at three corners against the model's spectrum on
+       the same record, within 0.19 / 1.42 / 0.74 dB
+       (``doc/design_notes.rst``, 7.9); race bench at three corners
+       (``doc/design_notes.rst``, 7.7)
