@@ -42,13 +42,13 @@ C {devices/lab_pin.sym} 1000 130 0 0 {name=l14 sel=true lab=vss}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l15 sel=true lab=ib}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l16 sel=true lab=vss}
 T {2 x ib for the top sources} 920 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M18 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M18 L=0.25 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 70 0 0 {name=l17 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1260 130 0 0 {name=l18 sel=true lab=ptd}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l19 sel=true lab=ptop}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l20 sel=true lab=vdd}
 T {top source diode, density of M32} 1180 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M36 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=M36 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 70 0 0 {name=l21 sel=true lab=ptd}
 C {devices/lab_pin.sym} 1520 130 0 0 {name=l22 sel=true lab=ptop}
 C {devices/lab_pin.sym} 1480 100 0 1 {name=l23 sel=true lab=pcas}
@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} 1780 130 0 0 {name=l26 sel=true lab=vss}
 C {devices/lab_pin.sym} 1740 100 0 1 {name=l27 sel=true lab=ib}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l28 sel=true lab=vss}
 T {copy of ib for the PMOS cascode bias} 1700 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=M28 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 70 0 0 {name=l29 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2040 130 0 0 {name=l30 sel=true lab=pcas}
 C {devices/lab_pin.sym} 2000 100 0 1 {name=l31 sel=true lab=pcas}
 C {devices/lab_pin.sym} 2040 100 0 0 {name=l32 sel=true lab=vdd}
-T {PMOS cascode bias: long diode} 1960 145 0 0 0.2 0.2 {}
+T {PMOS cascode bias: one narrow finger at the cascode length, about 5 times its current density, so the top sources keep about 35 mV over their saturation voltage at ss_cold. Several fingers of the same width leave about 20 mV and settle slower.} 1960 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M29 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l33 sel=true lab=vdd}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l34 sel=true lab=ncas}
@@ -132,13 +132,13 @@ C {devices/lab_pin.sym} 740 530 0 0 {name=l74 sel=true lab=ptop}
 C {devices/lab_pin.sym} 700 500 0 1 {name=l75 sel=true lab=pdb}
 C {devices/lab_pin.sym} 740 500 0 0 {name=l76 sel=true lab=vdd}
 T {pd: top source gate to vdd} 660 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 500 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 500 0 0 {name=M1 L=0.15 W=52 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l77 sel=true lab=fn}
 C {devices/lab_pin.sym} 1000 530 0 0 {name=l78 sel=true lab=tail}
 C {devices/lab_pin.sym} 960 500 0 1 {name=l79 sel=true lab=inp}
 C {devices/lab_pin.sym} 1000 500 0 0 {name=l80 sel=true lab=vss}
-T {input: its Cgs is on the virtual ground} 920 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 500 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input: W 52 puts Vgs low enough for 0.11 V over the tail at ss_cold; its Cgs is on the virtual ground} 920 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 500 0 0 {name=M2 L=0.15 W=52 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 470 0 0 {name=l81 sel=true lab=fp}
 C {devices/lab_pin.sym} 1260 530 0 0 {name=l82 sel=true lab=tail}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l83 sel=true lab=inn}
@@ -150,37 +150,37 @@ C {devices/lab_pin.sym} 1520 530 0 0 {name=l86 sel=true lab=vss}
 C {devices/lab_pin.sym} 1480 500 0 1 {name=l87 sel=true lab=ib}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l88 sel=true lab=vss}
 T {tail: 100 x ib, 1 mA} 1440 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 500 0 0 {name=M32 L=0.25 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 500 0 0 {name=M32 L=0.25 W=232 nf=58 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 470 0 0 {name=l89 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1780 530 0 0 {name=l90 sel=true lab=fp}
 C {devices/lab_pin.sym} 1740 500 0 1 {name=l91 sel=true lab=ptop}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l92 sel=true lab=vdd}
-T {top source: 30 x M18, most of the fold current} 1700 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 500 0 0 {name=M33 L=0.25 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {top source: 29 x M18, 58 x ib, so the CMFB pair sits near balance at ff_hot} 1700 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 500 0 0 {name=M33 L=0.25 W=232 nf=58 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 470 0 0 {name=l93 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2040 530 0 0 {name=l94 sel=true lab=fn}
 C {devices/lab_pin.sym} 2000 500 0 1 {name=l95 sel=true lab=ptop}
 C {devices/lab_pin.sym} 2040 500 0 0 {name=l96 sel=true lab=vdd}
 T {top source: matched to M32} 1960 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=M4 L=0.25 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=M4 L=0.25 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l97 sel=true lab=vdd}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l98 sel=true lab=fp}
 C {devices/lab_pin.sym} 180 700 0 1 {name=l99 sel=true lab=cmfb}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l100 sel=true lab=vdd}
 T {top source, CMFB part: 1.5 x M13} 140 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 700 0 0 {name=M5 L=0.25 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 700 0 0 {name=M5 L=0.25 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 670 0 0 {name=l101 sel=true lab=vdd}
 C {devices/lab_pin.sym} 480 730 0 0 {name=l102 sel=true lab=fn}
 C {devices/lab_pin.sym} 440 700 0 1 {name=l103 sel=true lab=cmfb}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l104 sel=true lab=vdd}
 T {top source, CMFB part: matched to M4} 400 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 700 0 0 {name=M6 L=0.15 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 700 0 0 {name=M6 L=0.15 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 670 0 0 {name=l105 sel=true lab=fp}
 C {devices/lab_pin.sym} 740 730 0 0 {name=l106 sel=true lab=outp}
 C {devices/lab_pin.sym} 700 700 0 1 {name=l107 sel=true lab=pcas}
 C {devices/lab_pin.sym} 740 700 0 0 {name=l108 sel=true lab=vdd}
-T {PMOS cascode: gm sets the fold pole} 660 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 700 0 0 {name=M7 L=0.15 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS cascode: W 72 for a low saturation voltage at the top of the swing} 660 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 700 0 0 {name=M7 L=0.15 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l109 sel=true lab=fn}
 C {devices/lab_pin.sym} 1000 730 0 0 {name=l110 sel=true lab=outn}
 C {devices/lab_pin.sym} 960 700 0 1 {name=l111 sel=true lab=pcas}
@@ -239,37 +239,37 @@ C {devices/lab_pin.sym} 1520 930 0 0 {name=l143 sel=true lab=cmtail}
 C {devices/lab_pin.sym} 1480 900 0 1 {name=l144 sel=true lab=cmgate}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l145 sel=true lab=vss}
 T {CMFB pair: output CM high steals from M13} 1440 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 900 0 0 {name=M11 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 900 0 0 {name=M11 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 870 0 0 {name=l146 sel=true lab=cmfb}
 C {devices/lab_pin.sym} 1780 930 0 0 {name=l147 sel=true lab=cmtail}
 C {devices/lab_pin.sym} 1740 900 0 1 {name=l148 sel=true lab=vcm}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l149 sel=true lab=vss}
-T {CMFB pair} 1700 945 0 0 0.2 0.2 {}
+T {CMFB pair: twice M10, so the output CM sits about 30 mV over vcm and lifts the virtual grounds} 1700 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 900 0 0 {name=M12 L=1 W=320 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 870 0 0 {name=l150 sel=true lab=cmtail}
 C {devices/lab_pin.sym} 2040 930 0 0 {name=l151 sel=true lab=vss}
 C {devices/lab_pin.sym} 2000 900 0 1 {name=l152 sel=true lab=ib}
 C {devices/lab_pin.sym} 2040 900 0 0 {name=l153 sel=true lab=vss}
 T {CMFB tail: 160 uA} 1960 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=M13 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=M13 L=0.25 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l154 sel=true lab=vdd}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l155 sel=true lab=cfd}
 C {devices/lab_pin.sym} 180 1100 0 1 {name=l156 sel=true lab=cmfb}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l157 sel=true lab=vdd}
 T {CMFB diode: drives M4 and M5} 140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1100 0 0 {name=M37 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1100 0 0 {name=M37 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1070 0 0 {name=l158 sel=true lab=cfd}
 C {devices/lab_pin.sym} 480 1130 0 0 {name=l159 sel=true lab=cmfb}
 C {devices/lab_pin.sym} 440 1100 0 1 {name=l160 sel=true lab=pcas}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l161 sel=true lab=vdd}
 T {cascode: M13 sees the Vds of M4} 400 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1100 0 0 {name=M14 L=0.25 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1100 0 0 {name=M14 L=0.25 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1070 0 0 {name=l162 sel=true lab=vdd}
 C {devices/lab_pin.sym} 740 1130 0 0 {name=l163 sel=true lab=crd}
 C {devices/lab_pin.sym} 700 1100 0 1 {name=l164 sel=true lab=cmref}
 C {devices/lab_pin.sym} 740 1100 0 0 {name=l165 sel=true lab=vdd}
 T {CMFB diode: balance} 660 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1100 0 0 {name=M38 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1100 0 0 {name=M38 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l166 sel=true lab=crd}
 C {devices/lab_pin.sym} 1000 1130 0 0 {name=l167 sel=true lab=cmref}
 C {devices/lab_pin.sym} 960 1100 0 1 {name=l168 sel=true lab=pcas}
