@@ -186,13 +186,13 @@ C {devices/lab_pin.sym} 1000 730 0 0 {name=l110 sel=true lab=outn}
 C {devices/lab_pin.sym} 960 700 0 1 {name=l111 sel=true lab=pcas}
 C {devices/lab_pin.sym} 1000 700 0 0 {name=l112 sel=true lab=vdd}
 T {PMOS cascode: matched to M6} 920 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 700 0 0 {name=M8 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 700 0 0 {name=M8 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 670 0 0 {name=l113 sel=true lab=outp}
 C {devices/lab_pin.sym} 1260 730 0 0 {name=l114 sel=true lab=sp}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l115 sel=true lab=ncas}
 C {devices/lab_pin.sym} 1260 700 0 0 {name=l116 sel=true lab=vss}
-T {NMOS cascode} 1180 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=M9 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode: W 16 keeps its drain off the output; at W 24 mismatch took the ss_cold step past 3.5 ns} 1180 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=M9 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 670 0 0 {name=l117 sel=true lab=outn}
 C {devices/lab_pin.sym} 1520 730 0 0 {name=l118 sel=true lab=sn}
 C {devices/lab_pin.sym} 1480 700 0 1 {name=l119 sel=true lab=ncas}
