@@ -86,7 +86,12 @@ meas tran v_min min vs from=628.91n to=4628.91n
 meas tran idd_avg avg idd from=628.91n to=4628.91n
 let power_mw = 1e3*idd_avg*v(vdd)[0]
 
-* linear swing of each integrator OTA
+* linear swing of each integrator OTA, on the transient's own uniform grid:
+* the loop's clock breakpoints can leave two time points so close together
+* that deriv's polynomial fit fails and no gain is computed
+set loopplot = $curplot
+linearize v(o1p) v(o1n) v(a1p) v(a1n) v(o2p) v(o2n) v(a2p) v(a2n)
+set sweepplot = $curplot
 let vod = v(o1p) - v(o1n)
 let vid = v(a1p) - v(a1n)
 let gain = deriv(vod)/deriv(vid)
@@ -112,6 +117,9 @@ let swing_int2_v = abs(vneg_int2)
 if abs(vpos_int2) < swing_int2_v
   let swing_int2_v = abs(vpos_int2)
 end
+setplot $loopplot
+let swing_int1_v = {$sweepplot}.swing_int1_v
+let swing_int2_v = {$sweepplot}.swing_int2_v
 
 let x1_peak_v = abs(x1_max)
 if abs(x1_min) > x1_peak_v
