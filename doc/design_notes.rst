@@ -698,11 +698,13 @@ so the comparator carries no memory into v worth modelling.
 The coefficient study and the model now carry the summer as a second-order
 response fitted to its step at each corner (``python/rotsa/summer.toml``),
 referred to RC 1.00 and taken at the slowest corner on the grid (f_n0 =
-1.813 per clock, zeta 0.904, ff_hot). With it the realized coefficients
-give 48.5 dB worst of the nine RC and delay points, a loop-delay cost of at
-most 1.2 dB and 0.23% FS of averaged DC error (``make coeffs`` stage
-``--no-search``, ``doc/coefficients.rst``). The whole search was run again
-with the same response (``python3 -m rotsa.coeffs``, seed 1, 1600 + 10
+1.813 per clock, zeta 0.904, ff_hot, for the summer of commit 60d6523).
+With it the realized coefficients gave 48.5 dB worst of the nine RC and
+delay points, a loop-delay cost of at most 1.2 dB and 0.23% FS of averaged
+DC error (``make coeffs`` stage ``--no-search``). With the summer as it
+now stands (f_n0 = 1.741 per clock, zeta 0.889) they give 49.1 dB, 1.9 dB
+and 0.23% FS (``doc/coefficients.rst``). The whole search was run again
+with the first of these responses (``python3 -m rotsa.coeffs``, seed 1, 1600 + 10
 evaluations, 22.5 CPU minutes, the study of commit 2a3ca38). Its optimum,
 a1 1.132, a2 0.324, g1 0.003656, k0 1.930, kf -0.293, reaches 49.7 dB
 worst of nine with a loop-delay cost of 0.1 dB. Its feed-forward stage found
