@@ -801,3 +801,74 @@ ss_cold / ff_hot (wake bench, commit 4305dd6, against +78% at tt before),
 and the power-down current at ff_hot is 8.18 uA. The filter resistors went
 from 10 um to 9.4 um, which puts the filter's corner between 1.04 MHz
 (ff_rc_high) and 1.92 MHz (ss_rc_low) over all eight corners.
+
+7.13 Summer linear swing
+------------------------
+
+The first folded cascode's cascode gates came from high-density diodes,
+the PMOS one W 1 L 0.5 against cascodes of L 0.15, which left the top
+sources 0.08 V (ss_cold) to 0.21 V (ff_hot) over their saturation voltage,
+and the top sources and cascodes themselves had 0.13 V to 0.28 V of
+saturation voltage. The summer's linear swing (blocks bench, sum_swing_v)
+read 0.95 V at ss_cold and 0.86 V at ff_hot, under the 1.0 V of the plan
+and near v's 0.8 V at ff_hot. The top sources and PMOS cascodes are now
+twice as wide and the PMOS cascode bias is one W 0.42 L 0.15 finger at
+about five times the cascodes' current density, which leaves 35 mV to
+90 mV over the top sources' saturation voltage; the swing is 1.11 V at
+ss_cold and 1.10 V at ff_hot (commit 7b3da20). Four such fingers left
+20 mV and settled in 3.58 ns at ss_cold, and a lower NMOS cascode bias
+lowered the ff_hot swing, since the gain at zero output falls with it.
+
+7.14 Summer tail margin
+-----------------------
+
+At ss_cold the W 40 input pair needed 0.734 V of Vgs with the virtual
+grounds at 0.878 V, which left the tail 0.088 V over its saturation
+voltage. The pair is now W 52 (11 mV less Vgs), and the CMFB pair is
+unequal (M11 twice M10) with the fixed top current cut to 58 times ib, so
+the output common mode sits about 30 mV over vcm at ss_cold and about
+90 mV at ff_hot, and Rf carries about half of it to the virtual grounds.
+The margin is 0.111 V at ss_cold, and at least 0.084 V over the ten
+fixed-seed samples of the stab bench there. The NMOS cascodes went from
+W 24 to W 16, because at W 24 two of those samples settled in 4.3 ns to
+4.6 ns.
+
+7.15 Summer damping across the crossed corners
+----------------------------------------------
+
+The summer's damping moves with the amplifier's output conductance (its
+DC gain is 34 dB at ff against 40 dB at ss, and runs at tt's passives and
+temperature gave zeta 0.76 with ss devices and 0.92 with ff) and with Cf,
+a 1.9 um MIM square whose value changes by 1.51 times between the
+capacitor corners because the edge allowance adds to its area (zeta 0.74
+at cap_low, 0.90 at cap_high). ss_rc_low (zeta 0.67, 3.4% to 6.0%
+overshoot) and ff_rc_high (zeta 1.08, 6.3 ns) are the two extremes, and
+ss_hot settles in 4.0 ns to 4.4 ns. A larger Cf met ss_rc_low but took
+ss_cold to 4.24 ns, extra load capacitance narrowed the spread by 6%, L
+0.25 cascodes removed the device-corner effect but cut ss_rc_low's phase
+margin to 54 degrees and the ff_hot swing to 0.94 V, and 20% more tail
+current took ss_cold to 3.53 ns. An amplifier whose gain holds at the ff
+corners, a Cf with less edge spread and more crossover at the slow
+corners remain to be tried (``signoff/pending``, ``summer-step``).
+
+7.16 The conv bench's swing on close time points
+------------------------------------------------
+
+The conv bench took each integrator amplifier's linear swing with deriv on
+the loop transient's own time points. The clock breakpoints can leave two
+of them almost on top of each other, deriv's fit then failed, and neither
+swing nor the power was measured. With the second ota_sum this happened at
+tt. The swing is now computed on a uniform grid made by linearize, which
+moves the figures by under 15 uV on an identical circuit.
+
+7.17 Common-mode margin of the summer over mismatch
+---------------------------------------------------
+
+The stab bench at ss_cold over its ten fixed-seed samples (``signoff sim
+signoff/rotsa.toml stab --corner ss_cold --samples 10``, commit 7b3da20)
+reads pm_cmfb as low as 38.9 degrees (the summer's common-mode loop,
+sample 3) and 44.4 degrees (int2's, sample 1), against 67 to 74 degrees
+without mismatch. The ota_sum of commit 2a3ca38 fell to 38.4 degrees on
+the same seeds, so the weakness predates the second pass. The locked
+pm_cmfb row has no samples and is met at every corner; the figure stands
+in ``signoff/pending``.
