@@ -505,7 +505,8 @@ covers it.
        taken (``doc/design_notes.rst``, 7.8).
      - stab bench (settle_sum_ns, overshoot_sum_pct, err1t_sum_pct,
        fn_sum_mhz, zeta_sum) at every corner; ``doc/coefficients.rst``;
-       ``summer-step`` in ``signoff/pending`` for three crossed corners
+       ``summer-step`` in ``signoff/pending`` for ss_cold (3.79 ns) and
+       three crossed corners, with three recorded attempts
    * - F3
      - th's 5 fF hold capacitors had more coupling than capacitance, so
        19% to 28% of the next input reached the held output.
