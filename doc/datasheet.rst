@@ -101,8 +101,12 @@ conversion (``doc/design_notes.rst``, 4.14).
 With pd high every bias gate goes to its rail, the OTAs' output stages are
 turned off, the comparator's, track-and-hold's and flip-flop's clocks stop
 at the first gate, the sequencer's clock stops, and the flip-flop and the
-sequencer are held in reset. bs and ready are low. The clock may keep
-running and the driver may stay at its common mode.
+sequencer are held in reset. bs and ready are low. The DAC and its
+reference's masters are switched off, while small keepers hold the
+reference's filter nodes near their operating point, so that the DAC
+current is within 0.5% of its final value when the integrators are
+released. The clock may keep running and the driver may stay at its
+common mode.
 
 4.3 Wake-up
 -----------
@@ -130,8 +134,9 @@ typical (tt) and maximum over the corners tt (1.8 V, 25 C), ss_cold
 (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C,
 resistors and capacitors low), beside its limit. Every figure comes from
 one ``signoff run signoff/rotsa.toml`` (``make test`` on a clean clone at
-commit 8c75c8b), except the core's loop delay, which comes from ``signoff
-run signoff/core.toml`` in the same run. In the transistor benches the
+commit bb309d8), except the core's loop delay, which comes from ``signoff
+run signoff/core.toml`` in the same run. Every loop bench feeds the macro
+through 1 nH and 0.5 Ohm a rail. In the transistor benches the
 fast-loop core is its extracted layout and every other block is its
 schematic (source "extracted core"); the model's figures take their
 parameters from block simulations of the same kind at the same corner.
@@ -155,7 +160,7 @@ mid-period, so they move in steps of one bit of the 512-clock window,
    * - DC tracking error, +-0.5 FS
      - 512 clocks, every corner
      - 0
-     - 0.39
+     - 0
      - 0.78
      - <= 2
      - % FS
@@ -164,30 +169,30 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - tt, 10 fixed-seed samples
      - 0
      - 
-     - 1.17
+     - 0.78
      - <= 2
      - % FS
      - extracted core, dc
    * - First integrator swing
      - -6 dBFS 500 kHz, of linear swing
-     - 29.8
-     - 30.8
-     - 47.1
+     - 30.1
+     - 36.8
+     - 44.8
      - <= 80
      - %
      - extracted core, conv
    * - Second integrator swing
      - -6 dBFS 500 kHz, of linear swing
-     - 14.7
-     - 14.7
-     - 41.7
+     - 13.2
+     - 17.3
+     - 35.1
      - <= 80
      - %
      - extracted core, conv
    * - Power
      - converting, tt
      - 
-     - 6.57
+     - 7.22
      - 
      - <= 16
      - mW
@@ -212,45 +217,45 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - +0.5 FS, 512 clocks
      - 0
      - 0
-     - 0.39
+     - 0.78
      - <= 2
      - % FS
      - extracted core, wake
    * - Peak SNDR in 2 MHz
      - RC at 0.75, 1.00, 1.25 of nominal, noise estimated
-     - 47.33
-     - 52.44
-     - 52.75
+     - 48.93
+     - 52.10
+     - 52.23
      - >= 56 (stretch 60), not met
      - dB
      - model, model bench
    * - Loop-delay cost, 1.0T to 1.3T
      - corner's own RC
-     - -1.03
-     - 0.37
-     - 0.37
+     - -0.74
+     - 0.38
+     - 0.38
      - <= 3
      - dB
      - model, eld
    * - Model against transistors
      - bitstream mean at +-0.5 FS
+     - 0
      - 0.39
      - 0.39
-     - 0.78
      - <= 1
      - % FS
      - model and extracted core, agree
    * - Phase margin, first integrator
      - in place
-     - 88.5
-     - 92.5
-     - 98.7
+     - 88.9
+     - 92.8
+     - 98.8
      - >= 45
      - deg
      - extracted core, stab
    * - Phase margin, second integrator
      - in place
-     - 89.0
+     - 88.8
      - 90.0
      - 90.0
      - >= 45
@@ -258,25 +263,25 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - extracted core, stab
    * - Phase margin, summer
      - in place
-     - 53.3
-     - 56.9
-     - 58.8
+     - 80.7
+     - 82.3
+     - 85.7
      - >= 45
      - deg
      - extracted core, stab
    * - Phase margin, worst CMFB loop
      - in place
-     - 58.8
-     - 63.0
-     - 66.4
+     - 67.0
+     - 70.1
+     - 74.4
      - >= 45
      - deg
      - extracted core, stab
    * - Phase margin, reference loop
      - in place
-     - 53.2
-     - 53.2
-     - 55.9
+     - 78.0
+     - 78.9
+     - 83.3
      - >= 45
      - deg
      - extracted core, stab
@@ -412,8 +417,9 @@ core-png``).
 
 The specification asks for at least 56 dB of peak SNDR in 2 MHz on the
 model at the worst corner, and the modulator does not meet it. The model
-gives 47.33 dB at its worst point (ff_hot, integrator time constants at
-1.25 of nominal) and 51.3 to 52.8 dB at nominal RC. With a loop delay of one clock or more every realizable NTF of
+gives 48.93 dB at its worst point (ff_hot, integrator time constants at
+1.25 of nominal) and 52.07 to 52.23 dB at nominal RC (clean-clone run of
+bb309d8). With a loop delay of one clock or more every realizable NTF of
 this loop has h1 = 0, and a second-order 1-bit loop of that kind peaks at
 about 52 dB at OSR 32, before the RC spread. Three attempts on the model
 (track-and-hold without its coupling, a summer twice as fast, a loop delay

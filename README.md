@@ -90,45 +90,38 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every figure comes from one `signoff run signoff/rotsa.toml` (the run of
-`make test`, in the clean-clone CI run of commit 3db70b8), in which the
+`make test`, in the clean-clone CI run of commit bb309d8), in which the
 fast-loop core is its extracted layout, with parallel fingers merged and
 shorted dummies dropped, and every other block is its schematic; the
-table says "extracted core" for those. The model's figures take their
+table says "extracted core" for those. Every loop bench feeds the macro
+through 1 nH and 0.5 Ohm a rail. The model's figures take their
 parameters from block simulations of the same kind at the same corner.
 The core's own row comes from `signoff run signoff/core.toml` in the same
-run (SIGNOFF PASS: drc, lvs, pex, core_delay, the decision-time goal and
-the planted layout fault). All four planted faults of
-`signoff/rotsa.toml` were caught, among them `seq_clock_ungated` by
-pd_current. `doc/datasheet.rst` gives the minimum, typical and maximum of
+run. `doc/datasheet.rst` gives the minimum, typical and maximum of
 each row. The tracking and agreement rows take the mean of the bits read
 at mid-period, so they move in steps of one bit of 512, 0.39% FS
-(`doc/design_notes.rst`, 4.14). With the merged netlist the fixed seeds of
-the mismatch run draw other samples than before: the ten samples now read
-0.39, 0.78, 0.39, 0.78, 0, 0.78, 0.78, 0.78, 0.39 and 0% FS (seeds 1 to
-10), against 0 to 1.17% FS on the split netlist. No row moved by more than
-its step from the run of 8c75c8b: tracking at tt and the worst mismatch
-sample each moved by one bit of their window, wake tracking at ss_cold by
-one bit, and pd by 0.04 uA, as the chaotic loop gives other trajectories on
-the merged netlist.
+(`doc/design_notes.rst`, 4.14). The ten mismatch samples read 0.39, 0,
+0.78, 0.78, 0.39, 0.78, 0.39, 0.78, 0 and 0.78% FS (seeds 1 to 10).
+CORE_AND_FAULTS
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | DC tracking at +-0.5 FS, typical | at most 2% FS | 0% FS | tt | extracted core, dc bench |
 | DC tracking at +-0.5 FS, every corner | at most 2% FS | 0.78% FS | ff_hot | extracted core, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 0.78% FS | tt sample 2 | extracted core, dc bench |
-| First integrator swing, -6 dBFS 500 kHz | at most 80% | 47.1% | ff_hot | extracted core, conv bench |
-| Second integrator swing | at most 80% | 41.7% | ff_hot | extracted core, conv bench |
-| Power, converting | at most 16 mW | 6.57 mW | tt | extracted core, conv bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 0.78% FS | tt samples 3, 4, 6, 8, 10 | extracted core, dc bench |
+| First integrator swing, -6 dBFS 500 kHz | at most 80% | 44.8% | ff_hot | extracted core, conv bench |
+| Second integrator swing | at most 80% | 35.1% | ff_hot | extracted core, conv bench |
+| Power, converting | at most 16 mW | 7.22 mW | tt | extracted core, conv bench |
 | Power-down supply current | at most 25 uA | 5.97 uA | ff_hot | extracted core, then the routed sequencer's standard cells on the clock and pd it delivered, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | 0.39% FS | ss_cold, ff_hot | extracted core, wake bench |
-| Phase margin, int1 / int2 / summer | at least 45 deg | 88.5 / 89.0 / 53.3 deg | ff_hot | extracted core, stab bench |
-| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 58.8 / 53.2 deg | ff_hot / tt | extracted core, stab bench |
+| Tracking after ready | at most 2% FS | 0.78% FS | ff_hot | extracted core, wake bench |
+| Phase margin, int1 / int2 / summer | at least 45 deg | 88.9 / 88.8 / 80.7 deg | ff_hot / ff_hot / ss_cold | extracted core, stab bench |
+| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 67.0 / 78.0 deg | ff_hot / ss_cold | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
 | Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
-| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 47.33 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
-| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.37 dB | tt | model, eld bench |
-| Model against transistors, +-0.5 FS | at most 1% FS | 0.78% FS | ff_hot | model and extracted core, agree bench |
+| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 48.93 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
+| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.38 dB | tt | model, eld bench |
+| Model against transistors, +-0.5 FS | at most 1% FS | 0.39% FS | tt, ff_hot | model and extracted core, agree bench |
 | Sequencer bench around the model | no failure | 0 failures | tt | sequencer RTL and model, logic bench |
 | Sequencer reset test | no unknown output | 0 outputs | tt | sequencer RTL, logic bench |
 | Sequencer routing, DRC and antenna violations | none | 0 | | stock OpenROAD flow, flow bench |
