@@ -24,7 +24,7 @@ clocks of quantizer delay.
   resistor matched to the input resistors, so the loop gain is a resistor
   ratio
 * 1.62 V to 1.98 V, -40 C to 125 C, 6.6 mW at typical
-* Power-down to about 6 uA with the clock running, and a wake-up sequencer
+* Power-down to about 8 uA with the clock running, and a wake-up sequencer
   that raises ready 0.88 us after pd falls
 
 2. Block diagram
@@ -201,7 +201,7 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - ff_hot, clock running, with the sequencer's cells
      - 
      - 
-     - 6.01
+     - 8.18
      - <= 25
      - uA
      - extracted core, pd

@@ -112,7 +112,7 @@ CORE_AND_FAULTS
 | First integrator swing, -6 dBFS 500 kHz | at most 80% | 44.8% | ff_hot | extracted core, conv bench |
 | Second integrator swing | at most 80% | 35.1% | ff_hot | extracted core, conv bench |
 | Power, converting | at most 16 mW | 7.22 mW | tt | extracted core, conv bench |
-| Power-down supply current | at most 25 uA | 5.97 uA | ff_hot | extracted core, then the routed sequencer's standard cells on the clock and pd it delivered, pd bench |
+| Power-down supply current | at most 25 uA | 8.18 uA | ff_hot | extracted core, then the routed sequencer's standard cells on the clock and pd it delivered, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
 | Tracking after ready | at most 2% FS | 0.78% FS | ff_hot | extracted core, wake bench |
 | Phase margin, int1 / int2 / summer | at least 45 deg | 88.9 / 88.8 / 80.7 deg | ff_hot / ff_hot / ss_cold | extracted core, stab bench |
