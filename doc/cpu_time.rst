@@ -598,3 +598,37 @@ same; its matrix keeps 1987 fill-in non-zeroes and the same cut took 73.9 s
 against 71.9 s, 3% more, with 6% more time points. The 1 nH branches add
 ringing at the clock edges: the supply at the macro's pins moved by 69 mV
 peak to peak at tt in that cut.
+
+14. Clean-clone run after the repairs
+=====================================
+
+The clean-clone ``.ci/run`` of commit bb309d8 (``HOME= CI=true``, TERM
+unset, the 8-core AMD EPYC machine, shared for its first 35 minutes with a
+dc run of ``make mismatch`` at two jobs) spent the CPU minutes below in
+the spec check of ``signoff/rotsa.toml``, as ``python3 -m rotsa.cputime``
+adds them from the run folders.
+
+=====  ====  =======  ===========
+Bench  Runs  Minutes  3db70b8 min
+=====  ====  =======  ===========
+dc     13    127.8    92.1
+wake   3     31.3     17.2
+agree  3     29.5     20.5
+pd     1     28.2     7.2
+conv   3     24.0     16.7
+model  9     7.2      8.5
+eld    3     3.3      3.1
+stab   3     2.9      2.9
+flow   1     1.8      2.0
+start  3     0.1      0.1
+logic  1     0.1      0.1
+Sum    43    256.2
+=====  ====  =======  ===========
+
+Every loop bench grew, a dc run from 7.1 to 9.8 minutes and the pd run
+fourfold. The repaired circuit (the reference's 46 pF filters, keepers and
+switches, the folded-cascode summer) and the package impedance of the loop
+benches both enter, and the planted fault seq_clock_ungated, whose clock
+runs through the power-down, spent over 18 minutes on its loop run alone
+against about 5 before. Which of them costs what was not measured. The
+budget of 150 minutes stays open (``ci-budget`` in ``signoff/pending``).
