@@ -96,13 +96,15 @@ shorted dummies dropped, and every other block is its schematic; the
 table says "extracted core" for those. Every loop bench feeds the macro
 through 1 nH and 0.5 Ohm a rail. The model's figures take their
 parameters from block simulations of the same kind at the same corner.
-The core's own row comes from `signoff run signoff/core.toml` in the same
-run. `doc/datasheet.rst` gives the minimum, typical and maximum of
+The spec check ended SIGNOFF OPEN with 22 of 23 items passed, only the
+pending sndr row failing. Its planted faults, `signoff/core.toml` and
+pytest were still running when this table was written, so the core's own
+row comes from `signoff run signoff/core.toml` at commit f09c51b, whose
+circuit is that of bb309d8's core (SIGNOFF PASS). `doc/datasheet.rst` gives the minimum, typical and maximum of
 each row. The tracking and agreement rows take the mean of the bits read
 at mid-period, so they move in steps of one bit of 512, 0.39% FS
 (`doc/design_notes.rst`, 4.14). The ten mismatch samples read 0.39, 0,
 0.78, 0.78, 0.39, 0.78, 0.39, 0.78, 0 and 0.78% FS (seeds 1 to 10).
-CORE_AND_FAULTS
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -118,7 +120,7 @@ CORE_AND_FAULTS
 | Phase margin, int1 / int2 / summer | at least 45 deg | 88.9 / 88.8 / 80.7 deg | ff_hot / ff_hot / ss_cold | extracted core, stab bench |
 | Phase margin, worst CMFB loop / reference loop | at least 45 deg | 67.0 / 78.0 deg | ff_hot / ss_cold | extracted core, stab bench |
 | Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
-| Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.063 / 1.098 / 1.050 | tt / ss_cold / ff_hot | extracted core, core bench |
+| Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.05 to 1.10 | every corner | extracted core, core bench (core.toml, f09c51b) |
 | Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 48.93 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
 | Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.38 dB | tt | model, eld bench |
 | Model against transistors, +-0.5 FS | at most 1% FS | 0.39% FS | tt, ff_hot | model and extracted core, agree bench |
@@ -136,13 +138,14 @@ Icarus, then simulates the routed sequencer as the kit's standard-cell
 transistors on the clk_seq and pd that the macro delivered, and prints the
 sequencer's clock edges after pd rises (0).
 
-The run of `make test` took 197.4 CPU minutes on an 8-core machine (158.9 in
-an earlier run of the same benches), against the 150 of the plan, which
+The spec check of `signoff/rotsa.toml` alone took 256.2 CPU minutes in
+that run on an 8-core machine, against the 150 of the plan for the whole
+of `make test` (197.4 in the run of 3db70b8 before the repairs), which
 stays open in `signoff/pending` (`ci-budget`, `doc/cpu_time.rst`,
-section 6).
+section 14).
 
 The peak SNDR row is out of reach, as the analysis expected: the
-real-number model of the drawn circuit gives 47.33 dB at its worst
+real-number model of the repaired circuit gives 48.93 dB at its worst
 point against the 56 dB limit, and three recorded attempts on the model
 reached 48.72 dB at best (`doc/attempts/sndr-analysis.rst`). The
 datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical
