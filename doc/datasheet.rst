@@ -135,7 +135,7 @@ typical (tt) and maximum over the corners tt (1.8 V, 25 C), ss_cold
 resistors and capacitors low), beside its limit. Every figure comes from
 one ``signoff run signoff/rotsa.toml`` (``make test`` on a clean clone at
 commit bb309d8), except the core's loop delay, which comes from ``signoff
-run signoff/core.toml`` in the same run. Every loop bench feeds the macro
+run signoff/core.toml`` at commit f09c51b, the same core. Every loop bench feeds the macro
 through 1 nH and 0.5 Ohm a rail. In the transistor benches the
 fast-loop core is its extracted layout and every other block is its
 schematic (source "extracted core"); the model's figures take their
@@ -295,9 +295,9 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - schematic, start
    * - Core loop delay
      - 1 mV at the comparator, 45% duty
-     - 1.050
-     - 1.063
-     - 1.098
+     - 1.05
+     - 
+     - 1.10
      - 1.0 to 1.3
      - clocks
      - extracted core, core (core.toml)
