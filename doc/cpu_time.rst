@@ -629,6 +629,7 @@ Every loop bench grew, a dc run from 7.1 to 9.8 minutes and the pd run
 fourfold. The repaired circuit (the reference's 46 pF filters, keepers and
 switches, the folded-cascode summer) and the package impedance of the loop
 benches both enter, and the planted fault seq_clock_ungated, whose clock
-runs through the power-down, spent over 18 minutes on its loop run alone
-against about 5 before. Which of them costs what was not measured. The
+runs through the power-down, spent over 28 minutes on its loop run alone
+against about 5 before, so the pd bench's time-out went from 60 to 90
+minutes. Which of them costs what was not measured. The
 budget of 150 minutes stays open (``ci-budget`` in ``signoff/pending``).
