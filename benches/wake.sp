@@ -8,6 +8,7 @@
 * expected at clock 154.
 
 .include rig.inc
+.include seq.inc
 
 .param tpd   = {(40 + 0.37)*tper}
 .param vdiff = {vrefv}
@@ -15,18 +16,6 @@
 VINP vinp0 soc {vcmi + vdiff/2}
 VINN vinn0 soc {vcmi - vdiff/2}
 VPD  pd0 soc pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
-
-* ============================================================================
-* Sequencer, in Icarus through d_cosim
-* ============================================================================
-
-ATOD [pd clk_seq] [pd_d clk_d] seq_in
-.model seq_in adc_bridge in_low='vdd/2' in_high='vdd/2' rise_delay=1p fall_delay=1p
-ASEQ [pd_d clk_d] [ready_d rst_d] seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/rotsa_seq.vvp"] delay=1p
-ATOA [ready_d rst_d] [ready rst0] seq_out
-.model seq_out dac_bridge out_low=0 out_high='vdd' t_rise=100p t_fall=100p
-CRDY ready 0 10f
 
 * ============================================================================
 * Figures
