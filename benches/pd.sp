@@ -4,7 +4,7 @@
 * Stimulus
 * ============================================================================
 * pd starts high, as the power-up rule asks, and falls 37% of a period after
-* clock 8. The sequencer releases int_rst about 49 clocks later, the
+* clock 8. The sequencer releases int_rst about 81 clocks later, the
 * modulator converts a +0.25 FS input, pd rises 37.3% of a period after
 * clock 164, and the supply current is averaged from 1 us to 5 us after that
 * with the clock still running.

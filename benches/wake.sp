@@ -4,7 +4,7 @@
 * Stimulus
 * ============================================================================
 * pd falls 37% of a period after clock 40. The sequencer counts 2 clocks of
-* synchronization, 48 of integrator reset and 64 of settling, so ready is
+* synchronization, 80 of integrator reset and 32 of settling, so ready is
 * expected at clock 154.
 
 .include rig.inc

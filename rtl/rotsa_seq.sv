@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module rotsa_seq #(
-    parameter int RESET_CLOCKS  = 48,
-    parameter int SETTLE_CLOCKS = 64
+    parameter int RESET_CLOCKS  = 80,
+    parameter int SETTLE_CLOCKS = 32
 ) (
     input  logic clk,
     input  logic pd,

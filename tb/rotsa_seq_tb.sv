@@ -12,8 +12,8 @@ module rotsa_seq_tb;
   localparam real SAMPLE_NS     = 0.75 * PERIOD_NS;
   localparam real EDGE_NS       = 1.0e-3;             // margin around an edge
   localparam int  SYNC_CLOCKS   = 2;
-  localparam int  RESET_CLOCKS  = 48;
-  localparam int  SETTLE_CLOCKS = 64;
+  localparam int  RESET_CLOCKS  = 80;
+  localparam int  SETTLE_CLOCKS = 32;
   localparam int  RELEASE_CLOCK = SYNC_CLOCKS + RESET_CLOCKS;
   localparam int  READY_CLOCK   = RELEASE_CLOCK + SETTLE_CLOCKS;
   localparam int  TRACK_CLOCKS  = 512;

@@ -177,6 +177,12 @@ def test_split_noise_parts_of_the_schematic_devices():
              "m.xloop.xref.xmks3.msky130_fd_pr__nfet_01v8": "ref_bias",
              "m.xloop.xref.xmkr10.msky130_fd_pr__nfet_01v8": "ref_bias",
              "m.xloop.xref.xmkq.msky130_fd_pr__pfet_01v8": "ref_bias",
+             "m.xloop.xref.xmr1.msky130_fd_pr__nfet_01v8": "ref_bias",
+             "m.xloop.xref.xmqp.msky130_fd_pr__pfet_01v8": "ref_bias",
+             "m.xloop.xref.xmqd3.msky130_fd_pr__nfet_01v8": "ref_bias",
+             "r.xloop.xref.xrq2.x0.rbody": "ref_bias",
+             "m.xloop.xref.xmrn.msky130_fd_pr__nfet_01v8": "ref_bias",
+             "m.xloop.xref.xmru1.msky130_fd_pr__pfet_01v8": "ref_bias",
              "m.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8": "dac_sources"}
     for device, part in names.items():
         owners = [name for name, pattern in blocks.DAC_PARTS.items() if re.search(pattern, device)]

@@ -438,13 +438,13 @@ NOISE_GROUPS = {
 }
 
 # the dac group by part: reference amplifier, its filter, the masters with
-# their power-down switches and Rref, the reference's bias, controls and
-# power-down keepers, and the DAC's own sources
+# their power-down switches and Rref, the reference's bias, controls,
+# power-down keepers and filter precharge, and the DAC's own sources
 DAC_PARTS = {
     "ref_amp":     r"^\w+\.xloop\.xref\.(xma[12]|xmd[12]|xmo[12]|xmp[do]|xmt)\.",
     "ref_filter":  r"^\w+\.xloop\.xref\.(xr[pn]|xms[pn][12])\.",
     "ref_master":  r"^\w+\.xloop\.(xref\.(xm[01]|xmc[01]|xms[01]|xmn0|xmnc0)|xrref\d)\.",
-    "ref_bias":    r"^\w+\.xloop\.xref\.(xmb\d|xmb[du]|xmd[pn]|xmpc|xmncd|xmi\d|xmr\d|xmk[a-z]\d*)\.",
+    "ref_bias":    r"^\w+\.xloop\.xref\.(xmb\d|xmb[du]|xmd[pn]|xmpc|xmncd|xmi\d|xmr\d|xmk[a-z]\d*|xm[qr][a-z]\d*|xrq\d)\.",
     "dac_sources": r"^\w+\.xloop\.xdac\.",
 }
 
