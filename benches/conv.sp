@@ -3,14 +3,15 @@
 * ============================================================================
 * Timing
 * ============================================================================
-* int_rst is released at clock 16, the sine starts there, and the window is
-* the 512 clocks after 64 clocks of settling.
+* The macro wakes from a settled power-down: pd falls 37% of a period after
+* clock 8, the sequencer drives int_rst and ready, and the window is the 512
+* clocks after the measured rise of ready. The sine runs from time zero.
 
 .include rig.inc
+.include seq.inc
 
-.param t0    = {16*tper}
-.param tw0   = {(16 + 64 + 0.5)*tper}
-.param tw1   = {(16 + 64 + 512 + 0.5)*tper}
+.param tpd   = {(8 + 0.37)*tper}
+.param tstop = 4971.6n
 .param famp  = {0.5*vrefv}
 .param fsig  = 500k
 
@@ -18,10 +19,9 @@
 * Stimulus: -6 dBFS is 0.5 V differential peak
 * ============================================================================
 
-VINP vinp0 soc sin({vcmi} {famp} {fsig} {t0})
-VINN vinn0 soc sin({vcmi} {-famp} {fsig} {t0})
-VPD  pd0 soc 0
-VRST rst0 0 pwl(0 {vdd} {t0} {vdd} {t0 + 100p} 0)
+VINP vinp0 soc sin({vcmi} {famp} {fsig} 0)
+VINN vinn0 soc sin({vcmi} {-famp} {fsig} 0)
+VPD  pd0 soc pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
 
 * ============================================================================
 * Linear swing of each OTA, from a slow open-loop sweep
@@ -35,7 +35,7 @@ V2    vdds  0  {vdd}
 VPDS  pds   0  0
 VCMB  vcmb  0  {vdd/2}
 VDRV  vdrv  0  {vdd/2 - 0.05}
-VSW   vsw   0  pwl(0 -0.3 {tw1} 0.3)
+VSW   vsw   0  pwl(0 -0.3 {tstop} 0.3)
 XSWB  pds ibs0 ibs1 ibs2 ibs3 ibs4 ibs5 vcms vdds 0 bias
 XSD3  ibs3 ibs3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
 XSD4  ibs4 ibs4 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5
@@ -68,22 +68,32 @@ RL2N  o2n vcmb 40k
 
 .control
 set num_threads=1
-save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs) v(vdd)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs) v(vdd) v(ready)
 save v(o1p) v(o1n) v(a1p) v(a1n) v(o2p) v(o2n) v(a2p) v(a2n)
-* a .tran line would run a second time in batch mode, so the window times
-* tw0 = 628.91 ns and tw1 = 4628.91 ns are written out here
-tran 250p 4.639u
+* a .tran line would run a second time in batch mode, so the stop time
+* (8.37 + 114 + 512 clocks and 2 more) is written out here; a ready later
+* than clock 124 leaves the window unmeasured and the run fails
+tran 250p 4971.6n
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let vs = v(xdut.vp) - v(xdut.vn)
 let idd = -i(v1)
-meas tran x1_max max x1 from=628.91n to=4628.91n
-meas tran x1_min min x1 from=628.91n to=4628.91n
-meas tran x2_max max x2 from=628.91n to=4628.91n
-meas tran x2_min min x2 from=628.91n to=4628.91n
-meas tran v_max max vs from=628.91n to=4628.91n
-meas tran v_min min vs from=628.91n to=4628.91n
-meas tran idd_avg avg idd from=628.91n to=4628.91n
+let vh = 0.5*v(vdd)[0]
+meas tran t_ready when v(ready)=$&vh rise=1
+let tw0 = t_ready
+let tw1 = t_ready + 512*7.8125e-9
+if tw1 > 4971.6e-9
+  echo "conv: the window after ready ends past the run"
+  quit 1
+end
+meas tran x1_max max x1 from=$&tw0 to=$&tw1
+meas tran x1_min min x1 from=$&tw0 to=$&tw1
+meas tran x2_max max x2 from=$&tw0 to=$&tw1
+meas tran x2_min min x2 from=$&tw0 to=$&tw1
+meas tran v_max max vs from=$&tw0 to=$&tw1
+meas tran v_min min vs from=$&tw0 to=$&tw1
+meas tran idd_avg avg idd from=$&tw0 to=$&tw1
+let ready_us = 1e6*(t_ready - 8.37*7.8125e-9)
 let power_mw = 1e3*idd_avg*v(vdd)[0]
 
 * linear swing of each integrator OTA, on the transient's own uniform grid:
@@ -135,7 +145,7 @@ if abs(v_min) > v_peak_v
 end
 let int1_swing_pct = 100*x1_peak_v/swing_int1_v
 let int2_swing_pct = 100*x2_peak_v/swing_int2_v
-print swing_int1_v swing_int2_v x1_peak_v x2_peak_v v_peak_v int1_swing_pct int2_swing_pct power_mw
+print ready_us swing_int1_v swing_int2_v x1_peak_v x2_peak_v v_peak_v int1_swing_pct int2_swing_pct power_mw
 
 * CPU time of this run, for the per-bench table of doc/cpu_time.rst
 shell sh $ROOT/benches/cputime.sh
