@@ -31,7 +31,7 @@ Xdut  pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd vss bias
 Vm0   ib0 d0 0
 Xd0   d0  d0  vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
 Xd1   ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
-Xd2   ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
+Xd2   ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=50
 Xd3   ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
 Xd4   ib4 ib4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
 Xd5   ib5 ib5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
@@ -43,7 +43,7 @@ Xcopy pdc jb0 jb1 jb2 jb3 jb4 jb5 vcmc vddc vss bias
 Vm0c  jb0 e0 0
 Xe0   e0  e0  vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
 Xe1   jb1 jb1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
-Xe2   jb2 jb2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
+Xe2   jb2 jb2 vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=50
 Xe3   jb3 jb3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
 Xe4   jb4 jb4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5
 Xe5   jb5 jb5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5

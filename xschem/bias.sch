@@ -55,11 +55,12 @@ C {devices/lab_pin.sym} 1780 130 0 0 {name=l24 sel=true lab=ib1}
 C {devices/lab_pin.sym} 1740 100 0 1 {name=l25 sel=true lab=vbp}
 C {devices/lab_pin.sym} 1780 70 0 0 {name=l26 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l27 sel=true lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=M12 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=M12 L=1 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 130 0 0 {name=l28 sel=true lab=ib2}
 C {devices/lab_pin.sym} 2000 100 0 1 {name=l29 sel=true lab=vbp}
 C {devices/lab_pin.sym} 2040 70 0 0 {name=l30 sel=true lab=vdd}
 C {devices/lab_pin.sym} 2040 100 0 0 {name=l31 sel=true lab=vdd}
+T {output to the summer: 20 x core, 100 uA, so that its mirror gates (W 3400, L 1) charge within about 0.1 us of pd falling} 1960 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M13 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l32 sel=true lab=ib3}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l33 sel=true lab=vbp}

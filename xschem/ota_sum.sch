@@ -18,12 +18,12 @@ T {NMOS lvt input folded into PMOS cascodes, one stage compensated by its load} 
 T {The virtual grounds carry about 150 fF against a few fF across Rf, so the loop's high-frequency feedback factor is about 0.05.} 200 -160 0 0 0.3 0.3 {}
 T {One stage puts the unity-gain frequency at gm1/CL with no Miller capacitor, and the fold is the only internal pole.} 200 -130 0 0 0.3 0.3 {}
 T {The CMFB steers only the small top sources M4 and M5, so its loop gain and its range both stay bounded over the corners.} 200 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M0 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M0 L=1 W=200 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 sel=true lab=ib}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l2 sel=true lab=vss}
 C {devices/lab_pin.sym} 180 100 0 1 {name=l3 sel=true lab=ib}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 sel=true lab=vss}
-T {ib diode: 10 uA, L 1 so that every copy tracks it} 140 145 0 0 0.2 0.2 {}
+T {ib diode: 100 uA, L 1 so that every copy tracks it} 140 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M15 L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 70 0 0 {name=l5 sel=true lab=pbias}
 C {devices/lab_pin.sym} 480 130 0 0 {name=l6 sel=true lab=vss}

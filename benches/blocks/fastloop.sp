@@ -32,7 +32,7 @@ V1     vdd      0       {vdd}
 XBIAS  pd ib0 ib1 ib2 ib3 ib4 ib5 vcm vdd 0 bias
 XD0    ib0 ib0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XD1    ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XD2    ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XD2    ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.08
 
 Vclk   clk_src  0 PULSE(0 {vdd} {t0} 100p 100p {0.45*tclk-100p} {tclk})
 Rclk   clk_src  clk 50
