@@ -872,3 +872,80 @@ without mismatch. The ota_sum of commit 2a3ca38 fell to 38.4 degrees on
 the same seeds, so the weakness predates the second pass. The locked
 pm_cmfb row has no samples and is met at every corner; the figure stands
 in ``signoff/pending``.
+
+8. Wake-up
+==========
+
+8.1 Reference filter after the supply ramp
+------------------------------------------
+
+The wake bench starts from an operating point with pd high, a power-down
+of unlimited length in which the keepers of 7.12 have already set the
+filter nodes. After the supply ramp the 46 pF capacitors start at the
+rails instead, vbp at vdd and vbn at vss, and in power-down only the
+keepers' 0.3 uA to 0.5 uA move them, over 140 us to 420 us. With pd
+released 0.3 us after the ramp, the reference amplifier's 40 uA had moved
+vbl and vbp from 1.80 V to 1.48 V (0.57 V at the operating point) when
+int_rst fell 0.38 us later, vbn was still at 6 mV, the DAC was off, both
+integrators ran into the rails, and ready rose on its count during the
+overload. The powerup bench, added for this case, read 15.63% / 33.98% /
+5.86% FS of tracking error at tt / ss_cold / ff_hot with the DAC 100% off
+at release (``signoff sim signoff/rotsa.toml powerup``, commit b1af85b).
+
+While int_rst is held and pd is low, dac_ref now pulls both filter nodes
+from the rails. A 1/8 copy of m0 feeds a 96 kOhm res_high_po, which tracks
+Rref, into an inverter, and an NMOS pulls vbl and vbp down until m0
+carries about half its current; the reference loop settles the rest. A
+1/6 copy of mn0 against a 0.156 copy of m1 drives an inverter with a
+threshold near 0.55 V, and a PMOS pulls vbd and vbn up until the sink is
+within about 6% of its current; mn0 settles the rest and takes back the
+overshoot. Both senses are off outside that window, so the power-down
+current and the conversion see only their gates.
+
+Three versions failed on the way. A trip that compared the copy of m0 with
+a copy of the bias current fired after a settled power-down, because the
+bias cell's lightly loaded outputs reach up to four times their current
+during its start-up, and it pulled vbl 0.13 V under its operating point. An
+NMOS source follower pulling vbd had too little headroom at ss_cold: vbd
+stopped 40 mV low with the reference copy of m1 in triode. And with int_rst
+held for 48 clocks the last approach of the sink master, whose time
+constant is about 0.1 us at ss_cold (46 pF against mn0's gm), left the sink
+0.6% to 5% low at the release there. The sequencer now holds int_rst for
+80 clocks and raises ready 32 clocks after the release, at clock 114 as
+before; with every block biased the loop tracks within a few clocks of the
+release. The powerup bench then read 0 / 0.78 / 0.39% FS with the DAC
+within 0.13 / 0.12 / 0.07% of its final current at release, and the wake
+bench 0 / 0.39 / 0.39% FS and 0.11 / 0.13 / 0.05% (``signoff sim``,
+commit 2edfcf0, drawn core extracted). A study of both benches at three
+crossed corners, in a configuration outside the repository that adds them
+to ``crossed/crossed.toml`` (schematic core, commit c50de52), put the DAC
+within -0.15% (ss_hot), +0.34% (ff_rc_high) and -0.01% (ff_cold) of its
+final current at release, where the wake bench had read -2.6% and +2.3%
+at ss_hot and ff_rc_high with int_rst held 48 clocks.
+
+8.2 Summer bias at the integrators' release
+-------------------------------------------
+
+ota_sum's ib line carried the gates of its W 2000 tail, its two W 400
+sinks, its W 320 common-mode tail and their copies, W 3400 at L 1 in all.
+pd pulls the line to 0 V and the bias cell's 10 uA recharged it, so the
+summer's supply current reached 90% of its final value 0.68 us after pd
+fell at tt and 0.99 us at ss_cold. At ss_cold the summer gave no output
+when the integrators were released, v stayed near zero while x1 and x2 ran
+to about 1.6 V, and the loop came out of the overload about 40 clocks after
+ready. The conv bench did not show it, because it released int_rst from a
+source long after pd had fallen. It now wakes the macro through pd and the
+sequencer and reads its window from ready, and with int_rst held 80 clocks
+it read 124.9% and 127.6% of linear swing for x1 and x2 at ss_cold against
+80% (``signoff sim signoff/rotsa.toml conv``, commit 4177ee5).
+
+The bias cell's output to the summer is now twenty times its core current,
+100 uA, and ota_sum's ib diode is W 200, so every copy keeps its current
+density while the line charges ten times faster. At ss_cold the macro's
+supply current over the clock before the release is 2.94 mA against
+2.93 mA late in the window, where it was 1.62 mA before (wake bench,
+idd_release_ma and idd_end_ma), and the conv bench reads 34.9% / 30.3% / 47.2% for x1 and 17.9% / 13.9% / 33.8% for x2
+at tt / ss_cold / ff_hot. The summer's step, tail margin and phase margins
+read as before (stab: 3.23 / 3.79 / 3.09 ns, 0.104 V at ss_cold), and the
+power at tt rises by 0.17 mW to 7.41 mW (``signoff sim``, the circuit of
+commit c50de52, drawn core extracted).

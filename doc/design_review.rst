@@ -488,10 +488,9 @@ covers it.
      - The filter's resistors are bypassed while int_rst is held, and in
        power-down keepers hold the filter nodes near their operating point
        while switches open the masters' legs. The DAC current is within
-       0.49% of its final value at release at tt, ss_cold and ff_hot, and
-       the power-down current is 8.18 uA at ff_hot. A study at the crossed
-       corners read -2.6% (ss_hot) and +2.3% (ff_rc_high), which stands in
-       ``signoff/pending``.
+       0.2% of its final value at release at tt, ss_cold and ff_hot, and
+       within 0.34% in a study at three crossed corners
+       (``doc/design_notes.rst``, 8.1).
      - wake bench (dac_release_err_pct) at every corner
    * - F2
      - The summer overshot by 16% at ss_cold and settled in 12 ns to
@@ -546,3 +545,31 @@ covers it.
        the same record, within 0.19 / 1.42 / 0.74 dB
        (``doc/design_notes.rst``, 7.9); race bench at three corners
        (``doc/design_notes.rst``, 7.7)
+
+8. Findings of the wake-up
+==========================
+
+Two faults of the wake-up were found after the repairs. The table lists
+each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - After the supply ramp the reference's filter starts at the rails,
+       so the DAC is off when the integrators are released.
+     - high
+     - Self-timed precharge of both filter nodes; int_rst held 80 clocks.
+     - powerup bench at every corner
+   * - W2
+     - ota_sum's bias line charges too slowly, so at ss_cold the
+       integrators clip after ready.
+     - high
+     - The bias gives the summer 100 uA into a W 200 diode.
+     - conv bench, woken through pd and the sequencer, at every corner
