@@ -633,3 +633,43 @@ runs through the power-down, spent over 28 minutes on its loop run alone
 against about 5 before, so the pd bench's time-out went from 60 to 90
 minutes. Which of them costs what was not measured. The
 budget of 150 minutes stays open (``ci-budget`` in ``signoff/pending``).
+
+15. Clean-clone run after the wake-up repairs
+=============================================
+
+The clean-clone ``.ci/run`` of commit d358b2a (``HOME= CI=true``, an empty
+environment but for the tool paths, the 8-core AMD EPYC machine, alone on
+it) took 67 minutes and 248.5 CPU minutes of user and system time in all
+(``/usr/bin/time``). Its spec check of ``signoff/rotsa.toml`` spent the
+CPU minutes below, as ``python3 -m rotsa.cputime`` adds them from the run
+folders; ``signoff/core.toml`` spent 1.0.
+
+==========================  ====  =======  ===========
+Bench                       Runs  Minutes  bb309d8 min
+==========================  ====  =======  ===========
+dc                          13    86.1     127.8
+conv                        3     23.7     24.0
+wake                        3     22.2     31.3
+powerup                     3     22.1
+agree                       3     22.1     29.5
+pd                          1     21.1     28.2
+model                       9     6.5      7.2
+eld                         3     2.8      3.3
+stab                        3     2.2      2.9
+flow                        1     1.4      1.8
+start                       3     0.1      0.1
+logic                       1     0.1      0.1
+Sum                         46    210.3    256.2
+fault seq_clock_ungated     1     30.9
+fault ck0_third             3     2.7
+fault bias_startup_open     3     0.1
+fault seq_reset_off_by_one  1     0.1
+==========================  ====  =======  ===========
+
+The powerup bench (the first wake-up after the supply ramp) adds about
+7 CPU minutes a corner. The conv bench, now woken through pd and the
+sequencer, simulates 7% more time and took 23.7 minutes against 24.0. The run of bb309d8 shared the
+machine with a two-job dc run for its first 35 minutes, so the fall of
+its dc, wake, agree and pd runs from that run to this one is not a
+saving of these commits. The budget of 150 minutes for all of ``make
+test`` stays open (``ci-budget`` in ``signoff/pending``).

@@ -23,7 +23,7 @@ clocks of quantizer delay.
 * Cascoded NRZ current-steering DAC whose unit current is vref across a
   resistor matched to the input resistors, so the loop gain is a resistor
   ratio
-* 1.62 V to 1.98 V, -40 C to 125 C, 6.6 mW at typical
+* 1.62 V to 1.98 V, -40 C to 125 C, 7.4 mW at typical
 * Power-down to about 8 uA with the clock running, and a wake-up sequencer
   that raises ready 0.88 us after pd falls
 
@@ -103,20 +103,26 @@ turned off, the comparator's, track-and-hold's and flip-flop's clocks stop
 at the first gate, the sequencer's clock stops, and the flip-flop and the
 sequencer are held in reset. bs and ready are low. The DAC and its
 reference's masters are switched off, while small keepers hold the
-reference's filter nodes near their operating point, so that the DAC
-current is within 0.5% of its final value when the integrators are
-released. The clock may keep running and the driver may stay at its
-common mode.
+reference's filter nodes near their operating point. The clock may keep
+running and the driver may stay at its common mode.
 
 4.3 Wake-up
 -----------
 
 The sequencer counts clocks from the falling edge of pd. The release is
-synchronized in 2 clocks, int_rst holds both integrators in reset for 48
-clocks while the bias settles, and ready rises after 64 more clocks of
-loop settling, 112.5 to 114 clocks after pd falls depending on where pd
-falls in the clock. ready is therefore a fixed count of clocks, 0.88 us at
-128 MHz, and the bitstream tracks the input from then on.
+synchronized in 2 clocks, int_rst holds both integrators in reset for 80
+clocks, and ready rises after 32 more clocks of loop settling, 112.5 to
+114 clocks after pd falls depending on where pd falls in the clock. ready
+is therefore a fixed count of clocks, 0.88 us at 128 MHz, and the
+bitstream tracks the input from then on.
+
+While int_rst is held the bias, the summer and the DAC's reference settle.
+After the supply ramp the reference's filter capacitors start at the
+rails, and a precharge that runs only while int_rst is held and pd is low
+pulls them near their operating point, so the first wake-up after power-up
+takes the same 0.88 us. The DAC current is within 0.04% of its final value
+when the integrators are released, after a power-down of any length and
+after the supply ramp (wake and powerup benches, every corner).
 
 4.4 Power-up rule
 -----------------
@@ -134,8 +140,8 @@ typical (tt) and maximum over the corners tt (1.8 V, 25 C), ss_cold
 (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C,
 resistors and capacitors low), beside its limit. Every figure comes from
 one ``signoff run signoff/rotsa.toml`` (``make test`` on a clean clone at
-commit bb309d8), except the core's loop delay, which comes from ``signoff
-run signoff/core.toml`` at commit f09c51b, the same core. Every loop bench feeds the macro
+commit d358b2a), except the core's loop delay, which comes from ``signoff
+run signoff/core.toml`` in the same run. Every loop bench feeds the macro
 through 1 nH and 0.5 Ohm a rail. In the transistor benches the
 fast-loop core is its extracted layout and every other block is its
 schematic (source "extracted core"); the model's figures take their
@@ -175,24 +181,24 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - extracted core, dc
    * - First integrator swing
      - -6 dBFS 500 kHz, of linear swing
-     - 30.1
-     - 36.8
-     - 44.8
+     - 30.3
+     - 34.9
+     - 47.2
      - <= 80
      - %
      - extracted core, conv
    * - Second integrator swing
      - -6 dBFS 500 kHz, of linear swing
-     - 13.2
-     - 17.3
-     - 35.1
+     - 13.9
+     - 17.9
+     - 33.8
      - <= 80
      - %
      - extracted core, conv
    * - Power
      - converting, tt
      - 
-     - 7.22
+     - 7.41
      - 
      - <= 16
      - mW
@@ -201,7 +207,7 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - ff_hot, clock running, with the sequencer's cells
      - 
      - 
-     - 8.18
+     - 8.54
      - <= 25
      - uA
      - extracted core, pd
@@ -217,13 +223,29 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - +0.5 FS, 512 clocks
      - 0
      - 0
-     - 0.78
+     - 0.39
      - <= 2
      - % FS
      - extracted core, wake
+   * - pd falling to ready, first wake-up
+     - vdd ramped from 0 V, pd falling 0.3 us later
+     - 0.880
+     - 0.880
+     - 0.880
+     - <= 2
+     - us
+     - extracted core and sequencer RTL, powerup
+   * - Tracking after ready, first wake-up
+     - +0.5 FS, 512 clocks
+     - 0
+     - 0
+     - 0.39
+     - <= 2
+     - % FS
+     - extracted core, powerup
    * - Peak SNDR in 2 MHz
      - RC at 0.75, 1.00, 1.25 of nominal, noise estimated
-     - 48.93
+     - 48.92
      - 52.10
      - 52.23
      - >= 56 (stretch 60), not met
@@ -232,8 +254,8 @@ mid-period, so they move in steps of one bit of the 512-clock window,
    * - Loop-delay cost, 1.0T to 1.3T
      - corner's own RC
      - -0.74
-     - 0.38
-     - 0.38
+     - -0.18
+     - -0.17
      - <= 3
      - dB
      - model, eld
@@ -263,7 +285,7 @@ mid-period, so they move in steps of one bit of the 512-clock window,
      - extracted core, stab
    * - Phase margin, summer
      - in place
-     - 80.7
+     - 80.6
      - 82.3
      - 85.7
      - >= 45
@@ -272,24 +294,24 @@ mid-period, so they move in steps of one bit of the 512-clock window,
    * - Phase margin, worst CMFB loop
      - in place
      - 67.0
-     - 70.1
+     - 69.8
      - 74.4
      - >= 45
      - deg
      - extracted core, stab
    * - Phase margin, reference loop
      - in place
-     - 78.0
-     - 78.9
-     - 83.3
+     - 79.8
+     - 80.9
+     - 85.3
      - >= 45
      - deg
      - extracted core, stab
    * - Bias start-up
      - 0.35 us after pd falls, from all-zero
-     - 99.70
-     - 99.91
-     - 99.91
+     - 99.87
+     - 99.98
+     - 99.98
      - >= 90
      - %
      - schematic, start
@@ -328,7 +350,7 @@ mid-period, so they move in steps of one bit of the 512-clock window,
    * - Sequencer setup / hold slack
      - slow / fast Liberty, 5% derate
      - 
-     - 3.27 / 0.104
+     - 3.27 / 0.106
      - 
      - >= 0
      - ns
@@ -336,10 +358,13 @@ mid-period, so they move in steps of one bit of the 512-clock window,
 
 The peak SNDR row is not met (section 7.1). The mismatch row is judged on
 the worst sample. The integrator swings are the peaks of one -6 dBFS
-transient over each OTA's linear swing at its corner, and x2 at ff_hot is
+transient over each OTA's linear swing at its corner, read over the 512
+clocks after ready with the macro woken from power-down, and x2 at ff_hot is
 the peak of a chaotic transient, close to the coefficient study's scaled
 figure at RC 0.80. The power-down current includes the routed sequencer's
-standard cells.
+standard cells. The two first wake-up rows are the project's own and
+repeat the wake-up rows after a supply ramp from 0 V, with pd released
+0.3 us after vdd is in range.
 
 6. Typical curves
 =================
@@ -365,11 +390,12 @@ corner. The second harmonic lies at -77 to -85 dBFS. The plot is made by
 -------------------------------
 
 The model's SNDR in 2 MHz against the input amplitude is plotted below at
-tt with nominal RC and at the worst point of the ``sndr`` row, ff_hot with
-the integrator time constants at 1.25 of nominal. The runs are
-``python3 -m rotsa.model sndr`` with the block figures of ``signoff sim
-signoff/rotsa.toml blocks`` (model, commit 9e507d0), the same figures as
-the sign-off run. The plot is made by ``python3 -m rotsa.plots sndr``.
+tt with nominal RC and at ff_hot with the integrator time constants at 1.25
+of nominal, the worst point of the ``sndr`` row at commit 9e507d0 (in the
+run of section 5 it is ss_cold, 0.32 dB lower). The runs are ``python3 -m
+rotsa.model sndr`` with the block figures of ``signoff sim
+signoff/rotsa.toml blocks`` (model, commit 9e507d0). The plot is made by
+``python3 -m rotsa.plots sndr``.
 
 .. image:: sndr_amplitude.png
    :alt: Model SNDR against input amplitude
@@ -392,7 +418,7 @@ Above 0.8 FS the 1-bit loop nears overload.
 The wake-up at tt with a +0.5 FS input is plotted below from the wake bench
 (``signoff sim signoff/rotsa.toml wake --corner tt``, drawn core extracted,
 other blocks schematic, sequencer RTL in Icarus). pd falls at 0.32 us,
-the integrators are released 50 clocks later and ready rises at 1.20 us.
+the integrators are released 82 clocks later and ready rises at 1.20 us.
 The supply current is averaged over one clock. The plot is made by
 ``python3 -m rotsa.plots wake``.
 
@@ -417,9 +443,9 @@ core-png``).
 
 The specification asks for at least 56 dB of peak SNDR in 2 MHz on the
 model at the worst corner, and the modulator does not meet it. The model
-gives 48.93 dB at its worst point (ff_hot, integrator time constants at
+gives 48.92 dB at its worst point (ss_cold, integrator time constants at
 1.25 of nominal) and 52.07 to 52.23 dB at nominal RC (clean-clone run of
-bb309d8). With a loop delay of one clock or more every realizable NTF of
+d358b2a). With a loop delay of one clock or more every realizable NTF of
 this loop has h1 = 0, and a second-order 1-bit loop of that kind peaks at
 about 52 dB at OSR 32, before the RC spread. Three attempts on the model
 (track-and-hold without its coupling, a summer twice as fast, a loop delay

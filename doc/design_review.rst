@@ -488,7 +488,7 @@ covers it.
      - The filter's resistors are bypassed while int_rst is held, and in
        power-down keepers hold the filter nodes near their operating point
        while switches open the masters' legs. The DAC current is within
-       0.2% of its final value at release at tt, ss_cold and ff_hot, and
+       0.04% of its final value at release at tt, ss_cold and ff_hot, and
        within 0.34% in a study at three crossed corners
        (``doc/design_notes.rst``, 8.1).
      - wake bench (dac_release_err_pct) at every corner

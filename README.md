@@ -44,8 +44,8 @@ cells.
 |---|---|
 | ota_int1, ota_int2 | Two-stage Miller OTAs, lvt NMOS input pair, continuous-time CMFB, outputs off in power-down |
 | ota_sum | Single-stage folded-cascode OTA compensated by its load, lvt NMOS input pair, continuous-time CMFB, outputs off in power-down |
-| bias | Constant-gm bias on res_high_po with start-up, six 10 uA outputs and vcm = vdd/2 |
-| dac_ref, dac | Loop forcing vref across Rref (lvt current-mirror amplifier, masters at four times the DAC current), an RC filter of 1 to 2 MHz on the DAC's gates, and the cascoded NRZ current-steering DAC of 25 uA a side |
+| bias | Constant-gm bias on res_high_po with start-up, five 10 uA outputs, a 100 uA output for the summer and vcm = vdd/2 |
+| dac_ref, dac | Loop forcing vref across Rref (lvt current-mirror amplifier, masters at four times the DAC current), an RC filter of 1 to 2 MHz on the DAC's gates with a precharge of its nodes while int_rst is held, and the cascoded NRZ current-steering DAC of 25 uA a side |
 | rstsw, inv | Integrator reset switch, and the inverter of the reset and power-down controls |
 | att, th, gm | 4:1 resistive attenuator, master-slave track-and-hold with 40 fF hold capacitors, and degenerated transconductor of the fast loop; gm runs 10 uA a side and holds its outputs, the summer's virtual grounds, about 80 mV above vcm by a resistor level shift |
 | comp, dff, clkbuf | StrongARM comparator with SR latch, retiming flip-flop, clock drivers gated at the first gate, with a gated clock for the sequencer that stops while pd is high |
@@ -73,8 +73,10 @@ reset. Any interval with pd high after that clears it.
 
 The wake-up sequence is counted in clocks from the falling edge of pd. The
 release is synchronized in 2 clocks, int_rst holds both integrators in reset
-for 48 clocks, and ready rises after 64 more clocks of loop settling, at
-clock 114 (0.89 us).
+for 80 clocks while the bias, the summer and the DAC's reference settle, and
+ready rises after 32 more clocks of loop settling, at clock 114 (0.89 us).
+The same holds for the first wake-up after the supply ramp, when the
+reference's filter capacitors start at the rails.
 
 The sequencer runs on a copy of clk that is stopped while pd is high. When
 pd falls while clk is high, that copy restarts with a rising edge at once,
@@ -90,45 +92,49 @@ The table below gives each row of the specification with its worst figure
 over the corners tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 125 C, resistors and capacitors low).
 Every figure comes from one `signoff run signoff/rotsa.toml` (the run of
-`make test`, in the clean-clone CI run of commit bb309d8), in which the
+`make test`, in the clean-clone CI run of commit d358b2a), in which the
 fast-loop core is its extracted layout, with parallel fingers merged and
 shorted dummies dropped, and every other block is its schematic; the
 table says "extracted core" for those. Every loop bench feeds the macro
 through 1 nH and 0.5 Ohm a rail. The model's figures take their
 parameters from block simulations of the same kind at the same corner.
-The spec check ended SIGNOFF OPEN with 22 of 23 items passed, only the
-pending sndr row failing. Its planted faults, `signoff/core.toml` and
-pytest were still running when this table was written, so the core's own
-row comes from `signoff run signoff/core.toml` at commit f09c51b, whose
-circuit is that of bb309d8's core (SIGNOFF PASS). `doc/datasheet.rst` gives the minimum, typical and maximum of
-each row. The tracking and agreement rows take the mean of the bits read
-at mid-period, so they move in steps of one bit of 512, 0.39% FS
-(`doc/design_notes.rst`, 4.14). The ten mismatch samples read 0.39, 0,
-0.78, 0.78, 0.39, 0.78, 0.39, 0.78, 0 and 0.78% FS (seeds 1 to 10).
+The spec check ended SIGNOFF OPEN with 24 of 25 items passed, only the
+pending sndr row failing, and its four planted faults were caught. The
+core's own row comes from `signoff run signoff/core.toml` in the same run,
+which ended SIGNOFF PASS, and pytest passed 335 tests with one listed miss.
+`doc/datasheet.rst` gives the minimum, typical and maximum of each row.
+The tracking and agreement rows take the mean of the bits read at
+mid-period, so they move in steps of one bit of 512, 0.39% FS
+(`doc/design_notes.rst`, 4.14). The ten mismatch samples read 0.39, 0.39,
+0.78, 0.78, 0, 0.39, 0.78, 0.78, 0 and 0% FS (seeds 1 to 10). The last two
+rows are the configuration's own and repeat the wake-up rows on the first
+wake-up after a supply ramp from 0 V.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | DC tracking at +-0.5 FS, typical | at most 2% FS | 0% FS | tt | extracted core, dc bench |
 | DC tracking at +-0.5 FS, every corner | at most 2% FS | 0.78% FS | ff_hot | extracted core, dc bench |
-| DC tracking over 10 mismatch samples | at most 2% FS | 0.78% FS | tt samples 3, 4, 6, 8, 10 | extracted core, dc bench |
-| First integrator swing, -6 dBFS 500 kHz | at most 80% | 44.8% | ff_hot | extracted core, conv bench |
-| Second integrator swing | at most 80% | 35.1% | ff_hot | extracted core, conv bench |
-| Power, converting | at most 16 mW | 7.22 mW | tt | extracted core, conv bench |
-| Power-down supply current | at most 25 uA | 8.18 uA | ff_hot | extracted core, then the routed sequencer's standard cells on the clock and pd it delivered, pd bench |
+| DC tracking over 10 mismatch samples | at most 2% FS | 0.78% FS | tt samples 3, 4, 7, 8 | extracted core, dc bench |
+| First integrator swing, -6 dBFS 500 kHz, 512 clocks from ready | at most 80% | 47.2% | ff_hot | extracted core and sequencer RTL, conv bench |
+| Second integrator swing | at most 80% | 33.8% | ff_hot | extracted core and sequencer RTL, conv bench |
+| Power, converting | at most 16 mW | 7.41 mW | tt | extracted core and sequencer RTL, conv bench |
+| Power-down supply current | at most 25 uA | 8.54 uA | ff_hot | extracted core, then the routed sequencer's standard cells on the clock and pd it delivered, pd bench |
 | pd falling to ready | at most 2 us (stretch 1 us) | 0.880 us | every corner | extracted core and sequencer RTL, wake bench |
-| Tracking after ready | at most 2% FS | 0.78% FS | ff_hot | extracted core, wake bench |
-| Phase margin, int1 / int2 / summer | at least 45 deg | 88.9 / 88.8 / 80.7 deg | ff_hot / ff_hot / ss_cold | extracted core, stab bench |
-| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 67.0 / 78.0 deg | ff_hot / ss_cold | extracted core, stab bench |
-| Bias start-up at 0.35 us | at least 90% | 99.7% | ss_cold | schematic, start bench |
-| Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.05 to 1.10 | every corner | extracted core, core bench (core.toml, f09c51b) |
-| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 48.93 dB, not met | ff_hot, rc_spread 1.25 | model, model bench |
-| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | 0.38 dB | tt | model, eld bench |
-| Model against transistors, +-0.5 FS | at most 1% FS | 0.39% FS | tt, ff_hot | model and extracted core, agree bench |
+| Tracking after ready | at most 2% FS | 0.39% FS | ff_hot | extracted core, wake bench |
+| Phase margin, int1 / int2 / summer | at least 45 deg | 88.9 / 88.8 / 80.6 deg | ff_hot / ff_hot / ss_cold | extracted core, stab bench |
+| Phase margin, worst CMFB loop / reference loop | at least 45 deg | 67.0 / 79.8 deg | ff_hot / ss_cold | extracted core, stab bench |
+| Bias start-up at 0.35 us | at least 90% | 99.9% | ss_cold | schematic, start bench |
+| Core loop delay, 1 mV, 45% duty | 1.0 to 1.3 clocks | 1.05 to 1.10 | every corner | extracted core, core bench (core.toml) |
+| Peak SNDR in 2 MHz, RC at 0.75 to 1.25 | at least 56 dB (stretch 60 dB) | 48.92 dB, not met | ss_cold, rc_spread 1.25 | model, model bench |
+| Quantizer delay 1.0 to 1.3 clocks | at most 3 dB | -0.17 dB | ff_hot | model, eld bench |
+| Model against transistors, +-0.5 FS | at most 1% FS | 0.39% FS | tt | model and extracted core, agree bench |
 | Sequencer bench around the model | no failure | 0 failures | tt | sequencer RTL and model, logic bench |
 | Sequencer reset test | no unknown output | 0 outputs | tt | sequencer RTL, logic bench |
 | Sequencer routing, DRC and antenna violations | none | 0 | | stock OpenROAD flow, flow bench |
 | Sequencer setup slack, 5% derate | at least 0 ns | 3.27 ns | slow Liberty | flow bench |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.104 ns | fast Liberty | flow bench |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty | flow bench |
+| First wake-up after the supply ramp, pd falling to ready | at most 2 us | 0.880 us | every corner | extracted core and sequencer RTL, powerup bench |
+| First wake-up after the supply ramp, tracking after ready | at most 2% FS | 0.39% FS | ss_cold, ff_hot | extracted core and sequencer RTL, powerup bench |
 
 The flow bench runs the stock flow at the slow (ss, -40 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd with a 5%
@@ -138,14 +144,14 @@ Icarus, then simulates the routed sequencer as the kit's standard-cell
 transistors on the clk_seq and pd that the macro delivered, and prints the
 sequencer's clock edges after pd rises (0).
 
-The spec check of `signoff/rotsa.toml` alone took 256.2 CPU minutes in
-that run on an 8-core machine, against the 150 of the plan for the whole
-of `make test` (197.4 in the run of 3db70b8 before the repairs), which
-stays open in `signoff/pending` (`ci-budget`, `doc/cpu_time.rst`,
-section 14).
+The spec check of `signoff/rotsa.toml` took 210.3 CPU minutes in that run
+on an 8-core machine and its planted faults 33.7 more, and the whole
+`.ci/run` 248.5 (user and system time), against the 150 of the plan for
+the whole of `make test`, which stays open in `signoff/pending`
+(`ci-budget`, `doc/cpu_time.rst`, section 15).
 
 The peak SNDR row is out of reach, as the analysis expected: the
-real-number model of the repaired circuit gives 48.93 dB at its worst
+real-number model of the repaired circuit gives 48.92 dB at its worst
 point against the 56 dB limit, and three recorded attempts on the model
 reached 48.72 dB at best (`doc/attempts/sndr-analysis.rst`). The
 datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical
@@ -168,8 +174,9 @@ corner):
 Each transistor run took about 23 CPU minutes. The model follows the
 transistors within 1.5 dB at every corner (`doc/design_notes.rst`, 7.9).
 Later commits changed the track-and-hold's slave switch, the summer's
-bias and the reference's power-down path; these spectra were not run
-again. Everything that is not met or not built yet stands in
+bias and the reference's power-down path, and for the wake-up the bias
+current of the summer and a precharge of the reference's filter; these
+spectra were not run again. Everything that is not met or not built yet stands in
 `signoff/pending` with its reason.
 
 ![Bitstream spectra, transistors and model](doc/spectrum.png)
