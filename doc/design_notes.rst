@@ -894,12 +894,12 @@ at release (``signoff sim signoff/rotsa.toml powerup``, commit b1af85b).
 
 While int_rst is held and pd is low, dac_ref now pulls both filter nodes
 from the rails. A 1/8 copy of m0 feeds a 96 kOhm res_high_po, which tracks
-Rref, into an inverter, and an NMOS pulls vbl and vbp down until m0
-carries about half its current; the reference loop settles the rest. A
-1/6 copy of mn0 against a 0.156 copy of m1 drives an inverter with a
-threshold near 0.55 V, and a PMOS pulls vbd and vbn up until the sink is
-within about 6% of its current; mn0 settles the rest and takes back the
-overshoot. Both senses are off outside that window, so the power-down
+Rref, into an inverter, and an NMOS pulls vbl and vbp down at about
+0.7 mA until m0 carries about 60% of its current; the reference loop
+settles the rest. A 1/6 copy of mn0 against a 0.156 copy of m1 drives an
+inverter with a threshold near 0.6 V, and a PMOS pulls vbd and vbn up at
+0.6 mA to 1.9 mA until the sink is within about 6% of its current; mn0
+settles the rest and takes back the overshoot. Both senses are off outside that window, so the power-down
 current and the conversion see only their gates.
 
 Three versions failed on the way. A trip that compared the copy of m0 with
