@@ -11,9 +11,13 @@
 .include seq.inc
 
 .param tpd   = {(8 + 0.37)*tper}
-.param tstop = 4971.6n
+.param tstop = {tpd + (114 + 512 + 2)*tper}
 .param famp  = {0.5*vrefv}
 .param fsig  = 500k
+
+.csparam conv_period_s = {tper}
+.csparam conv_pd_s = {tpd}
+.csparam conv_stop_s = {tstop}
 
 * ============================================================================
 * Stimulus: -6 dBFS is 0.5 V differential peak
@@ -71,9 +75,9 @@ set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vp) v(xdut.vn) i(v1) v(bs) v(vdd) v(ready)
 save v(o1p) v(o1n) v(a1p) v(a1n) v(o2p) v(o2n) v(a2p) v(a2n)
 * a .tran line would run a second time in batch mode, so the stop time
-* (8.37 + 114 + 512 clocks and 2 more) is written out here; a ready later
-* than clock 124 leaves the window unmeasured and the run fails
-tran 250p 4971.6n
+* comes through .csparam; a ready more than 116 clocks after pd falls
+* leaves the window unmeasured and the run fails
+tran 250p $&conv_stop_s
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let vs = v(xdut.vp) - v(xdut.vn)
@@ -81,8 +85,8 @@ let idd = -i(v1)
 let vh = 0.5*v(vdd)[0]
 meas tran t_ready when v(ready)=$&vh rise=1
 let tw0 = t_ready
-let tw1 = t_ready + 512*7.8125e-9
-if tw1 > 4971.6e-9
+let tw1 = t_ready + 512*conv_period_s
+if tw1 > conv_stop_s
   echo "conv: the window after ready ends past the run"
   quit 1
 end
@@ -93,7 +97,7 @@ meas tran x2_min min x2 from=$&tw0 to=$&tw1
 meas tran v_max max vs from=$&tw0 to=$&tw1
 meas tran v_min min vs from=$&tw0 to=$&tw1
 meas tran idd_avg avg idd from=$&tw0 to=$&tw1
-let ready_us = 1e6*(t_ready - 8.37*7.8125e-9)
+let ready_us = 1e6*(t_ready - conv_pd_s)
 let power_mw = 1e3*idd_avg*v(vdd)[0]
 
 * linear swing of each integrator OTA, on the transient's own uniform grid:

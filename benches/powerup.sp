@@ -16,9 +16,14 @@
 .param tramp = 0.2u
 .param tpd   = {(64 + 0.37)*tper}
 .param vdiff = {vrefv}
+.param tstop = {tpd + (114 + 512.5 + 16)*tper + 10n}
 
 .csparam powerup_vdd_v = {vdd}
 .csparam powerup_ramp_s = {tramp}
+.csparam powerup_period_s = {tper}
+.csparam powerup_pd_s = {tpd}
+.csparam powerup_stop_s = {tstop}
+.csparam powerup_level = {vdiff/(2*vrefv)}
 
 VINP vinp0 soc pwl(0 0 {tramp} {vcmi + vdiff/2})
 VINN vinn0 soc pwl(0 0 {tramp} {vcmi - vdiff/2})
@@ -40,22 +45,20 @@ alter @v1[pwl] = [ 0 0 $&powerup_ramp_s $&powerup_vdd_v ]
 save v(bs) v(ready) i(v1) v(vdd) v(pd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(int_rst)
 save @m.xdut.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xdac.xmn1.msky130_fd_pr__nfet_01v8[id]
 * a .tran line would run a second time in batch mode, so the stop time
-* (64.37 + 114 + 512.5 + 16 clocks, plus 10 ns) is written out here
-tran 250p 5532.4n
+* comes through .csparam
+tran 250p $&powerup_stop_s
 
 set wr_singlescale
 wrdata wake.txt v(pd) v(ready) v(bs) v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) i(v1)
 wrdata wake_dac.txt v(int_rst) @m.xdut.xloop.xdac.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xdac.xmn1.msky130_fd_pr__nfet_01v8[id]
 
-let tper = 7.8125e-9
-let tpd = 64.37*tper
 let vh = 0.5*powerup_vdd_v
 meas tran t_ready when v(ready)=$&vh rise=1
-let ready_us = 1e6*(t_ready - tpd)
+let ready_us = 1e6*(t_ready - powerup_pd_s)
 
-let wake_period_s = tper
+let wake_period_s = powerup_period_s
 let wake_vdd_v = powerup_vdd_v
-let wake_level = 0.5
+let wake_level = powerup_level
 print ready_us wake_period_s wake_vdd_v wake_level
 
 * CPU time of this run, for the per-bench table of doc/cpu_time.rst
